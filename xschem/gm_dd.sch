@@ -7,11 +7,12 @@ E {}
 T {INPUT PAIR} 0 -260 0 0 0.3 0.3 {}
 T {DIFFUSORS} 360 -260 0 0 0.3 0.3 {}
 T {TAIL SINKS} 0 60 0 0 0.3 0.3 {}
-T {MIRROR} 0 -560 0 0 0.3 0.3 {}
-T {m = 0.5: an input device is two units, a diffusor one} 0 -300 0 0 0.2 0.2 {}
-T {W/L 2 per unit keeps IC near 0.01 at 5 nA} 0 -280 0 0 0.2 0.2 {}
-T {unit sink of the bias lines, 5 nA} 0 280 0 0 0.2 0.2 {}
-T {large area for flicker noise; node under 1 pF (R6)} 0 -600 0 0 0.2 0.2 {}
+T {MIRRORS} 0 -620 0 0 0.3 0.3 {}
+T {1 um fingers at IC near 0.01; both drains sit on matched diodes, so DIBL leaves the pair symmetric} 0 -300 0 0 0.2 0.2 {}
+T {5 fingers of 1.1 um against the pair's 8 of 1 um: m = 0.5 in effect, since at VDS near 0 the diffusor lacks the pair's DIBL} 360 -280 0 0 0.2 0.2 {}
+T {unit sink and cascode of the bias lines, 5 nA each} 0 280 0 0 0.2 0.2 {}
+T {NMOS mirror as stacked diodes: at hot fast corners its VGS is under 4 Vt, and the stack gives the copy the diode's own VDS} 600 -700 0 0 0.2 0.2 {}
+T {large gate area for flicker noise; diode nodes well under 1 pF (R6)} 0 -660 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -470 0 0 {name=p2 lab=inn}
 C {opin.sym} -260 -440 0 0 {name=p3 lab=out}
@@ -19,75 +20,101 @@ C {ipin.sym} -300 -410 0 0 {name=p4 lab=nbias}
 C {ipin.sym} -300 -380 0 0 {name=p5 lab=ncas}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -320 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=M1a l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=M1 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -210 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 60 -150 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 60 -180 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -180 0 0 {name=M1b l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -210 0 1 {name=l5 lab=d1}
-C {lab_pin.sym} 140 -180 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 180 -150 0 1 {name=l7 lab=s1}
-C {lab_pin.sym} 180 -180 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M2a l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -210 0 1 {name=l9 lab=out}
-C {lab_pin.sym} 580 -180 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 620 -150 0 1 {name=l11 lab=s2}
-C {lab_pin.sym} 620 -180 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -180 0 0 {name=M2b l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -210 0 1 {name=l13 lab=out}
-C {lab_pin.sym} 700 -180 0 0 {name=l14 lab=inn}
-C {lab_pin.sym} 740 -150 0 1 {name=l15 lab=s2}
-C {lab_pin.sym} 740 -180 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -210 0 1 {name=l17 lab=s1}
-C {lab_pin.sym} 340 -180 0 0 {name=l18 lab=inp}
-C {lab_pin.sym} 380 -150 0 1 {name=l19 lab=s2}
-C {lab_pin.sym} 380 -180 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -210 0 1 {name=l21 lab=s2}
-C {lab_pin.sym} 460 -180 0 0 {name=l22 lab=inn}
-C {lab_pin.sym} 500 -150 0 1 {name=l23 lab=s1}
-C {lab_pin.sym} 500 -180 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M2 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -210 0 1 {name=l5 lab=d2}
+C {lab_pin.sym} 580 -180 0 0 {name=l6 lab=inn}
+C {lab_pin.sym} 620 -150 0 1 {name=l7 lab=s2}
+C {lab_pin.sym} 620 -180 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=2u w=5.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -210 0 1 {name=l9 lab=s1}
+C {lab_pin.sym} 340 -180 0 0 {name=l10 lab=inp}
+C {lab_pin.sym} 380 -150 0 1 {name=l11 lab=s2}
+C {lab_pin.sym} 380 -180 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=2u w=5.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -210 0 1 {name=l13 lab=s2}
+C {lab_pin.sym} 460 -180 0 0 {name=l14 lab=inn}
+C {lab_pin.sym} 500 -150 0 1 {name=l15 lab=s1}
+C {lab_pin.sym} 500 -180 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 110 0 1 {name=l25 lab=s1}
-C {lab_pin.sym} 20 140 0 0 {name=l26 lab=ncas}
-C {lab_pin.sym} 60 170 0 1 {name=l27 lab=t1}
-C {lab_pin.sym} 60 140 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 60 110 0 1 {name=l17 lab=s1}
+C {lab_pin.sym} 20 140 0 0 {name=l18 lab=ncas}
+C {lab_pin.sym} 60 170 0 1 {name=l19 lab=t1}
+C {lab_pin.sym} 60 140 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 0 {name=M6 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 210 0 1 {name=l29 lab=t1}
-C {lab_pin.sym} 20 240 0 0 {name=l30 lab=nbias}
-C {lab_pin.sym} 60 270 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 60 240 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 60 210 0 1 {name=l21 lab=t1}
+C {lab_pin.sym} 20 240 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 60 270 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 60 240 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 110 0 1 {name=l33 lab=s2}
-C {lab_pin.sym} 580 140 0 0 {name=l34 lab=ncas}
-C {lab_pin.sym} 620 170 0 1 {name=l35 lab=t2}
-C {lab_pin.sym} 620 140 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 620 110 0 1 {name=l25 lab=s2}
+C {lab_pin.sym} 580 140 0 0 {name=l26 lab=ncas}
+C {lab_pin.sym} 620 170 0 1 {name=l27 lab=t2}
+C {lab_pin.sym} 620 140 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 210 0 1 {name=l37 lab=t2}
-C {lab_pin.sym} 580 240 0 0 {name=l38 lab=nbias}
-C {lab_pin.sym} 620 270 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 620 240 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 620 210 0 1 {name=l29 lab=t2}
+C {lab_pin.sym} 580 240 0 0 {name=l30 lab=nbias}
+C {lab_pin.sym} 620 270 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 240 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -480 0 0 {name=M9 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -510 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 20 -480 0 0 {name=l42 lab=d1}
-C {lab_pin.sym} 60 -450 0 1 {name=l43 lab=d1}
-C {lab_pin.sym} 60 -480 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -480 0 0 {name=M10 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -510 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 580 -480 0 0 {name=l46 lab=d1}
-C {lab_pin.sym} 620 -450 0 1 {name=l47 lab=out}
-C {lab_pin.sym} 620 -480 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 300 -480 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 300 -510 0 1 {name=l49 lab=d1}
-C {lab_pin.sym} 300 -450 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -480 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 860 -510 0 1 {name=l51 lab=out}
-C {lab_pin.sym} 860 -450 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -60 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 -90 0 1 {name=l53 lab=s1}
-C {lab_pin.sym} 300 -30 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -60 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 860 -90 0 1 {name=l55 lab=s2}
-C {lab_pin.sym} 860 -30 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 60 -510 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 20 -480 0 0 {name=l34 lab=d1}
+C {lab_pin.sym} 60 -450 0 1 {name=l35 lab=d1}
+C {lab_pin.sym} 60 -480 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -480 0 0 {name=M10 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -510 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 180 -480 0 0 {name=l38 lab=d1}
+C {lab_pin.sym} 220 -450 0 1 {name=l39 lab=out}
+C {lab_pin.sym} 220 -480 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -480 0 0 {name=M11 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -510 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 580 -480 0 0 {name=l42 lab=d2}
+C {lab_pin.sym} 620 -450 0 1 {name=l43 lab=d2}
+C {lab_pin.sym} 620 -480 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -480 0 0 {name=M12 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -510 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 740 -480 0 0 {name=l46 lab=d2}
+C {lab_pin.sym} 780 -450 0 1 {name=l47 lab=z}
+C {lab_pin.sym} 780 -480 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -360 0 0 {name=M13 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -390 0 1 {name=l49 lab=d3}
+C {lab_pin.sym} 740 -360 0 0 {name=l50 lab=d3}
+C {lab_pin.sym} 780 -330 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 780 -360 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -360 0 0 {name=M14 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -390 0 1 {name=l53 lab=y4}
+C {lab_pin.sym} 180 -360 0 0 {name=l54 lab=d3}
+C {lab_pin.sym} 220 -330 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 220 -360 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -260 0 0 {name=M15 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -290 0 1 {name=l69 lab=z}
+C {lab_pin.sym} 740 -260 0 0 {name=l70 lab=z}
+C {lab_pin.sym} 780 -230 0 1 {name=l71 lab=d3}
+C {lab_pin.sym} 780 -260 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M16 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -290 0 1 {name=l73 lab=out}
+C {lab_pin.sym} 180 -260 0 0 {name=l74 lab=z}
+C {lab_pin.sym} 220 -230 0 1 {name=l75 lab=y4}
+C {lab_pin.sym} 220 -260 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 -480 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 940 -510 0 1 {name=l57 lab=d1}
+C {lab_pin.sym} 940 -450 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 -480 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1040 -510 0 1 {name=l59 lab=d2}
+C {lab_pin.sym} 1040 -450 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1140 -480 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1140 -510 0 1 {name=l61 lab=d3}
+C {lab_pin.sym} 1140 -450 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 -480 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1240 -510 0 1 {name=l63 lab=out}
+C {lab_pin.sym} 1240 -450 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 -60 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 940 -90 0 1 {name=l65 lab=s1}
+C {lab_pin.sym} 940 -30 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 -60 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1040 -90 0 1 {name=l67 lab=s2}
+C {lab_pin.sym} 1040 -30 0 1 {name=l68 lab=vss}
