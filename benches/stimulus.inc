@@ -20,3 +20,14 @@ Rref out vss 1G
 Vsrc raw vss {vcm_level}
 Rsrc raw out 1k
 .ends
+
+* always-on clock, 32.768 kHz, through its driver's resistance
+.subckt clock out vss
+Vclk raw vss pulse(0 {vdd} 10u 100n 100n 15.1588u 30.5176u)
+Rclk raw out 1k
+.ends
+
+* sampling load of env and env_ref
+.subckt sample_load node vss
+XC node vss cap_cmim w=25.8u l=25.8u
+.ends

@@ -1,0 +1,55 @@
+channel: envelope of the whole channel for tones in and out of its band
+.include $ROOT/benches/stimulus.inc
+.include $ROOT/spice/wake_ctl.sp
+.include $ROOT/spice/lp1.sp
+.include $ROOT/spice/bp2.sp
+.include $ROOT/spice/channel.sp
+.param enable_at = 0.1m
+.param first_end = 5m
+.param segment = 4m
+.csparam first_end = {first_end}
+.csparam segment = {segment}
+.csparam stop_at = {first_end + 4*segment}
+
+* SUPPLY AND HOST
+Vdd vdd 0 {vdd}
+Xref iref 0 ptat_ref
+Xvcm vcm 0 host_vcm
+Xclk clk 0 clock
+Ven en_raw 0 pwl(0 0 {enable_at} 0 {enable_at + 100n} {vdd})
+Ren en_raw en 1k
+Vrst rst_raw 0 {vdd}
+Rrst rst_raw rst_n 1k
+
+* TONES: silent, 2 kHz at FS/20 and FS/2, 500 Hz and 8 kHz at FS/2
+Btone src vcm V = {fs/20}*sin(2*pi*tone_hz*time)*u(time - {first_end})*u({first_end + segment} - time)
++ + {fs/2}*sin(2*pi*tone_hz*time)*u(time - {first_end + segment})*u({first_end + 2*segment} - time)
++ + {fs/2}*sin(2*pi*500*time)*u(time - {first_end + 2*segment})*u({first_end + 3*segment} - time)
++ + {fs/2}*sin(2*pi*8k*time)*u(time - {first_end + 3*segment})
+Xmic src in 0 mic
+
+* CHANNEL AND SAMPLING LOADS
+Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
+Xload env 0 sample_load
+Xload_ref env_ref 0 sample_load
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(env) v(env_ref) v(vcm) v(xdut.bp) v(xdut.vs)
+tran 2u $&stop_at
+meas tran bp_offset avg v(xdut.bp) from=4m to=5m
+meas tran vcm_level avg v(vcm) from=4m to=5m
+meas tran servo_error avg v(xdut.vs) from=4m to=5m
+let bp_offset_mv = (bp_offset - vcm_level)*1000
+let servo_residual_mv = (bp_offset - servo_error)*1000
+let envelope = v(env) - v(env_ref)
+wrdata channel.txt envelope
+echo "bp_offset_mv = $&bp_offset_mv"
+echo "servo_residual_mv = $&servo_residual_mv"
+echo "first_segment_end_s = $&first_end"
+echo "segment_s = $&segment"
+.endc
+.end

@@ -1,0 +1,234 @@
+"""Figures of the channel benches, computed from the waveforms that their decks write."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the header {header}")
+    table = np.array(rows)
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ["time", *names] if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    time = columns["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, {name: columns[name.lower()] for name in names}
+
+
+# WINDOWS
+
+def window_mean(time, value, start, stop):
+    """Mean of a piecewise-linear waveform over [start, stop]."""
+    if not stop > start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def wake_time(time, rise, enable, settle_start, settle_stop, window=250e-6, tolerance=0.03, floor=1e-4):
+    """End of the first window after the enable edge from which every window's mean rise stays within
+    the tolerance of the settled rise, counted from the edge."""
+    settled = window_mean(time, rise, settle_start, settle_stop)
+    if settled < floor:
+        raise MeasureError(f"the settled envelope rise is {settled * 1e3:.4g} mV, so the channel gives no envelope")
+    count = int(round((settle_stop - enable) / window))
+    if count < 2 or abs(enable + count * window - settle_stop) > window * 1e-6:
+        raise MeasureError("the windows do not tile the run from the enable edge to the end of the settled span")
+    means = [window_mean(time, rise, enable + k * window, enable + (k + 1) * window) for k in range(count)]
+    first = count
+    while first > 0 and abs(means[first - 1] - settled) <= tolerance * settled:
+        first -= 1
+    if enable + first * window >= settle_start - 1e-12:
+        raise MeasureError("no window qualifies: the envelope has not settled before the span that defines its settled value")
+    return (first + 1) * window
+
+
+def settle_time(time, value, start, final_start, final_stop, tolerance):
+    """Time after start at which the waveform last leaves the band of the tolerance around its final mean."""
+    final = window_mean(time, value, final_start, final_stop)
+    late = time >= start
+    outside = late & (np.abs(value - final) > tolerance)
+    if not np.any(late):
+        raise MeasureError("no samples after the start")
+    if not np.any(outside):
+        return 0.0, final
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= len(time) or time[last + 1] >= final_start:
+        raise MeasureError("the waveform is still outside its band where its final value is taken")
+    return float(time[last + 1] - start), final
+
+
+# SPECTRA
+
+def harmonics(time, value, frequency, start, periods, count=9, points=256):
+    """Amplitudes of the first harmonics over whole periods, on a uniform grid."""
+    stop = start + periods / frequency
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
+        raise MeasureError("the spectrum window lies outside the run")
+    grid = start + np.arange(periods * points) / (points * frequency)
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples) / len(samples) * 2
+    return np.abs(spectrum[[periods * k for k in range(1, count + 1)]])
+
+
+def thd(amplitudes):
+    return float(np.sqrt(np.sum(np.asarray(amplitudes[1:]) ** 2)) / amplitudes[0])
+
+
+def level_at(inputs, distortions, target=0.01):
+    """Input amplitude at which distortion first reaches the target, interpolated in log-log."""
+    order = np.argsort(inputs)
+    inputs, distortions = np.asarray(inputs)[order], np.asarray(distortions)[order]
+    if len(inputs) < 2:
+        raise MeasureError("fewer than two amplitudes")
+    if distortions[0] >= target:
+        raise MeasureError(f"distortion is {distortions[0]:.3g} already at the smallest amplitude")
+    for k in range(1, len(inputs)):
+        if distortions[k] >= target:
+            low, high = np.log(distortions[k - 1]), np.log(distortions[k])
+            share = (np.log(target) - low) / (high - low)
+            return float(np.exp(np.log(inputs[k - 1]) + share * (np.log(inputs[k]) - np.log(inputs[k - 1])))), True
+    return float(inputs[-1]), False
+
+
+# LOG FIGURES
+
+def logged_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", path.read_text())}
+
+
+def figure(figures, name):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise MeasureError(f"the deck printed no {name}")
+    return figures[name]
+
+
+# BENCHES
+
+def wake(folder):
+    figures = logged_figures(folder / "run.log")
+    enable, tone_stop, stop = (figure(figures, name) for name in ("enable_s", "tone_stop_s", "stop_s"))
+    time, columns = read_wrdata(folder / "wake.txt", ["envelope", "ready"])
+    baseline = window_mean(time, columns["envelope"], stop - 1e-3, stop)
+    rise = columns["envelope"] - baseline
+    wake_s = wake_time(time, rise, enable, tone_stop - 1e-3, tone_stop)
+    ready = np.nonzero((time > enable) & (columns["ready"] > figure(figures, "vdd_v") / 2))[0]
+    if len(ready) == 0:
+        raise MeasureError("ready never rose")
+    ready_s = time[ready[0]] - enable
+    return {"wake_ms": wake_s * 1e3, "ready_ms": ready_s * 1e3, "ready_margin_ms": (ready_s - wake_s) * 1e3,
+            "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3}
+
+
+def channel(folder):
+    figures = logged_figures(folder / "run.log")
+    time, columns = read_wrdata(folder / "channel.txt", ["envelope"])
+    segment = figure(figures, "segment_s")
+    names = ["silent", "twentieth", "half", "low", "high"]
+    means = {}
+    for index, name in enumerate(names):
+        end = figure(figures, "first_segment_end_s") + index * segment
+        means[name] = window_mean(time, columns["envelope"], end - 1e-3, end)
+    rises = {name: means[name] - means["silent"] for name in names[1:]}
+    if rises["half"] <= 0 or rises["twentieth"] <= 0:
+        raise MeasureError(f"no envelope rise at 2 kHz: {rises['half'] * 1e3:.4g} and {rises['twentieth'] * 1e3:.4g} mV")
+    off_band = max(rises["low"], rises["high"])
+    result = {"track_db": 20 * math.log10(rises["half"] / rises["twentieth"]),
+              "select_db": 20 * math.log10(rises["half"] / off_band) if off_band > 0 else float("inf")}
+    result |= {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
+    if not math.isfinite(result["select_db"]):
+        raise MeasureError("the off-band tones give no envelope rise at all")
+    return result
+
+
+def dynamic_range(folder):
+    figures = logged_figures(folder / "run.log")
+    noise = figure(figures, "noise_in_uv") * 1e-6
+    inputs, distortions = [], []
+    files = sorted(folder.glob("thd_*"))
+    if not files:
+        raise MeasureError("the deck wrote no THD runs")
+    frequency = figure(figures, "tone_hz")
+    for path in files:
+        time, columns = read_wrdata(path, ["source", "bp"])
+        start = time[-1] - 4 / frequency
+        inputs.append(harmonics(time, columns["source"], frequency, start, 4)[0])
+        distortions.append(thd(harmonics(time, columns["bp"], frequency, start, 4)))
+    level, reached = level_at(inputs, distortions)
+    result = {"thd1_mv": level * 1e3, "dr_db": 20 * math.log10(level / math.sqrt(2) / noise)}
+    if not reached:
+        print(f"note: THD stays under 1% up to {level * 1e3:.1f} mV peak, so thd1_mv and dr_db are lower bounds")
+    return result
+
+
+def startup(folder):
+    figures = logged_figures(folder / "run.log")
+    time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply"])
+    ramp_end, sleep_start, enable, stop = (figure(figures, name) for name in ("ramp_end_s", "sleep_start_s", "enable_s", "stop_s"))
+    thermal = figure(figures, "thermal_v")
+    # A line within (Vt/kappa) ln(1.05) of its final level sets its unit current within 5%.
+    band = thermal / figure(figures, "kappa") * math.log(1.05)
+    worst = 0.0
+    for start, final_stop in ((0.0, sleep_start), (enable, stop)):
+        final_start = final_stop - 0.3e-3
+        for name in ("nbias", "pbias"):
+            worst = max(worst, settle_time(time, columns[name], start, final_start, final_stop, band)[0])
+        supply = columns["supply"]
+        final = window_mean(time, supply, final_start, final_stop)
+        worst = max(worst, settle_time(time, supply, start, final_start, final_stop, 0.05 * abs(final))[0])
+    return {"settle_ms": worst * 1e3}
+
+
+BENCHES = {"wake": wake, "channel": channel, "dynamic_range": dynamic_range, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,52 @@
+wake: wake-up from power-down with a tone at half full scale, and active power
+.include $ROOT/benches/stimulus.inc
+.include $ROOT/spice/wake_ctl.sp
+.include $ROOT/spice/lp1.sp
+.include $ROOT/spice/bp2.sp
+.include $ROOT/spice/channel.sp
+.param enable_at = 1m
+.param tone_stop = 9m
+.param stop_at = 13m
+.csparam enable_at = {enable_at}
+.csparam tone_stop = {tone_stop}
+.csparam stop_at = {stop_at}
+.csparam supply = {vdd}
+
+* SUPPLY AND HOST
+Vdd vdd 0 {vdd}
+Xref iref 0 ptat_ref
+Xvcm vcm 0 host_vcm
+Xclk clk 0 clock
+Ven en_raw 0 pwl(0 0 {enable_at} 0 {enable_at + 100n} {vdd})
+Ren en_raw en 1k
+Vrst rst_raw 0 {vdd}
+Rrst rst_raw rst_n 1k
+
+* TONE, on before the enable edge and off for the baseline
+Btone src vcm V = {fs/2}*sin(2*pi*tone_hz*time)*u(tone_stop - time)
+Xmic src in 0 mic
+
+* CHANNEL AND SAMPLING LOADS
+Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
+Xload env 0 sample_load
+Xload_ref env_ref 0 sample_load
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(env) v(env_ref) v(ready) i(vdd)
+tran 2u $&stop_at
+meas tran idd avg i(vdd) from=7m to=9m
+let active_uw = -idd*supply*1e6
+let envelope = v(env) - v(env_ref)
+let ready = v(ready)
+wrdata wake.txt envelope ready
+echo "active_uw = $&active_uw"
+echo "enable_s = $&enable_at"
+echo "tone_stop_s = $&tone_stop"
+echo "stop_s = $&stop_at"
+echo "vdd_v = $&supply"
+.endc
+.end
