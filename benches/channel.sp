@@ -22,10 +22,14 @@ Vrst rst_raw 0 {vdd}
 Rrst rst_raw rst_n 1k
 
 * TONES: silent, 2 kHz at FS/20 and FS/2, 500 Hz and 8 kHz at FS/2
-Btone src vcm V = {fs/20}*sin(2*pi*tone_hz*time)*u(time - {first_end})*u({first_end + segment} - time)
-+ + {fs/2}*sin(2*pi*tone_hz*time)*u(time - {first_end + segment})*u({first_end + 2*segment} - time)
-+ + {fs/2}*sin(2*pi*500*time)*u(time - {first_end + 2*segment})*u({first_end + 3*segment} - time)
-+ + {fs/2}*sin(2*pi*8k*time)*u(time - {first_end + 3*segment})
+.param t1 = {first_end}
+.param t2 = {first_end + segment}
+.param t3 = {first_end + 2*segment}
+.param t4 = {first_end + 3*segment}
+Btone src vcm V = {fs/20}*sin(2*pi*tone_hz*time)*u(time - t1)*u(t2 - time)
++ + {fs/2}*sin(2*pi*tone_hz*time)*u(time - t2)*u(t3 - time)
++ + {fs/2}*sin(2*pi*500*time)*u(time - t3)*u(t4 - time)
++ + {fs/2}*sin(2*pi*8k*time)*u(time - t4)
 Xmic src in 0 mic
 
 * CHANNEL AND SAMPLING LOADS

@@ -42,7 +42,12 @@ if kpk = 0 or kpk = length(h) - 1
   echo "channel_ac: no peak inside the sweep"
   quit 1
 end
-let f0_hz = f[kpk]
+* parabola through the three points around the peak, in dB against log f
+let ya = db(h[kpk-1])
+let yb = db(h[kpk])
+let yc = db(h[kpk+1])
+let shift = 0.5*(ya - yc)/(ya - 2*yb + yc)
+let f0_hz = f[kpk]*(f[kpk+1]/f[kpk])^shift
 
 * band-pass section alone: peak over -3 dB width
 let k = 0

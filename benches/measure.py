@@ -121,6 +121,18 @@ def level_at(inputs, distortions, target=0.01):
     return float(inputs[-1]), False
 
 
+# DEVICE CONSTANTS
+
+KAPPA = 0.8  # subthreshold slope factor of the unit devices, 0.78 to 0.83 over the corners
+
+
+def thermal_voltage():
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    return 8.617333e-5 * (float(temperature) + 273.15)
+
+
 # LOG FIGURES
 
 def logged_figures(path):
@@ -198,9 +210,8 @@ def startup(folder):
     figures = logged_figures(folder / "run.log")
     time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply"])
     ramp_end, sleep_start, enable, stop = (figure(figures, name) for name in ("ramp_end_s", "sleep_start_s", "enable_s", "stop_s"))
-    thermal = figure(figures, "thermal_v")
     # A line within (Vt/kappa) ln(1.05) of its final level sets its unit current within 5%.
-    band = thermal / figure(figures, "kappa") * math.log(1.05)
+    band = thermal_voltage() / KAPPA * math.log(1.05)
     worst = 0.0
     for start, final_stop in ((0.0, sleep_start), (enable, stop)):
         final_start = final_stop - 0.3e-3

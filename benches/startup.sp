@@ -1,0 +1,47 @@
+startup: bias settling after a supply ramp with en high, and after enable from power-down
+.include $ROOT/benches/stimulus.inc
+.include $ROOT/spice/wake_ctl.sp
+.include $ROOT/spice/lp1.sp
+.include $ROOT/spice/bp2.sp
+.include $ROOT/spice/channel.sp
+.param ramp = 100u
+.param sleep_at = 3m
+.param enable_at = 4m
+.param stop_at = 6m
+.csparam ramp = {ramp}
+.csparam sleep_at = {sleep_at}
+.csparam enable_at = {enable_at}
+.csparam stop_at = {stop_at}
+
+* SUPPLY RAMP AND HOST; en follows the supply, drops at sleep_at and returns at enable_at
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Xref iref 0 ptat_ref
+Xvcm vcm 0 host_vcm
+Xclk clk 0 clock
+Ben en_raw 0 V = v(vdd)*(1 - u(time - {sleep_at})*u({enable_at} - time))
+Ren en_raw en 1k
+Rrst vdd rst_n 1k
+Xmic vcm in 0 mic
+
+* CHANNEL AND SAMPLING LOADS
+Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
+Xload env 0 sample_load
+Xload_ref env_ref 0 sample_load
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.nbias) v(xdut.pbias) v(xdut.vdda) i(vdd)
+tran 1u $&stop_at
+let nbias = v(xdut.nbias)
+let pbias = v(xdut.vdda) - v(xdut.pbias)
+let supply = -i(vdd)
+wrdata startup.txt nbias pbias supply
+echo "ramp_end_s = $&ramp"
+echo "sleep_start_s = $&sleep_at"
+echo "enable_s = $&enable_at"
+echo "stop_s = $&stop_at"
+.endc
+.end
