@@ -139,7 +139,13 @@ def logged_figures(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", path.read_text())}
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", path.read_text()):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value} is no number") from None
+    return figures
 
 
 def figure(figures, name):
@@ -165,6 +171,9 @@ def wake(folder):
             "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3}
 
 
+RISE_FLOOR = 10e-6  # V, a twentieth of the smallest rise that the channel bench expects
+
+
 def channel(folder):
     figures = logged_figures(folder / "run.log")
     time, columns = read_wrdata(folder / "channel.txt", ["envelope"])
@@ -175,15 +184,13 @@ def channel(folder):
         end = figure(figures, "first_segment_end_s") + index * segment
         means[name] = window_mean(time, columns["envelope"], end - 1e-3, end)
     rises = {name: means[name] - means["silent"] for name in names[1:]}
-    if rises["half"] <= 0 or rises["twentieth"] <= 0:
+    if rises["half"] < RISE_FLOOR or rises["twentieth"] < RISE_FLOOR:
         raise MeasureError(f"no envelope rise at 2 kHz: {rises['half'] * 1e3:.4g} and {rises['twentieth'] * 1e3:.4g} mV")
-    off_band = max(rises["low"], rises["high"])
+    # An off-band rise under the floor is read at the floor, so select_db is then a lower bound.
+    off_band = max(rises["low"], rises["high"], RISE_FLOOR)
     result = {"track_db": 20 * math.log10(rises["half"] / rises["twentieth"]),
-              "select_db": 20 * math.log10(rises["half"] / off_band) if off_band > 0 else float("inf")}
-    result |= {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
-    if not math.isfinite(result["select_db"]):
-        raise MeasureError("the off-band tones give no envelope rise at all")
-    return result
+              "select_db": 20 * math.log10(rises["half"] / off_band)}
+    return result | {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
 
 
 def dynamic_range(folder):

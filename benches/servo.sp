@@ -1,6 +1,5 @@
 servo: DC servo of the rectifier, response to a 5 mV step at bp
 .include $ROOT/benches/stimulus.inc
-.param vstep = 5m
 
 * SUPPLY AND BENCH BIAS
 Vdd vdd 0 {vdd}
@@ -21,7 +20,7 @@ XMb6 pstack pstack vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
 
 * LEVELS AND CONTROLS
 Xvcm vcm 0 host_vcm
-Vbp bpsrc 0 pwl(0 {vcm_level} 4m {vcm_level} 4.01m {vcm_level+vstep})
+Vbp bpsrc 0 pwl(0 {vcm_level} 4m {vcm_level} 4.01m {vcm_level+5m})
 Rbp bpsrc bp 1k
 Vpd pd 0 pwl(0 {vdd} 50u {vdd} 51u 0)
 Vpdb pd_b 0 pwl(0 0 50u 0 51u {vdd})
@@ -51,20 +50,23 @@ let ix1 = 1
 let vs9 = -1
 let ix9 = 1
 let dv9 = 1
+let dv0 = 1
+let dv1 = 1
 meas tran vs0 find vsd at=3.99m
 meas tran ix0 find ix at=3.99m
+meas tran dv0 find vdiff at=3.99m
 meas tran ix1 find ix at=4.03m
+meas tran dv1 find vdiff at=4.03m
 meas tran vs9 find vsd at=8.99m
 meas tran ix9 avg ix from=8.8m to=8.99m
 meas tran dv9 avg vdiff from=8.8m to=8.99m
-if vs0 < 0 or vs9 < 0 or ix0 = 1 or ix1 = 1 or ix9 = 1 or dv9 = 1
+if vs0 < 0 or vs9 < 0 or ix0 = 1 or ix1 = 1 or ix9 = 1 or dv9 = 1 or dv0 = 1 or dv1 = 1
   echo "servo: a sample before the step or at the end failed"
   quit 1
 end
 
 * GR FROM THE FIRST RESPONSE
-* vs moves by well under 1% of the step in the first 30 us, so the current change gives Gr.
-let gr = (ix1 - ix0)/5m
+let gr = (ix1 - ix0)/(dv1 - dv0)
 if abs(gr) < 10n
   echo "servo: no response of the Gr current to the step"
   quit 1

@@ -1,0 +1,42 @@
+CELLS := gm_dd bias rect follower dig_buf
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlists rtl test check channel-typ clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; rm -f $@; exit 1)
+
+# LOGIC
+rtl: build/rtl/wake_seq.vvp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s wake_seq -o $@ $<
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+channel-typ: all
+	signoff sim signoff/dorvox.toml channel --corner typ
+
+clean:
+	rm -rf build

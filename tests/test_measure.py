@@ -1,0 +1,172 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+
+def write_wrdata(path, time, **columns):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# WAVEFORM FILES
+
+def test_wrdata_reads_named_columns(tmp_path):
+    write_wrdata(tmp_path / "w.txt", np.array([0.0, 1.0]), envelope=np.array([2.0, 3.0]))
+    time, columns = measure.read_wrdata(tmp_path / "w.txt", ["envelope"])
+    assert list(time) == [0.0, 1.0] and list(columns["envelope"]) == [2.0, 3.0]
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["envelope"])
+
+
+def test_wrdata_garbled_fails(tmp_path):
+    (tmp_path / "w.txt").write_text("time envelope\n0 1\n1 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "w.txt", ["envelope"])
+
+
+def test_wrdata_missing_column_fails(tmp_path):
+    write_wrdata(tmp_path / "w.txt", np.array([0.0, 1.0]), other=np.array([2.0, 3.0]))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "w.txt", ["envelope"])
+
+
+# WINDOWS
+
+def test_window_mean_of_a_ramp():
+    time = np.array([0.0, 0.3, 1.0])
+    assert measure.window_mean(time, time, 0.2, 0.6) == pytest.approx(0.4)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(MeasureError):
+        measure.window_mean(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, 1.5)
+
+
+def exponential_rise(tau, settled=10e-3, enable=1e-3, stop=9e-3):
+    time = np.linspace(0, stop, 90001)
+    rise = np.where(time > enable, settled * (1 - np.exp(-(time - enable) / tau)), 0.0)
+    return time, rise
+
+
+def expected_wake(tau, window=250e-6, tolerance=0.03):
+    # window k holds the mean of R (1 - exp(-t/tau)); its shortfall is tau/W exp(-kW/tau)(1 - exp(-W/tau))
+    k = 0
+    while tau / window * math.exp(-k * window / tau) * (1 - math.exp(-window / tau)) > tolerance:
+        k += 1
+    return (k + 1) * window
+
+
+@pytest.mark.parametrize("tau", [0.3e-3, 0.6e-3])
+def test_wake_time_of_a_known_rc_envelope(tau):
+    time, rise = exponential_rise(tau)
+    wake = measure.wake_time(time, rise, 1e-3, 8e-3, 9e-3)
+    assert wake == pytest.approx(expected_wake(tau), abs=1e-9)
+
+
+def test_wake_time_doubles_with_the_time_constant():
+    short = measure.wake_time(*exponential_rise(0.3e-3), 1e-3, 8e-3, 9e-3)
+    long = measure.wake_time(*exponential_rise(0.6e-3), 1e-3, 8e-3, 9e-3)
+    assert 1.6 < long / short < 2.4
+
+
+def test_wake_time_with_the_tone_off_fails():
+    time = np.linspace(0, 9e-3, 9001)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, 1e-6 * np.sin(2 * np.pi * 2e3 * time), 1e-3, 8e-3, 9e-3)
+
+
+def test_wake_time_of_a_falling_envelope_fails():
+    time, rise = exponential_rise(0.3e-3)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, -rise, 1e-3, 8e-3, 9e-3)
+
+
+def test_wake_time_of_an_envelope_still_rising_fails():
+    time, rise = exponential_rise(20e-3)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, rise, 1e-3, 8e-3, 9e-3)
+
+
+def test_settle_time_of_a_decay():
+    time = np.linspace(0, 5e-3, 50001)
+    value = 1.0 + 0.5 * np.exp(-time / 0.5e-3)
+    settle, final = measure.settle_time(time, value, 0.0, 4e-3, 5e-3, 0.05)
+    assert settle == pytest.approx(0.5e-3 * math.log(10), rel=1e-3)
+    assert final == pytest.approx(1.0, abs=1e-3)
+
+
+# SPECTRA
+
+@pytest.mark.parametrize("third", [0.01, 0.02])
+def test_thd_of_a_known_third_harmonic(third):
+    frequency = 2e3
+    time = np.linspace(0, 3e-3, 30001)
+    value = 0.05 * np.sin(2 * np.pi * frequency * time) + third * 0.05 * np.sin(6 * np.pi * frequency * time + 0.3)
+    amplitudes = measure.harmonics(time, value, frequency, 1e-3, 4)
+    assert amplitudes[0] == pytest.approx(0.05, rel=1e-3)
+    assert measure.thd(amplitudes) == pytest.approx(third, rel=1e-2)
+
+
+def test_level_at_in_either_order():
+    inputs = np.array([0.01, 0.02, 0.03, 0.05, 0.07])
+    distortions = 0.01 * (inputs / 0.04) ** 2
+    level, reached = measure.level_at(inputs, distortions)
+    assert reached and level == pytest.approx(0.04, rel=1e-6)
+    level, reached = measure.level_at(inputs[::-1], distortions[::-1])
+    assert reached and level == pytest.approx(0.04, rel=1e-6)
+
+
+def test_level_never_reached_is_a_bound():
+    level, reached = measure.level_at([0.01, 0.1], [0.001, 0.005])
+    assert not reached and level == 0.1
+
+
+def test_level_above_target_at_once_fails():
+    with pytest.raises(MeasureError):
+        measure.level_at([0.01, 0.1], [0.02, 0.05])
+
+
+# BENCHES
+
+def channel_folder(tmp_path, rises):
+    segment, first_end = 4e-3, 5e-3
+    time = np.linspace(0, first_end + 4 * segment, 21001)
+    envelope = np.full_like(time, 0.2)
+    for index, rise in enumerate(rises):
+        envelope[time > first_end + index * segment] = 0.2 + rise
+    write_wrdata(tmp_path / "channel.txt", time, envelope=envelope)
+    (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("low, high", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_channel_takes_the_larger_off_band_rise(tmp_path, low, high):
+    figures = measure.channel(channel_folder(tmp_path, [1e-3, 10e-3, low, high]))
+    assert figures["track_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["select_db"] == pytest.approx(20 * math.log10(10 / 2), abs=0.01)
+
+
+def test_channel_with_swapped_segments_fails_its_rise(tmp_path):
+    figures = measure.channel(channel_folder(tmp_path, [10e-3, 1e-3, 2e-3, 1e-3]))
+    assert figures["track_db"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_channel_without_a_rise_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.channel(channel_folder(tmp_path, [0.0, 0.0, 0.0, 0.0]))
+
+
+def test_channel_with_a_garbled_log_fails(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3])
+    (folder / "run.log").write_text("segment_s = 0.004\nfirst_segment_end_s = five\n")
+    with pytest.raises(MeasureError):
+        measure.channel(folder)
