@@ -34,8 +34,8 @@ let vt = v(thermal)
 let tail_sink = @n.xbp.xg1a.xm6.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm6.nsg13_lv_nmos[vdss]
 let tail_cascode = @n.xbp.xg1a.xm5.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm5.nsg13_lv_nmos[vdss]
 let mirror_p = @n.xbp.xg1a.xm10.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm10.nsg13_lv_pmos[vdss]
-let mirror_n = @n.xbp.xg1a.xm16.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm16.nsg13_lv_nmos[vdss]
-let mirror_n_low = @n.xbp.xg1a.xm14.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm14.nsg13_lv_nmos[vdss]
+let mirror_n = @n.xbp.xg1a.xm16a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm16a.nsg13_lv_nmos[vdss]
+let mirror_n_low = @n.xbp.xg1a.xm14a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm14a.nsg13_lv_nmos[vdss]
 
 * FOLLOWER
 let follower_sink = @n.xfollower.xms1.nsg13_lv_nmos[vds] - @n.xfollower.xms1.nsg13_lv_nmos[vdss]

@@ -11,7 +11,7 @@ T {MIRRORS} 0 -620 0 0 0.3 0.3 {}
 T {1 um fingers at IC near 0.01; both drains sit on matched diodes, so DIBL leaves the pair symmetric} 0 -300 0 0 0.2 0.2 {}
 T {5 fingers of 1.1 um against the pair's 8 of 1 um: m = 0.5 in effect, since at VDS near 0 the diffusor lacks the pair's DIBL} 360 -280 0 0 0.2 0.2 {}
 T {unit sink and cascode of the bias lines, 5 nA each} 0 280 0 0 0.2 0.2 {}
-T {NMOS mirror as stacked diodes: at hot fast corners its VGS is under 4 Vt, and the stack gives the copy the diode's own VDS} 600 -700 0 0 0.2 0.2 {}
+T {NMOS mirror: stacked diodes, so the copy sees the diode's own VDS; each device two W0.5/L10 in series, so VGS stays near 3.5 Vt at ff and 70 C} 600 -700 0 0 0.2 0.2 {}
 T {large gate area for flicker noise; diode nodes well under 1 pF (R6)} 0 -660 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -470 0 0 {name=p2 lab=inn}
@@ -80,26 +80,46 @@ C {lab_pin.sym} 780 -510 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 740 -480 0 0 {name=l46 lab=d2}
 C {lab_pin.sym} 780 -450 0 1 {name=l47 lab=z}
 C {lab_pin.sym} 780 -480 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -360 0 0 {name=M13 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -390 0 1 {name=l49 lab=d3}
-C {lab_pin.sym} 740 -360 0 0 {name=l50 lab=d3}
-C {lab_pin.sym} 780 -330 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 780 -360 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -360 0 0 {name=M14 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -390 0 1 {name=l53 lab=y4}
-C {lab_pin.sym} 180 -360 0 0 {name=l54 lab=d3}
-C {lab_pin.sym} 220 -330 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 220 -360 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -260 0 0 {name=M15 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -290 0 1 {name=l69 lab=z}
-C {lab_pin.sym} 740 -260 0 0 {name=l70 lab=z}
-C {lab_pin.sym} 780 -230 0 1 {name=l71 lab=d3}
-C {lab_pin.sym} 780 -260 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M16 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -290 0 1 {name=l73 lab=out}
-C {lab_pin.sym} 180 -260 0 0 {name=l74 lab=z}
-C {lab_pin.sym} 220 -230 0 1 {name=l75 lab=y4}
-C {lab_pin.sym} 220 -260 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=M13a l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 1 {name=l100 lab=d3}
+C {lab_pin.sym} 980 -300 0 0 {name=l101 lab=d3}
+C {lab_pin.sym} 1020 -270 0 1 {name=l102 lab=n13}
+C {lab_pin.sym} 1020 -300 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M13b l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l104 lab=n13}
+C {lab_pin.sym} 980 -200 0 0 {name=l105 lab=d3}
+C {lab_pin.sym} 1020 -170 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1020 -200 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -300 0 0 {name=M15a l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -330 0 1 {name=l108 lab=z}
+C {lab_pin.sym} 1100 -300 0 0 {name=l109 lab=z}
+C {lab_pin.sym} 1140 -270 0 1 {name=l110 lab=n15}
+C {lab_pin.sym} 1140 -300 0 1 {name=l111 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -200 0 0 {name=M15b l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -230 0 1 {name=l112 lab=n15}
+C {lab_pin.sym} 1100 -200 0 0 {name=l113 lab=z}
+C {lab_pin.sym} 1140 -170 0 1 {name=l114 lab=d3}
+C {lab_pin.sym} 1140 -200 0 1 {name=l115 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -300 0 0 {name=M14a l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -330 0 1 {name=l116 lab=y4}
+C {lab_pin.sym} 1220 -300 0 0 {name=l117 lab=d3}
+C {lab_pin.sym} 1260 -270 0 1 {name=l118 lab=n14}
+C {lab_pin.sym} 1260 -300 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -200 0 0 {name=M14b l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -230 0 1 {name=l120 lab=n14}
+C {lab_pin.sym} 1220 -200 0 0 {name=l121 lab=d3}
+C {lab_pin.sym} 1260 -170 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 1260 -200 0 1 {name=l123 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -300 0 0 {name=M16a l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -330 0 1 {name=l124 lab=out}
+C {lab_pin.sym} 1340 -300 0 0 {name=l125 lab=z}
+C {lab_pin.sym} 1380 -270 0 1 {name=l126 lab=n16}
+C {lab_pin.sym} 1380 -300 0 1 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -200 0 0 {name=M16b l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -230 0 1 {name=l128 lab=n16}
+C {lab_pin.sym} 1340 -200 0 0 {name=l129 lab=z}
+C {lab_pin.sym} 1380 -170 0 1 {name=l130 lab=y4}
+C {lab_pin.sym} 1380 -200 0 1 {name=l131 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 940 -480 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 940 -510 0 1 {name=l57 lab=d1}
 C {lab_pin.sym} 940 -450 0 1 {name=l58 lab=vss}
