@@ -74,9 +74,10 @@ def wake_time(time, rise, enable, settle_start, settle_stop, window=250e-6, tole
 
 
 def settle_time(time, value, start, final_start, final_stop, tolerance):
-    """Time after start at which the waveform last leaves the band of the tolerance around its final mean."""
+    """Time after start at which the waveform last leaves the band of the tolerance around its mean over
+    [final_start, final_stop]; what follows final_stop is not looked at."""
     final = window_mean(time, value, final_start, final_stop)
-    late = time >= start
+    late = (time >= start) & (time <= final_stop)
     outside = late & (np.abs(value - final) > tolerance)
     if not np.any(late):
         raise MeasureError("no samples after the start")

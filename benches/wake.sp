@@ -7,6 +7,7 @@ wake: wake-up from power-down with a tone at half full scale, and active power
 .param enable_at = 1m
 .param tone_stop = 9m
 .param stop_at = 13m
+.param state_start = {vcm_level}
 .csparam enable_at = {enable_at}
 .csparam tone_stop = {tone_stop}
 .csparam stop_at = {stop_at}
@@ -25,6 +26,10 @@ Rrst rst_raw rst_n 1k
 * TONE, on before the enable edge and off for the baseline
 Btone src vcm V = {fs/2}*sin(2*pi*tone_hz*time)*u(tone_stop - time)
 Xmic src in 0 mic
+
+* STATE NODES AT THE START, at vcm unless a run sets them to a rail
+.ic v(xdut.lp)={state_start} v(xdut.bp)={state_start} v(xdut.xbp.b)={state_start}
++ v(xdut.envc)={state_start} v(xdut.vs)={state_start}
 
 * CHANNEL AND SAMPLING LOADS
 Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel

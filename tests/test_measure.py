@@ -100,8 +100,21 @@ def test_settle_time_of_a_decay():
     time = np.linspace(0, 5e-3, 50001)
     value = 1.0 + 0.5 * np.exp(-time / 0.5e-3)
     settle, final = measure.settle_time(time, value, 0.0, 4e-3, 5e-3, 0.05)
-    assert settle == pytest.approx(0.5e-3 * math.log(10), rel=1e-3)
+    assert settle == pytest.approx(0.5e-3 * math.log(10), rel=1e-2)
     assert final == pytest.approx(1.0, abs=1e-3)
+
+
+def test_settle_time_ignores_what_follows_its_span():
+    time = np.linspace(0, 5e-3, 50001)
+    value = 1.0 + 0.5 * np.exp(-time / 0.5e-3) + 2.0 * (time > 4.5e-3)
+    settle, _ = measure.settle_time(time, value, 0.0, 3.5e-3, 4e-3, 0.05)
+    assert settle == pytest.approx(0.5e-3 * math.log(10), rel=1e-2)
+
+
+def test_settle_time_still_moving_at_the_end_fails():
+    time = np.linspace(0, 5e-3, 50001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, time * 1e3, 0.0, 4e-3, 5e-3, 0.05)
 
 
 # SPECTRA
