@@ -9,7 +9,7 @@ T {DIFFUSORS} 360 -260 0 0 0.3 0.3 {}
 T {TAIL SINKS} 0 60 0 0 0.3 0.3 {}
 T {MIRRORS} 0 -620 0 0 0.3 0.3 {}
 T {1 um fingers at IC near 0.01; both drains sit on matched diodes, so DIBL leaves the pair symmetric} 0 -300 0 0 0.2 0.2 {}
-T {5 fingers of 1.1 um against the pair's 8 of 1 um: m = 0.5 in effect, since at VDS near 0 the diffusor lacks the pair's DIBL} 360 -280 0 0 0.2 0.2 {}
+T {5 fingers of 1.06 um against the pair's 8 of 1 um: m = 0.5 in effect, since at VDS near 0 the diffusor lacks the pair's DIBL; set between the slow_cold 1% THD input and the fast_hot linear range} 360 -280 0 0 0.2 0.2 {}
 T {unit sink and cascode of the bias lines, 5 nA each} 0 280 0 0 0.2 0.2 {}
 T {NMOS mirror: stacked diodes, so the copy sees the diode's own VDS; each device two W0.5/L10 in series, so VGS stays near 3.5 Vt at ff and 70 C} 600 -700 0 0 0.2 0.2 {}
 T {large gate area for flicker noise; diode nodes well under 1 pF (R6)} 0 -660 0 0 0.2 0.2 {}
@@ -30,12 +30,12 @@ C {lab_pin.sym} 620 -210 0 1 {name=l5 lab=d2}
 C {lab_pin.sym} 580 -180 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 620 -150 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 620 -180 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=2u w=5.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=2u w=5.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -210 0 1 {name=l9 lab=s1}
 C {lab_pin.sym} 340 -180 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 380 -150 0 1 {name=l11 lab=s2}
 C {lab_pin.sym} 380 -180 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=2u w=5.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=2u w=5.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -210 0 1 {name=l13 lab=s2}
 C {lab_pin.sym} 460 -180 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 500 -150 0 1 {name=l15 lab=s1}
