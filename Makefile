@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test check channel-typ clean
+.PHONY: all netlists rtl test check channel-typ long-runs wake-rails wake-long-sleep plots clean
 
 all: netlists rtl
 
@@ -37,6 +37,21 @@ check: all test
 
 channel-typ: all
 	signoff sim signoff/dorvox.toml channel --corner typ
+
+# LONG RUNS, outside CI; their results are recorded in doc/long_runs.md
+long-runs: wake-rails wake-long-sleep
+
+wake-rails: all
+	signoff sim signoff/dorvox.toml wake --corner typ,slow_cold,fast_hot --at state_start=0
+	signoff sim signoff/dorvox.toml wake --corner typ --at state_start=1.2
+	signoff sim signoff/dorvox.toml wake --corner slow_cold --at state_start=1.08
+	signoff sim signoff/dorvox.toml wake --corner fast_hot --at state_start=1.32
+
+wake-long-sleep: all
+	signoff sim signoff/dorvox.toml wake --corner fast_hot --at enable_at=100m --at tone_stop=108m --at stop_at=112m
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -48,11 +48,11 @@ meas tran bp_offset avg v(xdut.bp) from=4m to=5m
 meas tran vcm_level avg v(vcm) from=4m to=5m
 meas tran servo_error avg v(xdut.vs) from=4m to=5m
 let bp_offset_mv = (bp_offset - vcm_level)*1000
-let servo_residual_mv = (bp_offset - servo_error)*1000
+let bp_minus_vs_mv = (bp_offset - servo_error)*1000
 let envelope = v(env) - v(env_ref)
 wrdata channel.txt envelope
 echo "bp_offset_mv = $&bp_offset_mv"
-echo "servo_residual_mv = $&servo_residual_mv"
+echo "bp_minus_vs_mv = $&bp_minus_vs_mv"
 echo "first_segment_end_s = $&first_end"
 echo "segment_s = $&segment"
 .endc

@@ -28,6 +28,9 @@ ac dec 200 200 20k
 let h = abs(v(bp))
 let hb = abs(v(bp)/v(lp))
 let f = real(frequency)
+set wr_singlescale
+set wr_vecnames
+wrdata channel_ac.txt h hb
 
 * peak of in to bp
 let k = 0

@@ -32,6 +32,8 @@ while k < npts
   let gm[k] = real(i(Vout))
   let k = k + 1
 end
+set wr_vecnames
+wrdata gm_linear.txt vd gm
 let k0 = (npts - 1)/2
 let gm0 = gm[k0]
 let dev = abs(gm/gm0 - 1)

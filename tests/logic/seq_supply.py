@@ -4,49 +4,88 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import nullcontext
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 NETLIST = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "wake_seq" / "base" / "6_final.v"
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+SCHEMATICS = ROOT / "build" / "xschem"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CORNERS = {
-    "typ": ("mos_tt", 1.2, 27),
-    "slow_cold": ("mos_ss", 1.08, 0),
-    "fast_hot": ("mos_ff", 1.32, 70),
+    "typ": ("mos_tt", "cap_typ", 1.2, 27),
+    "slow_cold": ("mos_ss", "cap_wcs", 1.08, 0),
+    "fast_hot": ("mos_ff", "cap_bcs", 1.32, 70),
 }
 PERIOD = 30.5176e-6
+EN_EDGE = 0.2e-3 + 0.33 * PERIOD
+READY_LIMIT = 4e-3
 
-DECK = """wake_seq routed netlist, supply current
-.lib cornerMOSlv.lib {models}
+# The routed sequencer sits on vddl and sees en_core as its en. Its outputs
+# are renamed so that the isolation buffers can take the channel names.
+RENAMED = {"en": "en_core", "pd_b": "pd_b_seq", "boost": "boost_seq", "ready": "ready_seq"}
+
+DECK = """wake_seq routed netlist behind seq_power, {case}
+.lib cornerMOSlv.lib {mos}
+.lib cornerCAP.lib {cap}
 .temp {temp}
 .include {cells}
+.include {schematics}/seq_power.spice
+.include {schematics}/iso_buf.spice
 {instances}
 
+* SUPPLY AND HOST
 vsupply vdd 0 {vdd}
+viso vdd vdd_iso 0
 vclk clk_source 0 pulse(0 {vdd} 10u 100n 100n {half} {period})
 rclk clk_source clk 1k
-ven en_source 0 0
+ven en_source 0 {en}
 ren en_source en 1k
 vrst rst_source 0 pwl(0 0 5u 0 5.1u {vdd})
 rrst rst_source rst_n 1k
-cpd_b pd_b 0 10f
-cboost boost 0 10f
-cready ready 0 10f
+
+* POWER GATE AND ISOLATION
+Xpower en vddl en_core vdd 0 seq_power
+Xpd_b pd_b_seq en pd_b pd vdd_iso 0 iso_buf
+Xboost boost_seq en boost boost_b vdd_iso 0 iso_buf
+Xready ready_seq en ready ready_b vdd_iso 0 iso_buf
+cpd_b pd_b 0 300f
+cpd pd 0 300f
+cboost boost 0 300f
+cboost_b boost_b 0 300f
+cready ready 0 100f
 
 * rshunt gets the transient past the release edge at slow_cold, where it
-* stopped with 'timestep too small'. It adds well under 1 nA of supply current.
+* stopped with 'timestep too small'. It adds a few pA in power-down, where
+* nearly every node of the vddl domain sits at 0 V.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save i(vsupply) v(pd_b)
+save i(vsupply) i(viso) v(vddl) v(en_core) v(pd_b) v(boost) v(ready)
 tran 50n {stop}
-meas tran idd avg i(vsupply) from={start} to={stop}
-meas tran pd_b_level avg v(pd_b) from={start} to={stop}
+{measures}
 .endc
 .end
 """
+
+EN_LOW = """meas tran idd avg i(vsupply) from=0.1m to={stop}
+meas tran idd_iso avg i(viso) from=0.1m to={stop}
+meas tran vddl_level avg v(vddl) from=0.1m to={stop}
+meas tran pd_b_level avg v(pd_b) from=0.1m to={stop}
+meas tran ready_level avg v(ready) from=0.1m to={stop}"""
+
+WAKE = """meas tran idd avg i(vsupply) from={high_start} to={high_stop}
+meas tran t_vddl when v(vddl)={half_vdd} rise=1
+meas tran t_en_core when v(en_core)={half_vdd} rise=1
+meas tran glitch max v(pd_b) from={edge} to={quiet}
+meas tran glitch_boost max v(boost) from={edge} to={quiet}
+meas tran glitch_ready max v(ready) from={edge} to={quiet}
+meas tran t_pd_b when v(pd_b)={half_vdd} rise=1
+meas tran t_boost_on when v(boost)={half_vdd} rise=1
+meas tran t_boost_off when v(boost)={half_vdd} fall=1
+meas tran t_ready when v(ready)={half_vdd} rise=1"""
 
 
 def spice_name(net):
@@ -67,8 +106,11 @@ def instances():
     text = re.sub(r"/\*.*?\*/", "", NETLIST.read_text(), flags=re.S)
     lines = []
     for number, (cell, body) in enumerate(re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\((.*?)\);", text, re.M | re.S)):
-        connections = {pin: spice_name(net) for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body)}
-        connections.update(VDD="vdd", VSS="0")
+        connections = {}
+        for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body):
+            net = spice_name(net)
+            connections[pin] = RENAMED.get(net, net)
+        connections.update(VDD="vddl", VSS="0")
         nodes = [connections.get(pin) or f"open_{number}_{pin}" for pin in pins[cell]]
         lines.append(f"X{number} {' '.join(nodes)} {cell}")
     if len(lines) < 20:
@@ -76,35 +118,107 @@ def instances():
     return "\n".join(lines)
 
 
-def simulate(work, corner, cells):
-    models, vdd, temp = CORNERS[corner]
-    deck = work / f"supply_{corner}.sp"
-    deck.write_text(DECK.format(models=models, temp=temp, cells=CELLS, instances=cells, vdd=vdd,
-                                half=PERIOD / 2 - 100e-9, period=PERIOD, start=0.1e-3, stop=0.6e-3))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    (work / f"supply_{corner}.log").write_text(run.stdout + run.stderr)
-    idd = re.search(r"^idd\s*=\s*(\S+)", run.stdout, re.M)
-    level = re.search(r"^pd_b_level\s*=\s*(\S+)", run.stdout, re.M)
-    if run.returncode != 0 or not idd or not level:
-        sys.exit(f"seq_supply: ngspice failed at {corner}")
-    if float(level.group(1)) > vdd / 2:
-        sys.exit(f"seq_supply: pd_b is high with en low at {corner}")
-    return -float(idd.group(1)) * 1e9
+def run(work, name, deck):
+    (work / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    values = {}
+    for key, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
+        values[key] = float(number)
+    if result.returncode != 0 or "aborted" in result.stdout + result.stderr:
+        return None
+    return values
+
+
+def deck(corner, cells, case, en, stop, measures):
+    mos, cap, vdd, temp = CORNERS[corner]
+    return DECK.format(case=case, mos=mos, cap=cap, temp=temp, cells=CELLS, schematics=SCHEMATICS,
+                       instances=cells, vdd=vdd, half=PERIOD / 2 - 100e-9, period=PERIOD, en=en,
+                       stop=stop, measures=measures)
+
+
+def en_low(work, corner, cells):
+    vdd = CORNERS[corner][2]
+    stop = 0.6e-3
+    values = run(work, f"supply_{corner}_en_low", deck(corner, cells, "en low", "0", stop, EN_LOW.format(stop=stop)))
+    needed = ("idd", "idd_iso", "vddl_level", "pd_b_level", "ready_level")
+    if values is None or any(key not in values for key in needed):
+        sys.exit(f"seq_supply: ngspice failed at {corner}, en low")
+    if values["pd_b_level"] > vdd / 2 or values["ready_level"] > vdd / 2:
+        sys.exit(f"seq_supply: an output is high with en low at {corner}")
+    return values
+
+
+def wake(work, corner, cells):
+    vdd = CORNERS[corner][2]
+    stop = EN_EDGE + READY_LIMIT + 0.1e-3
+    measures = WAKE.format(high_start=EN_EDGE + 0.2e-3, high_stop=EN_EDGE + 3.5e-3, half_vdd=vdd / 2,
+                           edge=EN_EDGE, quiet=EN_EDGE + 0.8 * PERIOD)
+    en = f"pwl(0 0 {EN_EDGE} 0 {EN_EDGE + 100e-9} {vdd})"
+    values = run(work, f"supply_{corner}_wake", deck(corner, cells, "release after power-down", en, stop, measures))
+    needed = ("idd", "t_vddl", "t_en_core", "glitch", "glitch_boost", "glitch_ready",
+              "t_pd_b", "t_boost_on", "t_boost_off", "t_ready")
+    if values is None or any(key not in values for key in needed):
+        return None
+    return values
+
+
+def report(corner, low, high):
+    vdd = CORNERS[corner][2]
+    lines = [f"seq_idd_en_low_{corner}_na = {-low['idd'] * 1e9:.2f}"]
+    failures = []
+    if high is None:
+        failures.append(f"seq_supply: the release transient failed at {corner}")
+        return lines, failures
+    lines.append(f"seq_idd_en_high_{corner}_na = {-high['idd'] * 1e9:.2f}")
+    boost_cycles = (high["t_boost_off"] - high["t_boost_on"]) / PERIOD
+    details = {
+        "vddl_off_mv": low["vddl_level"] * 1e3,
+        "iso_idd_en_low_na": -low["idd_iso"] * 1e9,
+        "vddl_up_us": (high["t_vddl"] - EN_EDGE) * 1e6,
+        "en_core_us": (high["t_en_core"] - EN_EDGE) * 1e6,
+        "pd_b_us": (high["t_pd_b"] - EN_EDGE) * 1e6,
+        "boost_cycles": boost_cycles,
+        "ready_ms": (high["t_ready"] - EN_EDGE) * 1e3,
+    }
+    lines += [f"seq_{key}_{corner} = {value:.3f}" for key, value in details.items()]
+    if max(high["glitch"], high["glitch_boost"], high["glitch_ready"]) > vdd / 4:
+        failures.append(f"seq_supply: an output moved during the vddl ramp at {corner}")
+    if high["t_en_core"] <= high["t_vddl"]:
+        failures.append(f"seq_supply: en_core rose before vddl at {corner}")
+    if round(boost_cycles) != 2 or abs(boost_cycles - 2) > 0.05:
+        failures.append(f"seq_supply: boost lasted {boost_cycles:.2f} cycles at {corner}")
+    if high["t_ready"] - EN_EDGE > READY_LIMIT:
+        failures.append(f"seq_supply: ready came later than 4 ms at {corner}")
+    return lines, failures
 
 
 def main():
     if not NETLIST.exists():
-        sys.exit(f"seq_supply: no routed netlist, run flow/run_flow.py first")
+        sys.exit("seq_supply: no routed netlist, run flow/run_flow.py first")
+    for cell in ("seq_power", "iso_buf"):
+        if not (SCHEMATICS / f"{cell}.spice").exists():
+            sys.exit(f"seq_supply: no netlist of {cell}, netlist the xschem cells first")
     cells = instances()
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit = PDK / "libs.tech" / "ngspice" / ".spiceinit"
     given = os.environ.get("SIGNOFF_DIR")
+    failures = []
     with nullcontext(given) if given else tempfile.TemporaryDirectory() as folder:
         work = Path(folder)
         (work / ".spiceinit").write_text(spiceinit.read_text())
         corners = sys.argv[1:] or list(CORNERS)
-        for corner in corners:
-            print(f"seq_idd_en_low_{corner}_na = {simulate(work, corner, cells):.2f}", flush=True)
+
+        # Two ngspice runs at a time, the en-low and the release deck of one corner
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for corner in corners:
+                low = pool.submit(en_low, work, corner, cells)
+                high = pool.submit(wake, work, corner, cells)
+                lines, found = report(corner, low.result(), high.result())
+                print("\n".join(lines), flush=True)
+                failures += found
+    if failures:
+        sys.exit("\n".join(failures))
 
 
 if __name__ == "__main__":

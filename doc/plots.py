@@ -1,0 +1,71 @@
+"""Datasheet plots from the runs of `signoff run signoff/dorvox.toml` (build/signoff/dorvox/spec).
+
+Writes doc/plots/*.png; the PNG files in the repository were made by this script."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "signoff" / "dorvox" / "spec"
+OUT = ROOT / "doc" / "plots"
+CORNERS = ["typ", "slow_cold", "fast_hot"]
+
+
+def columns(path):
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    return {name: table[:, index] for index, name in enumerate(header) if name != "yes"}
+
+
+def response():
+    figure, axes = plt.subplots(figsize=(5.5, 3.5))
+    for corner in CORNERS:
+        data = columns(RUNS / "channel_ac" / corner / "channel_ac.txt")
+        axes.semilogx(data["frequency"], 20 * np.log10(data["h"]), label=corner)
+    axes.set(xlabel="frequency (Hz)", ylabel="bp / in (dB)", ylim=(-40, 5))
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "response.png", dpi=110)
+
+
+def transconductance():
+    figure, axes = plt.subplots(figsize=(5.5, 3.5))
+    for corner in CORNERS:
+        data = columns(RUNS / "gm_linear" / corner / "gm_linear.txt")
+        middle = len(data["gm"]) // 2
+        axes.plot(data["vd"] * 1e3, data["gm"] / data["gm"][middle], label=corner)
+    axes.axhspan(0.99, 1.01, color="grey", alpha=0.2)
+    axes.set(xlabel="differential input (mV)", ylabel="gm / gm(0)", ylim=(0.9, 1.05))
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "gm.png", dpi=110)
+
+
+def wake():
+    data = columns(RUNS / "wake" / "typ" / "wake.txt")
+    figure, axes = plt.subplots(figsize=(5.5, 3.5))
+    axes.plot(data["time"] * 1e3, data["envelope"] * 1e3, label="env - env_ref")
+    axes.plot(data["time"] * 1e3, data["ready"] / data["ready"].max() * data["envelope"].max() * 1e3, label="ready (scaled)")
+    axes.set(xlabel="time (ms)", ylabel="mV")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "wake.png", dpi=110)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    for plot in (response, transconductance, wake):
+        try:
+            plot()
+        except OSError as error:
+            sys.exit(f"plots: {error}")
