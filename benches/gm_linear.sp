@@ -70,5 +70,12 @@ let gm0_ns = gm0*1e9
 let linear_range_mv = (vhi - vlo)*1000
 echo "gm0_ns = $&gm0_ns"
 echo "linear_range_mv = $&linear_range_mv"
+
+* PHASE AT 2 kHz, the mirrors' lag in every integrator
+alter Vdiff dc = 0
+ac lin 1 2k 2k
+let gm_phase_deg = 180/pi*ph(i(Vout))
+
+echo "gm_phase_deg = $&gm_phase_deg"
 .endc
 .end

@@ -41,12 +41,14 @@ stands in ``signoff/pending``.
      - medium
      - The mirror and the split tails add to the pair's 2qIb, so the noise exceeds the first budget.
      - Noise from .noise with flicker, large mirror devices, THD search to 100 mV peak.
-     - ``dynamic_range`` at three corners and on 10 mismatch samples; row thd_full_scale.
+     - ``dynamic_range`` at three corners and on 10 mismatch samples; row thd_full_scale. The noise is
+       integrated from .noise with flicker; contributions by device are not printed yet.
    * - R6
      - medium
      - A mirror pole of a few pF adds lag in every integrator and lifts Q above 4.
      - Mirror nodes well under 1 pF, Q trimmed by Ca/Cb from the simulated bp_q.
-     - ``channel_ac`` prints bp_q at every corner (row stability).
+     - ``gm_linear`` prints gm_phase_deg, the phase of one cell's Gm at 2 kHz (-1.3 to -1.4 degrees);
+       ``channel_ac`` prints bp_q at every corner (row stability).
    * - R7
      - medium
      - A model that returns the band-pass f0 starts 3% away from the in-to-bp peak.
@@ -67,7 +69,8 @@ stands in ``signoff/pending``.
      - low
      - A 0.25 mV DC step moves the output by 22 pA, so solver tolerance can fake a 1% change of gm.
      - gm from .ac at each DC point of the sweep.
-     - ``gm_linear``.
+     - ``gm_linear``. Run once by hand with s1 and s2 joined and the diffusors removed: 12.65 mV at typ,
+       against 12.46 mV from equation (2) with the kappa of 0.826 that the same run's Gm gives.
    * - R11
      - low
      - A threshold difference between a diffusor and an input device moves the effective m.

@@ -28,6 +28,12 @@ more, and `channel_ac` at fast_hot found f0 at 1.29 kHz with a Q near 1. The fix
 the mirror's input and gives the output device a cascode on that stacked gate, so the copy sees exactly the
 diode's own VDS. f0 at fast_hot then came back within 2% of its expected value.
 
+The stack was not enough. With W2/L8 devices the upper diode of the stack still ran at 1.7 Vt of VDS, so the
+copy carried 11% more than the diode and every gm_dd had 6.5 mV of offset at fast_hot (`gm_linear` with an
+operating point at zero input). The offset cost THD, and `dynamic_range` found the 1% THD input at 37.7 mV at
+fast_hot, under FS. Each mirror device is now a series pair of W0.5/L10 devices, whose VGS stays near 3.5 Vt at
+ff and 70 C. The offset fell to 0.37 mV and the 1% THD input at fast_hot rose to 63.7 mV.
+
 ## Noise put the dynamic range under 44 dB
 
 With one gm_dd for each Gm, `dynamic_range` at typ gave 181 uV input-referred and 43.8 dB. The symmetric
@@ -40,3 +46,40 @@ and 46.9 dB at typ.
 The first clamps were long-L NMOS switches (W0.5 L4) with their gate on pd. In the kit's model an NMOS gate
 at 1.32 V and 70 C tunnels about 4 nA/um2, so five clamps would have drawn tens of nA from the pd buffer.
 The clamps of lp1 and bp2 are now W0.3 L0.5 devices.
+
+## The 1% THD input fell under FS at slow_cold
+
+With diffusors of 5.5 um the linear range was 47 mV at slow_cold, and `dynamic_range` put the 1% THD input at
+39.2 mV. G1 sees lp - b, whose amplitude at f0 is sqrt(1 + Q^2) times lp in this loop, so the linear range of one
+cell sets the THD input of the channel. A diffusor width of 5.3 um moves the hump of gm towards slow_cold (53.3 mV,
+THD input 41.1 mV) at the cost of fast_hot (37.4 mV, still above 35 mV). The margin at fast_hot is small, and the
+extracted core must be checked against it.
+
+## The standard-cell sequencer leaks far more than the channel
+
+The routed wake sequencer, simulated with the kit's cell SPICE (`seq_flow`), draws 67 nA at typ and 567 nA at
+fast_hot with en low and the clock gated, against a power-down limit of 15 nA for the whole channel. Gating the
+clock did not help, because the current is the leakage of some 25 cells. Since a low en clears every flip-flop,
+the sequencer need not be powered while en is low; a header with isolation of its outputs is the fix under way,
+and the rows stay pending until it is built.
+
+## Saturation margins at slow_cold (attempt 1)
+
+`margins` at slow_cold gives 3.05 Vt of VDS - VDSsat for the follower's unit sink and 3.11 Vt for a gm_dd tail
+sink, against the 4 Vt that the plan asks for. The sinks sit at the VDS that the bias block's diode replica
+gives them, and the model's VDSsat in weak inversion is about 4.2 Vt. Raising ncas gives the sinks more VDS, but
+the bias diode then no longer matches them, and at fast_hot, where the diode runs at 2 Vt, the unit current rose
+by up to 17% in a trial with longer ncas diodes. The row stays pending.
+
+## The bias mirror at fast_hot
+
+At ff and 70 C the input diodes of the bias block run at 2.1 Vt of VDS, so the unit current is 7% high there
+(10% for the PMOS units). The centre frequency at fast_hot carries this error (2357 Hz). A level-shifted input,
+which would give the diode the sinks' own VDS, is not built.
+
+## The rectifier's operating point does not converge in .op
+
+With rect in the circuit, ngspice's operating point fails and falls back to a transient, and at slow_cold that
+transient stopped with ncas and the path nodes near 0 V. The channel benches start from power-down, where the
+fallback settles (signoff notes it), and the margins bench holds Gr's output with a source in place of rect, so
+rect's own margins are not in it.

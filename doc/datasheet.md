@@ -1,0 +1,79 @@
+# Dorvox cochlear channel: datasheet
+
+Dorvox turns a microphone signal into the envelope of its 2 kHz band for an always-on keyword-spotting
+accelerator. It runs on IHP SG13G2 sg13_lv devices from 1.08 to 1.32 V and 0 to 70 C. Figures are from the
+schematic with estimated wire loads, in the sign-off run named in the README, unless a line says otherwise.
+
+## Operation
+
+The host holds vcm at 0.6 V and sinks nothing from it in normal use. The channel sinks the 10 nA PTAT reference at
+iref. With en and rst_n high, the sequencer releases power-down at the second clock edge, boosts the bias lines
+for two clock periods and raises ready 120 clock periods after the en edge (3.63 to 3.66 ms, 3.69 ms after a
+metastable first stage). The envelope is read as env - env_ref. Both outputs drive 1 pF sampling loads.
+
+For a 2 kHz tone of amplitude A at the input, env - env_ref rises above its silent level by about
+(2/pi) x 0.78 A, where 0.78 is the in-to-bp gain at the peak (8.9 mV at FS/2 at typ). Full scale FS is 40 mV peak.
+
+| pin | direction | description |
+|---|---|---|
+| in | input | microphone signal, DC at vcm |
+| vcm | input | 0.6 V reference from the host |
+| iref | input | 10 nA PTAT at 27 C, sunk |
+| en | input | high to run; a low level of any length restarts the whole wake-up |
+| rst_n | input | low clears the sequencer |
+| clk | input | 32.768 kHz |
+| env, env_ref | output | envelope and its baseline, 1 pF loads |
+| ready | output | high once the envelope is valid |
+| vdd, vss | supply | 1.2 V nominal |
+
+## Characteristics
+
+| parameter | typ | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| centre frequency, in to bp | 2004 | 1862 | 2357 | Hz |
+| band-pass Q (bp over lp) | 1.99 | 1.98 | 1.93 | |
+| gm_dd linear range (gm within 1%) | 74.2 | 53.3 | 37.4 | mV |
+| gm_dd zero-input Gm | 100.7 | 102.7 | 108.5 | nS |
+| input-referred noise, 100 Hz to 10 kHz | 127.7 | 120.2 | 174.1 | uV rms |
+| 2 kHz input at 1% THD at bp | 44.4 | 41.1 | 64.1 | mV peak |
+| dynamic range | 47.8 | 47.4 | 48.4 | dB |
+| envelope tracking, FS/2 over FS/20 | 19.9 | 20.1 | 21.6 | dB |
+| selectivity, 2 kHz over 500 Hz or 8 kHz | 16.5 | 14.9 | 18.5 | dB |
+| wake-up (3% of the settled rise) | 2.0 | 2.0 | 1.5 | ms |
+| active power with a tone at FS/2 | 0.37 | 0.30 | 0.52 | uW |
+| power-down supply current, analog | 0.22 | 0.04 | 3.5 | nA |
+| reference current drawn in power-down | 10.0 | 9.1 | 11.4 | nA |
+| current from vcm in power-down | 3.9 | 0.3 | 65 | nA |
+| bias settling after enable or supply ramp | 0.16 | 0.16 | 0.16 | ms |
+
+The power-down and active figures exclude the wake sequencer. Its routed standard-cell netlist, simulated with
+the kit's cell SPICE, draws 67 nA at typ, 13 nA at slow_cold and 567 nA at fast_hot with en low, which breaks the
+15 nA limit; this is open (see signoff/pending). The sleep bench also prints the current that the host's vcm
+source supplies in power-down, which reaches 65 nA at fast_hot through the clamps and the drain junctions of the
+switched supply.
+
+![band-pass response](plots/response.png)
+
+![gm against the differential input](plots/gm.png)
+
+![wake-up at typ](plots/wake.png)
+
+The plots are made by doc/plots.py from the same sign-off run.
+
+## Changes from the 1.2 um original
+
+The transconductor follows "Linearized transconductors for subthreshold cochlear filter banks" (sections 2 and 3).
+
+- Supply. The channel runs on 1.2 V thin-oxide devices. Subthreshold NMOS at nA currents need under 0.15 V of VGS
+  here, so the NMOS mirror of gm_dd is built from stacked diodes and series pairs of long narrow devices, and every
+  analog block runs from a supply switched by a PMOS header.
+- Sizing m by W/L. The original set m = 0.25 by the diffusor's gate voltage, since its devices had fixed ratios.
+  Here m = 0.5 is set by finger counts of one L, and the diffusor's finger width (1.06 um against the pair's
+  1 um) makes up for the DIBL that the saturated pair has and the diffusor at VDS near 0 lacks. The pair's drains
+  sit on matched diodes, because a plain one-mirror output lost two thirds of the linear range to DIBL.
+- Flicker noise. Small devices carry large 1/f noise, so the mirror devices are 4 by 8 um (PMOS) and the noise
+  figures come from .noise with the kit's flicker model. Each Gm of the filters is two gm_dd in parallel with twice
+  the capacitance, which halves the noise power.
+- Power-down. A header cuts the analog supply, the bias lines are pulled to their rails, the reference is
+  diverted to vss, and small-area NMOS clamps hold lp, bp, b, envc and the servo capacitor at vcm, so every wake-up
+  starts from the same state.
