@@ -36,7 +36,9 @@ stands in ``signoff/pending``.
      - high
      - With vcm at 0.6 V the input pair's sources leave no room for a tail and its cascode at slow_cold.
      - vcm chosen from the slow_cold operating points; NMOS follower.
-     - ``margins`` at slow_cold (row saturation_margin).
+     - ``margins`` at slow_cold (row saturation_margin, pending at 3.05 Vt). Run by hand at vcm of 0.55, 0.6,
+       0.65 and 0.7 V: the least margin, a unit sink's, moves only from 2.7 to 3.2 Vt, the follower's cascode
+       falls under 4 Vt below 0.59 V, and the input pair's VDS at slow_cold shrinks as vcm rises, so vcm is 0.6 V.
    * - R5
      - medium
      - The mirror and the split tails add to the pair's 2qIb, so the noise exceeds the first budget.
