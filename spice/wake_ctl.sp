@@ -1,12 +1,15 @@
-* wake_ctl: wake_seq as RTL in Icarus, driving the channel through dig_buf
+* wake_ctl: wake_seq as RTL in Icarus on its gated supply, driving the channel through dig_buf
 
 .subckt wake_ctl en rst_n clk pd_b pd boost boost_b ready vdd vss vhigh=1.2
+
+* POWER GATE
+Xpower en vddl en_core vdd vss seq_power
 
 * INPUT BRIDGES
 * Both thresholds sit at one level. A band between them reads as x, and
 * Verilog takes 0->x->1 on clk as two rising edges.
 .model input_bridge adc_bridge(in_low=0.6 in_high=0.6)
-Ainputs [%vd(clk vss) %vd(en vss) %vd(rst_n vss)] [clk_d en_d rst_n_d] input_bridge
+Ainputs [%vd(clk vss) %vd(en_core vss) %vd(rst_n vss)] [clk_d en_d rst_n_d] input_bridge
 
 * SEQUENCER
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
@@ -17,9 +20,9 @@ Asequencer [clk_d en_d rst_n_d] [pd_b_d boost_d ready_d] sequencer
 + t_rise=20n t_fall=20n)
 Aoutputs [pd_b_d boost_d ready_d] [pd_b_in boost_in ready_in] output_bridge
 
-* BUFFERS
-Xpd_b pd_b_in pd_b pd vdd vss dig_buf
-Xboost boost_in boost boost_b vdd vss dig_buf
-Xready ready_in ready ready_b vdd vss dig_buf
+* ISOLATION AND BUFFERS
+Xpd_b pd_b_in en pd_b pd vdd vss dig_buf
+Xboost boost_in en boost boost_b vdd vss dig_buf
+Xready ready_in en ready ready_b vdd vss dig_buf
 
 .ends wake_ctl

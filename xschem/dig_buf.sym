@@ -11,17 +11,20 @@ L 4 -60 -40 60 -40 {}
 L 4 60 -40 60 40 {}
 L 4 60 40 -60 40 {}
 L 4 -60 40 -60 -40 {}
-L 4 -80 0 -60 0 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
 L 4 60 -20 80 -20 {}
 L 4 60 20 80 20 {}
 L 4 0 -60 0 -40 {}
 L 4 0 40 0 60 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=a dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=a dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=en dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=y dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=yb dir=out}
 B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
-T {a} -55 -6 0 0 0.2 0.2 {}
+T {a} -55 -26 0 0 0.2 0.2 {}
+T {en} -55 14 0 0 0.2 0.2 {}
 T {y} 45 -26 0 0 0.2 0.2 {}
 T {yb} 38 14 0 0 0.2 0.2 {}
 T {vdd} -10 -36 0 0 0.2 0.2 {}
