@@ -57,11 +57,13 @@ extracted core must be checked against it.
 
 ## The standard-cell sequencer leaks far more than the channel
 
-The routed wake sequencer, simulated with the kit's cell SPICE (`seq_flow`), draws 67 nA at typ and 567 nA at
+The routed wake sequencer, simulated with the kit's cell SPICE (`seq_flow`), drew 67 nA at typ and 567 nA at
 fast_hot with en low and the clock gated, against a power-down limit of 15 nA for the whole channel. Gating the
 clock did not help, because the current is the leakage of some 25 cells. Since a low en clears every flip-flop,
-the sequencer need not be powered while en is low; a header with isolation of its outputs is the fix under way,
-and the rows stay pending until it is built.
+the sequencer is now powered only while en is high: seq_power puts a PMOS header (W2/L1) between vdd and the
+logic's supply vddl and holds the logic's own en low until vddl is up, and dig_buf gates each output with en in
+the always-on domain. The same bench now gives 0.05, 0.03 and 0.49 nA at typ, slow_cold and fast_hot. The release
+of the routed netlist at transistor level does not run yet (see signoff/pending).
 
 ## Saturation margins at slow_cold (attempt 1)
 
