@@ -85,3 +85,11 @@ With rect in the circuit, ngspice's operating point fails and falls back to a tr
 transient stopped with ncas and the path nodes near 0 V. The channel benches start from power-down, where the
 fallback settles (signoff notes it), and the margins bench holds Gr's output with a source in place of rect, so
 rect's own margins are not in it.
+
+## The rectifier's input loop rings on small steps
+
+The amplifier that holds x at vcm oscillated at -0.5 nA until a 73 fF capacitor was put on its output g. With it,
+current steps of 50 pA still overshoot by 21 to 34% (ringing, no sustained oscillation), and at full scale x
+leaves vcm by up to -190 and +145 mV at each zero crossing at slow_cold, briefly outside gm_dd's output
+compliance. The envelope stays linear (track_db 19.9 to 21.6 dB over the corners), so the loop is left as it is
+for now; these figures come from the block benches of rect, which are not in CI.
