@@ -36,9 +36,11 @@ def read_wrdata(path, names):
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     time = columns["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, {name: columns[name.lower()] for name in names}
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice writes a breakpoint twice; the later row stands
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], {name: columns[name.lower()][keep] for name in names}
 
 
 # WINDOWS

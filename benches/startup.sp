@@ -18,7 +18,7 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Xref iref 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Xclk clk 0 clock
-Ben en_raw 0 V = v(vdd)*(1 - u(time - {sleep_at})*u({enable_at} - time))
+Ven en_raw 0 pwl(0 0 {ramp} {vdd} {sleep_at} {vdd} {sleep_at + 100n} 0 {enable_at} 0 {enable_at + 100n} {vdd})
 Ren en_raw en 1k
 Rrst vdd rst_n 1k
 Xmic vcm in 0 mic

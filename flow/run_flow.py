@@ -116,7 +116,7 @@ def main():
         print(f"# {corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
         violations += int(figures["antenna_violations"])
         for state in ("en_low", "en_high"):
-            print(f"seq_idd_{state}_{corner}_na = {figures[f'idd_{state}_na']:.2f}")
+            print(f"cells_idd_{state}_{corner}_na = {figures[f'idd_{state}_na']:.2f}")
     print(f"setup_slack_ns = {min(f['setup_slack'] for f in corners.values()):.3f}")
     print(f"hold_slack_ns = {min(f['hold_slack'] for f in corners.values()):.3f}")
     print(f"violations = {violations}")

@@ -22,6 +22,18 @@ def test_wrdata_reads_named_columns(tmp_path):
     assert list(time) == [0.0, 1.0] and list(columns["envelope"]) == [2.0, 3.0]
 
 
+def test_wrdata_keeps_the_later_of_a_repeated_time(tmp_path):
+    write_wrdata(tmp_path / "w.txt", np.array([0.0, 1.0, 1.0, 2.0]), envelope=np.array([2.0, 3.0, 4.0, 5.0]))
+    time, columns = measure.read_wrdata(tmp_path / "w.txt", ["envelope"])
+    assert list(time) == [0.0, 1.0, 2.0] and list(columns["envelope"]) == [2.0, 4.0, 5.0]
+
+
+def test_wrdata_with_time_running_backwards_fails(tmp_path):
+    write_wrdata(tmp_path / "w.txt", np.array([0.0, 2.0, 1.0]), envelope=np.array([2.0, 3.0, 4.0]))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "w.txt", ["envelope"])
+
+
 def test_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", ["envelope"])
