@@ -32,8 +32,6 @@ while k < npts
   let gm[k] = real(i(Vout))
   let k = k + 1
 end
-set wr_vecnames
-wrdata gm_linear.txt vd gm
 let k0 = (npts - 1)/2
 let gm0 = gm[k0]
 let dev = abs(gm/gm0 - 1)
@@ -77,5 +75,13 @@ ac lin 1 2k 2k
 let gm_phase_deg = 180/pi*ph(i(Vout))
 
 echo "gm_phase_deg = $&gm_phase_deg"
+
+* SWEEP FOR THE DATASHEET, in a plot of its own with the input as its scale
+setplot new
+let sweep_input = const.vd
+let sweep_gm = const.gm
+setscale sweep_input
+set wr_vecnames
+wrdata gm_linear.txt sweep_gm
 .endc
 .end

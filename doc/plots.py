@@ -21,7 +21,7 @@ def columns(path):
     lines = path.read_text().split("\n")
     header = lines[0].split()
     table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    return {name: table[:, index] for index, name in enumerate(header) if name != "yes"}
+    return {name: table[:, index] for index, name in enumerate(header)}
 
 
 def response():
@@ -40,8 +40,8 @@ def transconductance():
     figure, axes = plt.subplots(figsize=(5.5, 3.5))
     for corner in CORNERS:
         data = columns(RUNS / "gm_linear" / corner / "gm_linear.txt")
-        middle = len(data["gm"]) // 2
-        axes.plot(data["vd"] * 1e3, data["gm"] / data["gm"][middle], label=corner)
+        middle = len(data["sweep_gm"]) // 2
+        axes.plot(data["sweep_input"] * 1e3, data["sweep_gm"] / data["sweep_gm"][middle], label=corner)
     axes.axhspan(0.99, 1.01, color="grey", alpha=0.2)
     axes.set(xlabel="differential input (mV)", ylabel="gm / gm(0)", ylim=(0.9, 1.05))
     axes.grid(True, alpha=0.3)

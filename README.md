@@ -11,7 +11,10 @@ reference biases the channel. A wake sequencer on the 32.768 kHz clock powers it
 ```
             clk ──►┌──────────┐ pd_b, boost ┌─────────┐
   en, rst_n ──────►│ wake_seq │────────────►│ dig_buf │──► bias, clamps, rect        ready ──►
-                   └──────────┘             └─────────┘
+           │       └──────────┘             └─────────┘
+           └──►┌───────────┐ vddl, en_core     ▲ en (isolation)
+               │ seq_power │──► wake_seq
+               └───────────┘
   iref (10 nA PTAT) ──►┌──────┐ vdda, nbias, ncas, pbias, pcas
                        │ bias │──────────────────────────────────► every analog block
                        └──────┘
@@ -38,24 +41,27 @@ far in doc/design_failures.md.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no extraction yet) in the
-run `signoff run signoff/dorvox.toml` of 2026-12-22, schematic, whose reports are in build/signoff/dorvox. None
-comes from the model, which is not built yet.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, no extraction yet), in
+the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone on 2026-12-22 (verdict SIGNOFF OPEN).
+None comes from the model, which is not built yet. The mismatch column gives the range over the fixed-seed
+samples at typ, with their count.
 
 | row | limit | typ | slow_cold | fast_hot | mismatch (typ) | status |
 |---|---|---|---|---|---|---|
 | linear_range (mV) | >= 35 | 74.2 | 53.3 | 37.4 | | met on the schematic; extraction pending |
-| dynamic_range (dB) | >= 44 | 47.8 | 47.4 | 48.4 | 45.5 to 48.1 (10) | met |
-| centre_frequency (Hz) | 1500 to 2500 | 2004 | 1862 | 2357 | 1878 to 2204 (20) | met on the schematic |
+| dynamic_range (dB) | >= 44 | 47.9 | 47.4 | 48.3 | 45.7 to 48.2 (10) | met |
+| centre_frequency (Hz) | 1500 to 2500 | 1998 | 1850 | 2399 | 1891 to 2112 (20) | met on the schematic |
 | wake_up (ms) | <= 4 | 2.0 | 2.0 | 1.5 | | met (stretch 2 ms met) |
-| active_power (uW) | <= 1 | 0.37 | | | | met, sequencer excluded |
-| power_down_current (nA) | <= 15 | 0.22 | 0.04 | 3.5 | | met by the analog part; the sequencer is open |
-| band_envelope, track_db (dB) | 18 to 22 | 19.9 | 20.1 | 21.6 | 19.8 to 20.4 (10) | met |
-| band_selectivity (dB) | >= 8 | 16.5 | 14.9 | 18.5 | | met |
-| stability, bp_q | <= 4 | 1.99 | 1.98 | 1.93 | | met |
+| active_power (uW) | <= 1 | 0.37 | | | | met, sequencer's own current not included |
+| power_down_current (nA) | <= 15 | 0.23 | 0.05 | 3.7 | | met |
+| sequencer with en low (nA) | <= 10 | 0.05 | 0.03 | 0.49 | | met (project row) |
+| band_envelope, track_db (dB) | 18 to 22 | 19.9 | 20.1 | 21.6 | 19.8 to 20.7 (10) | met |
+| band_selectivity (dB) | >= 8 | 16.4 | 14.8 | 18.5 | | met |
+| stability, bp_q | <= 4 | 2.01 | 1.98 | 2.01 | 1.87 to 2.13 (20) | met |
 | startup (ms) | <= 1 | 0.16 | 0.16 | 0.16 | | met |
-| 1% THD input (mV peak) | >= 40 (FS) | 44.4 | 41.1 | 64.1 | | met |
-| sequencer with en low (nA) | <= 10 | 67.2 | 12.9 | 567 | | open, see signoff/pending |
+| 1% THD input (mV peak) | >= 40 (FS) | 45.6 | 40.5 | 65.0 | 35.0 to 48.4 (10) | met at the corners (project row) |
+| DC servo overshoot (%) | <= 10 | 0.0 | 0.5 | 0.0 | | met (project row) |
+| saturation margin (Vt) | >= 4 | | 3.05 | | | open (project row) |
 | model_agreement (%) | <= 5 | | | | | open: no model yet |
 
 Rows not met, and parts not built, are listed in signoff/pending with their best figures.
@@ -78,4 +84,4 @@ On a fresh machine, from the project root:
 
 Long runs outside CI are make targets (`make long-runs`), recorded in doc/long_runs.md.
 
-CI time: the whole `.ci/run` took MINUTES minutes on 8 cores.
+CI time: `.ci/run` took 10.5 minutes on 8 cores (2026-12-22).

@@ -2,7 +2,8 @@
 
 Dorvox turns a microphone signal into the envelope of its 2 kHz band for an always-on keyword-spotting
 accelerator. It runs on IHP SG13G2 sg13_lv devices from 1.08 to 1.32 V and 0 to 70 C. Figures are from the
-schematic with estimated wire loads, in the sign-off run named in the README, unless a line says otherwise.
+schematic with estimated wire loads, in the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, unless a
+line says otherwise.
 
 ## Operation
 
@@ -30,27 +31,35 @@ For a 2 kHz tone of amplitude A at the input, env - env_ref rises above its sile
 
 | parameter | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| centre frequency, in to bp | 2004 | 1862 | 2357 | Hz |
-| band-pass Q (bp over lp) | 1.99 | 1.98 | 1.93 | |
+| centre frequency, in to bp | 1998 | 1850 | 2399 | Hz |
+| band-pass Q (bp over lp) | 2.01 | 1.98 | 2.01 | |
 | gm_dd linear range (gm within 1%) | 74.2 | 53.3 | 37.4 | mV |
-| gm_dd zero-input Gm | 100.7 | 102.7 | 108.5 | nS |
-| input-referred noise, 100 Hz to 10 kHz | 127.7 | 120.2 | 174.1 | uV rms |
-| 2 kHz input at 1% THD at bp | 44.4 | 41.1 | 64.1 | mV peak |
-| dynamic range | 47.8 | 47.4 | 48.4 | dB |
+| gm_dd zero-input Gm | 99.2 | 101.0 | 107.2 | nS |
+| input-referred noise, 100 Hz to 10 kHz | 129.4 | 122.6 | 175.8 | uV rms |
+| 2 kHz input at 1% THD at bp | 45.6 | 40.5 | 65.0 | mV peak |
+| dynamic range | 47.9 | 47.4 | 48.3 | dB |
 | envelope tracking, FS/2 over FS/20 | 19.9 | 20.1 | 21.6 | dB |
-| selectivity, 2 kHz over 500 Hz or 8 kHz | 16.5 | 14.9 | 18.5 | dB |
+| selectivity, 2 kHz over 500 Hz or 8 kHz | 16.4 | 14.8 | 18.5 | dB |
+| envelope rise at FS/2 (env - env_ref) | 8.87 | 8.37 | 6.48 | mV |
 | wake-up (3% of the settled rise) | 2.0 | 2.0 | 1.5 | ms |
-| active power with a tone at FS/2 | 0.37 | 0.30 | 0.52 | uW |
-| power-down supply current, analog | 0.22 | 0.04 | 3.5 | nA |
+| active power with a tone at FS/2 | 0.37 | 0.30 | 0.53 | uW |
+| power-down supply current, analog | 0.23 | 0.05 | 3.7 | nA |
 | reference current drawn in power-down | 10.0 | 9.1 | 11.4 | nA |
 | current from vcm in power-down | 3.9 | 0.3 | 65 | nA |
 | bias settling after enable or supply ramp | 0.16 | 0.16 | 0.16 | ms |
+| DC servo time constant | 0.48 | 0.46 | 0.50 | ms |
 
-The power-down and active figures exclude the wake sequencer. Its routed standard-cell netlist, simulated with
-the kit's cell SPICE, draws 67 nA at typ, 13 nA at slow_cold and 567 nA at fast_hot with en low, which breaks the
-15 nA limit; this is open (see signoff/pending). The sleep bench also prints the current that the host's vcm
-source supplies in power-down, which reaches 65 nA at fast_hot through the clamps and the drain junctions of the
-switched supply.
+Over the 20 mismatch samples at typ the centre frequency spans 1891 to 2112 Hz, and over 10 samples the dynamic
+range spans 45.7 to 48.2 dB and track_db 19.8 to 20.7 dB. The 1% THD input falls to 35.0 mV peak on one of the
+10 samples, under FS.
+
+The sequencer is powered only while en is high, behind a header in seq_power, and dig_buf holds its outputs low
+while en is low. Its routed standard-cell netlist, simulated with the kit's cell SPICE behind that header, draws
+0.05 nA at typ, 0.03 nA at slow_cold and 0.49 nA at fast_hot with en low, beside the analog power-down
+current above. Its current with en high is not in the active power figure, because the channel benches run the
+sequencer as RTL (see signoff/pending). The sleep bench also prints the current that the host's vcm source
+supplies in power-down, which reaches 65 nA at fast_hot through the clamps and the drain junctions of the switched
+supply.
 
 ![band-pass response](plots/response.png)
 
@@ -76,4 +85,5 @@ The transconductor follows "Linearized transconductors for subthreshold cochlear
   the capacitance, which halves the noise power.
 - Power-down. A header cuts the analog supply, the bias lines are pulled to their rails, the reference is
   diverted to vss, and small-area NMOS clamps hold lp, bp, b, envc and the servo capacitor at vcm, so every wake-up
-  starts from the same state.
+  starts from the same state. A second header cuts the sequencer's supply, since its standard cells alone leak
+  far more than the 15 nA limit when hot.
