@@ -43,7 +43,8 @@ set wr_singlescale
 set wr_vecnames
 save v(env) v(env_ref) v(ready) i(vdd)
 tran 2u $&stop_at
-meas tran idd avg i(vdd) from=7m to=9m
+let active_from = tone_stop - 2m
+meas tran idd avg i(vdd) from=$&active_from to=$&tone_stop
 let active_uw = -idd*supply*1e6
 let envelope = v(env) - v(env_ref)
 let ready = v(ready)
