@@ -25,13 +25,14 @@ stands in ``signoff/pending``.
      - high
      - A rectifier referred to vcm turns 1 mV of offset into a track_db of 25 to 30 dB at FS/20.
      - DC servo around Gr (corner near 300 Hz, capacitor at vs), FS raised to 40 mV peak.
-     - ``channel`` prints bp_offset_mv and servo_residual_mv; rows band_envelope_mismatch, servo_stability
-       and servo_offset.
+     - ``channel`` prints bp_offset_mv and bp_minus_vs_mv in the silent span; ``servo`` prints the mean Gr
+       current over Gr (offset_mv); rows band_envelope_mismatch, servo_stability and servo_offset.
    * - R3
      - high
      - With lp, bp, b and envc floating in power-down, the envelope leak slews Cenv back for about 2.7 ms.
      - Clamps to vcm on lp, bp, b, envc and vs while pd is high.
-     - ``wake`` at three corners. The runs from 0 V and vdd and after 100 ms of power-down are not built yet.
+     - ``wake`` at three corners; ``make wake-rails`` (state nodes started at 0 V and at vdd, three corners) and
+       ``make wake-long-sleep`` (100 ms of power-down at fast_hot), recorded in doc/long_runs.md.
    * - R4
      - high
      - With vcm at 0.6 V the input pair's sources leave no room for a tail and its cascode at slow_cold.
@@ -102,9 +103,11 @@ stands in ``signoff/pending``.
      - medium
      - The sequencer is RTL in Icarus and draws no supply current, so a clock that never stops is missing
        from idd_na and active_uw.
-     - The clock is gated inside wake_seq while en is low, so no flip-flop clock pin toggles in power-down.
-     - The sequencer's own supply current is taken from the routed netlist (see the datasheet); it is not yet
-       added to the sleep and wake figures.
+     - The clock is gated inside wake_seq while en is low. The routed cells still leaked 67 to 567 nA, so the
+       sequencer is also power-gated behind a header in seq_power, and dig_buf holds its outputs low while en is
+       low.
+     - ``seq_flow`` simulates the routed netlist behind the header at three corners (rows sequencer_sleep_typ,
+       _slow_cold and _fast_hot). Its current with en high is not in active_uw yet (pending).
    * - S2
      - medium
      - A servo capacitor that keeps its value through power-down starts near 0 V at first power-up and
