@@ -44,9 +44,10 @@ set wr_singlescale
 set wr_vecnames
 save v(env) v(env_ref) v(vcm) v(xdut.bp) v(xdut.vs)
 tran 2u $&stop_at
-meas tran bp_offset avg v(xdut.bp) from=4m to=5m
-meas tran vcm_level avg v(vcm) from=4m to=5m
-meas tran servo_error avg v(xdut.vs) from=4m to=5m
+let silent_from = first_end - 1m
+meas tran bp_offset avg v(xdut.bp) from=$&silent_from to=$&first_end
+meas tran vcm_level avg v(vcm) from=$&silent_from to=$&first_end
+meas tran servo_error avg v(xdut.vs) from=$&silent_from to=$&first_end
 let bp_offset_mv = (bp_offset - vcm_level)*1000
 let bp_minus_vs_mv = (bp_offset - servo_error)*1000
 let envelope = v(env) - v(env_ref)

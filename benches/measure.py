@@ -219,7 +219,7 @@ def dynamic_range(folder):
 def startup(folder):
     figures = logged_figures(folder / "run.log")
     time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply"])
-    ramp_end, sleep_start, enable, stop = (figure(figures, name) for name in ("ramp_end_s", "sleep_start_s", "enable_s", "stop_s"))
+    sleep_start, enable, stop = (figure(figures, name) for name in ("sleep_start_s", "enable_s", "stop_s"))
     # A line within (Vt/kappa) ln(1.05) of its final level sets its unit current within 5%.
     band = thermal_voltage() / KAPPA * math.log(1.05)
     worst = 0.0

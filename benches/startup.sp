@@ -8,7 +8,6 @@ startup: bias settling after a supply ramp with en high, and after enable from p
 .param sleep_at = 3m
 .param enable_at = 4m
 .param stop_at = 6m
-.csparam ramp = {ramp}
 .csparam sleep_at = {sleep_at}
 .csparam enable_at = {enable_at}
 .csparam stop_at = {stop_at}
@@ -39,7 +38,6 @@ let nbias = v(xdut.nbias)
 let pbias = v(xdut.vdda) - v(xdut.pbias)
 let supply = -i(vdd)
 wrdata startup.txt nbias pbias supply
-echo "ramp_end_s = $&ramp"
 echo "sleep_start_s = $&sleep_at"
 echo "enable_s = $&enable_at"
 echo "stop_s = $&stop_at"
