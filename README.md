@@ -84,4 +84,4 @@ On a fresh machine, from the project root:
 
 Long runs outside CI are make targets (`make long-runs`), recorded in doc/long_runs.md.
 
-CI time: `.ci/run` took 9.3 minutes on 8 cores in its last run (2026-12-22), and 10 to 11 minutes in the runs before.
+CI time: `.ci/run` took 9.8 minutes on 8 cores in its last run (2026-12-22), and 9.3 to 11 minutes in the runs before.
