@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test check channel-typ long-runs wake-rails wake-long-sleep plots clean
+.PHONY: all netlists rtl test check channel-typ long-runs crossings wake-rails wake-long-sleep plots clean
 
 all: netlists rtl
 
@@ -39,7 +39,15 @@ channel-typ: all
 	signoff sim signoff/dorvox.toml channel --corner typ
 
 # LONG RUNS, outside CI; their results are recorded in doc/long_runs.md
-long-runs: wake-rails wake-long-sleep
+long-runs: crossings wake-rails wake-long-sleep
+
+# every corner at both ends of supply and temperature, and the process corners against the other end of the passives
+CROSSINGS := signoff/crossings/dorvox.crossings.toml
+CROSSING_CORNERS := typ,slow_cold,fast_hot,slow_best_passives,fast_worst_passives
+
+crossings: all
+	signoff sim $(CROSSINGS) dynamic_range --corner $(CROSSING_CORNERS) --at temp=0,70 --at vdd=1.08,1.32 --samples 0
+	signoff sim $(CROSSINGS) wake --corner $(CROSSING_CORNERS) --at temp=0,70 --at vdd=1.08,1.32 --samples 0
 
 wake-rails: all
 	signoff sim signoff/dorvox.toml wake --corner typ,slow_cold,fast_hot --at state_start=0

@@ -26,7 +26,7 @@ stands in ``signoff/pending``.
      - A rectifier referred to vcm turns 1 mV of offset into a track_db of 25 to 30 dB at FS/20.
      - DC servo around Gr (corner near 300 Hz, capacitor at vs), FS raised to 40 mV peak.
      - ``channel`` prints bp_offset_mv and bp_minus_vs_mv in the silent span; ``servo`` prints the mean Gr
-       current over Gr (offset_mv); rows band_envelope_mismatch, servo_stability and servo_offset.
+       current over Gr (offset_mv); rows band_envelope_mismatch, servo_loop_stability and servo_offset.
    * - R3
      - high
      - With lp, bp, b and envc floating in power-down, the envelope leak slews Cenv back for about 2.7 ms.
