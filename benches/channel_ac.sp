@@ -5,7 +5,7 @@ channel_ac: band-pass centre frequency and pole quality
 
 * SUPPLY, CONTROLS AND BIAS
 Vdd vdd 0 {vdd}
-Xref iref 0 ptat_ref
+Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Rpdb pd_b vdd 10k
 Rpd pd 0 10k

@@ -6,7 +6,7 @@ dynamic_range: 1% THD input at 2 kHz over the input-referred noise
 
 * SUPPLY, CONTROLS AND BIAS
 Vdd vdd 0 {vdd}
-Xref iref 0 ptat_ref
+Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Rpdb pd_b vdd 10k
 Rpd pd 0 10k

@@ -3,7 +3,7 @@ gm_linear: transconductance of gm_dd against the differential input
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xref iref 0 ptat_ref
+Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Vpdb pd_b 0 {vdd}
 Vpd pd 0 0

@@ -1,11 +1,12 @@
-margins: saturation margins of the tails, mirrors and followers
+margins: saturation margins of every sink, cascode and mirror output, and the unit current
 .include $ROOT/benches/stimulus.inc
 .include $ROOT/spice/lp1.sp
 .include $ROOT/spice/bp2.sp
 
 * SUPPLY, CONTROLS AND BIAS
 Vdd vdd 0 {vdd}
-Xref iref 0 ptat_ref
+Xref iref_src vdd 0 ptat_ref
+Viref iref_src iref 0
 Xvcm vcm 0 host_vcm
 Rpdb pd_b vdd 10k
 Rpd pd 0 10k
@@ -25,32 +26,73 @@ Xgl vcm envc envc nbias ncas vdda 0 gm_dd
 Xfollower envc env nbias ncas vdda 0 follower
 Xload env 0 sample_load
 
+* PMOS UNIT OF pbias AND pcas, into vcm
+XMprobe_sink probe_mid pbias vdda vdda sg13_lv_pmos w=1u l=8u ng=1 m=1
+XMprobe_cascode probe pcas probe_mid vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+Vprobe probe vcm 0
+
 .control
 set num_threads=1
 op
 let vt = v(thermal)
 
-* TAIL SINKS AND CASCODES, MIRROR OUTPUTS
-let tail_sink = @n.xbp.xg1a.xm6.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm6.nsg13_lv_nmos[vdss]
-let tail_cascode = @n.xbp.xg1a.xm5.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm5.nsg13_lv_nmos[vdss]
-let mirror_p = @n.xbp.xg1a.xm10.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm10.nsg13_lv_pmos[vdss]
-let mirror_n = @n.xbp.xg1a.xm16a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm16a.nsg13_lv_nmos[vdss]
-let mirror_n_low = @n.xbp.xg1a.xm14a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm14a.nsg13_lv_nmos[vdss]
+* UNIT CURRENTS, over half the current into iref
+let half_iref = i(viref)/2
+let unit_ratio = @n.xbp.xg1a.xm6.nsg13_lv_nmos[ids]/half_iref
+let follower_unit_ratio = @n.xfollower.xms1.nsg13_lv_nmos[ids]/half_iref
+let pmos_unit_ratio = i(vprobe)/half_iref
+echo "unit_ratio = $&unit_ratio"
+echo "follower_unit_ratio = $&follower_unit_ratio"
+echo "pmos_unit_ratio = $&pmos_unit_ratio"
 
-* FOLLOWER
-let follower_sink = @n.xfollower.xms1.nsg13_lv_nmos[vds] - @n.xfollower.xms1.nsg13_lv_nmos[vdss]
-let follower_cascode = @n.xfollower.xmc1.nsg13_lv_nmos[vds] - @n.xfollower.xmc1.nsg13_lv_nmos[vdss]
-
-let margins = vector(7)
+* MARGINS, VDS - VDSsat in units of Vt
+let tail_sink = (@n.xbp.xg1a.xm6.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm6.nsg13_lv_nmos[vdss])/vt
+let tail_sink_b = (@n.xbp.xg1a.xm8.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm8.nsg13_lv_nmos[vdss])/vt
+let tail_cascode = (@n.xbp.xg1a.xm5.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm5.nsg13_lv_nmos[vdss])/vt
+let tail_cascode_b = (@n.xbp.xg1a.xm7.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm7.nsg13_lv_nmos[vdss])/vt
+let mirror_n = (@n.xbp.xg1a.xm16a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm16a.nsg13_lv_nmos[vdss])/vt
+let mirror_n_low = (@n.xbp.xg1a.xm14a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm14a.nsg13_lv_nmos[vdss])/vt
+let follower_sink = (@n.xfollower.xms1.nsg13_lv_nmos[vds] - @n.xfollower.xms1.nsg13_lv_nmos[vdss])/vt
+let follower_cascode = (@n.xfollower.xmc1.nsg13_lv_nmos[vds] - @n.xfollower.xmc1.nsg13_lv_nmos[vdss])/vt
+let reference_sink = (@n.xbias.xmrs1.nsg13_lv_nmos[vds] - @n.xbias.xmrs1.nsg13_lv_nmos[vdss])/vt
+let reference_cascode = (@n.xbias.xmrc1.nsg13_lv_nmos[vds] - @n.xbias.xmrc1.nsg13_lv_nmos[vdss])/vt
+let pmos_line_sink = (@n.xbias.xmpn.nsg13_lv_nmos[vds] - @n.xbias.xmpn.nsg13_lv_nmos[vdss])/vt
+let mirror_p = (@n.xbp.xg1a.xm10.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm10.nsg13_lv_pmos[vdss])/vt
+let mirror_p_b = (@n.xbp.xg1a.xm12.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm12.nsg13_lv_pmos[vdss])/vt
+let pmos_line_diode = (@n.xbias.xmps.nsg13_lv_pmos[vds] - @n.xbias.xmps.nsg13_lv_pmos[vdss])/vt
+let pmos_line_cascode = (@n.xbias.xmpc.nsg13_lv_pmos[vds] - @n.xbias.xmpc.nsg13_lv_pmos[vdss])/vt
+let margins = vector(15)
 let margins[0] = tail_sink
-let margins[1] = tail_cascode
-let margins[2] = mirror_p
-let margins[3] = mirror_n
-let margins[4] = mirror_n_low
-let margins[5] = follower_sink
-let margins[6] = follower_cascode
-print margins/vt
-let min_margin_vt = vecmin(margins)/vt
+let margins[1] = tail_sink_b
+let margins[2] = tail_cascode
+let margins[3] = tail_cascode_b
+let margins[4] = mirror_n
+let margins[5] = mirror_n_low
+let margins[6] = follower_sink
+let margins[7] = follower_cascode
+let margins[8] = reference_sink
+let margins[9] = reference_cascode
+let margins[10] = pmos_line_sink
+let margins[11] = mirror_p
+let margins[12] = mirror_p_b
+let margins[13] = pmos_line_diode
+let margins[14] = pmos_line_cascode
+echo "tail_sink_vt = $&tail_sink"
+echo "tail_sink_b_vt = $&tail_sink_b"
+echo "tail_cascode_vt = $&tail_cascode"
+echo "tail_cascode_b_vt = $&tail_cascode_b"
+echo "mirror_n_vt = $&mirror_n"
+echo "mirror_n_low_vt = $&mirror_n_low"
+echo "follower_sink_vt = $&follower_sink"
+echo "follower_cascode_vt = $&follower_cascode"
+echo "reference_sink_vt = $&reference_sink"
+echo "reference_cascode_vt = $&reference_cascode"
+echo "pmos_line_sink_vt = $&pmos_line_sink"
+echo "mirror_p_vt = $&mirror_p"
+echo "mirror_p_b_vt = $&mirror_p_b"
+echo "pmos_line_diode_vt = $&pmos_line_diode"
+echo "pmos_line_cascode_vt = $&pmos_line_cascode"
+let min_margin_vt = vecmin(margins)
 echo "min_margin_vt = $&min_margin_vt"
 .endc
 .end

@@ -7,7 +7,7 @@ sleep: supply current in power-down, with the clock running
 
 * SUPPLY AND HOST, en held low
 Vdd vdd 0 {vdd}
-Xref iref_src 0 ptat_ref
+Xref iref_src vdd 0 ptat_ref
 Viref iref_src iref 0
 Xvcm vcm_src 0 host_vcm
 Vvcm vcm_src vcm 0

@@ -14,7 +14,7 @@ startup: bias settling after a supply ramp with en high, and after enable from p
 
 * SUPPLY RAMP AND HOST; en follows the supply, drops at sleep_at and returns at enable_at
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
-Xref iref 0 ptat_ref
+Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Xclk clk 0 clock
 Ven en_raw 0 pwl(0 0 {ramp} {vdd} {sleep_at} {vdd} {sleep_at + 100n} 0 {enable_at} 0 {enable_at + 100n} {vdd})

@@ -10,8 +10,10 @@ Cmic in vss 10p
 .ends
 
 * 10 nA PTAT reference at 27 C with a finite output impedance
-.subckt ptat_ref out vss
-Bref vss out I = 10n*(temper+273.15)/300.15
+* Its current falls to zero as out nears vdd, like the PMOS output of a real reference, and the current
+* is drawn from vss so that no supply figure counts it.
+.subckt ptat_ref out vdd vss
+Bref vss out I = 10n*(temper+273.15)/300.15*tanh(v(vdd,out)/(2*8.617333e-5*(temper+273.15)))
 Rref out vss 1G
 .ends
 

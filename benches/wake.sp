@@ -15,7 +15,7 @@ wake: wake-up from power-down with a tone at half full scale, and active power
 
 * SUPPLY AND HOST
 Vdd vdd 0 {vdd}
-Xref iref 0 ptat_ref
+Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Xclk clk 0 clock
 Ven en_raw 0 pwl(0 0 {enable_at} 0 {enable_at + 100n} {vdd})

@@ -76,8 +76,8 @@ by up to 17% in a trial with longer ncas diodes. The row stays pending.
 ## The bias mirror at fast_hot
 
 At ff and 70 C the input diodes of the bias block run at 2.1 Vt of VDS, so the unit current is 7% high there
-(10% for the PMOS units). The centre frequency at fast_hot carries this error (2357 Hz). A level-shifted input,
-which would give the diode the sinks' own VDS, is not built.
+(10% for the PMOS units). The centre frequency at fast_hot carries this error (2357 Hz). The reference now enters
+two cascoded tail units, whose sinks see the output sinks' own VDS (see "The cascoded bias input" below).
 
 ## The rectifier's operating point does not converge in .op
 
@@ -93,3 +93,71 @@ current steps of 50 pA still overshoot by 21 to 34% (ringing, no sustained oscil
 leaves vcm by up to -190 and +145 mV at each zero crossing at slow_cold, briefly outside gm_dd's output
 compliance. The envelope stays linear (track_db 19.9 to 21.6 dB over the corners), so the loop is left as it is
 for now; these figures come from the block benches of rect, which are not in CI.
+
+## The cascoded bias input
+
+A plain wide-swing input, with the reference cascode's drain tied to nbias, cannot work here. At ff and 70 C a
+W1/L8 sink carries 5 nA at a VGS of 45 to 60 mV, far below the 0.35 V that the cascode's drain needs. NMOS
+followers do not make up the difference either, since even four W0.15/L10 devices in series pass 5 nA at 0.14 V
+there. The loop therefore runs from the reference cascode's drain (node a) through an NMOS follower and a PMOS
+diode to nbias, which puts a 0.41 to 0.90 V above ground, and a 1 pF capacitor on a sets its dominant pole.
+
+- ncas from stacked unit diodes put the sinks' VDS anywhere from 2 to 8 Vt, following the NMOS threshold. ncas is
+  now the VGS of a W0.15/L20 diode at five PMOS units, which exceeds the unit cascode's VGS by a near-constant
+  multiple of Vt. The tail sinks' VDS is then 5.8 to 8.0 Vt over the corners and crossings (`margins`).
+- In a first cut the NMOS unit that feeds the PMOS diodes had no cascode, so ncas could start without pbias.
+  Its drain sat at 0.5 V against the sinks' 0.2 V, and the PMOS unit came out 23% high (`margins`, typ). It is
+  cascoded on ncas again, and a W0.15/L10 start-up device (Mst) from pcas to ncas conducts only while ncas is below
+  nbias, which happens when the lines start from zero.
+- Four PMOS units into the ncas diode leave the follower sink at 3.19 Vt at slow_cold, and six units leave its
+  cascode at 3.42 Vt. Five units balance the two (3.75 and 3.91 Vt), but with five the `wake` bench at slow_cold
+  stopped with 'timestep too small' at the en edge (1.00003 ms), while four units run there, so four are kept.
+
+The unit current then stays within 1.1% of iref/2 at every corner and crossing (`margins`, unit_ratio 0.989 to
+1.002, PMOS units included).
+
+## Centre frequency after the cascoded input
+
+With the cascoded input `channel_ac` gives 1890, 1711 and 2124 Hz at typ, slow_cold and fast_hot (1998, 1850 and
+2399 Hz before), and 2265 Hz at ff, 1.08 V, 70 C (2527 Hz before). Beside the removed bias error, every corner lost
+4 to 9% of unit current to the bench reference's 1 GOhm output resistance, because the iref pin now sits at 0.41
+to 0.90 V (the cascode's drain plus the pass gate) where the diode input held it at 0.06 to 0.19 V. The typical
+peak is now under the 1.94 to 2.0 kHz window of the centring plan, and the slowest crossing (ss, 1.32 V, 0 C) is at
+1594 Hz, so the capacitors need a new trim against the bias as built.
+
+## Saturation margins at slow_cold (attempt 2)
+
+With the cascoded input, `margins` at slow_cold gives 3.16 Vt (the PMOS line's feeding sink, with the follower
+sink at 3.19 Vt and the follower cascode at 4.47 Vt), against 4 Vt. The best balance, with five PMOS units on the
+ncas diode, reached 3.72 Vt. The follower's output env sits 15.9 Vt above
+ground at ss, 1.08 V, 0 C, and its sink and cascode need 8.2 Vt each for 4 Vt of margin (VDSsat is about 4.2 Vt in
+weak inversion), so no choice of ncas meets the row. A wider follower device, which lifts env by about n Vt ln 2
+for each doubling of W, would. The row stays pending.
+
+## Lower NMOS mirror of gm_dd when hot
+
+`margins` now covers every sink and cascode of the channel. The least margin outside gm_dd is 1.58 Vt (the
+follower sink at ff, 1.08 V, 0 C), but the lower device of gm_dd's stacked NMOS mirror (M14a) sits at -1.27 Vt at ff,
+1.08 and 1.32 V, 70 C and at 0.05 Vt at tt, 70 C. Its VDS is set inside gm_dd by the series pairs of W0.5/L10
+devices, not by the bias lines, so it stays open until the drain side of gm_dd changes.
+
+## Host current in power-down
+
+`sleep` gives 65 to 67 nA from vcm at ff, 70 C (7.6 nA at ss, 70 C and 23 nA at tt, 70 C) against 1 nA. The cause is
+leakage, not only the switched wells. At ff and 70 C a tail stack of gm_dd or the follower with its gates at 0 V
+passes 1.1 nA, and a clamped gm_dd output leaks about 1 nA to vss through its own NMOS output mirror. Two attempts
+in scratch copies of the sleep deck at ff, 1.32 V, 70 C:
+
+- No switched supply, lines to their rails: vcm -2.9 nA, but idd 79 nA against the 15 nA limit.
+- Header kept, every PMOS well of gm_dd, rect and the follower on the always-on vdd: vcm 61 nA, idd 4.2 nA. The
+  output PMOS of gm_dd still conducts from the clamped node into vdda, and the output mirror's leakage is untouched.
+
+The header stays, since it alone meets the power-down limit (idd at most 3.7 nA at every corner and crossing).
+Meeting 1 nA from vcm needs a change inside gm_dd (for example a switch in each tail stack and in the output mirror
+that is off in power-down), and the row stays open.
+
+## Startup at slow_best_passives
+
+`startup` with the crossings configuration at slow_best_passives stops with 'timestep too small' at 3.00003 ms, the
+falling en edge, both with the cascoded input and with the previous bias block, so the cause lies outside the
+bias block. It stays open; `wake` at the same corner runs (wake_ms 2.0).
