@@ -8,8 +8,8 @@ T {INPUT PAIR} 0 -260 0 0 0.3 0.3 {}
 T {DIFFUSORS} 360 -260 0 0 0.3 0.3 {}
 T {TAIL SINKS} 0 60 0 0 0.3 0.3 {}
 T {MIRRORS} 0 -620 0 0 0.3 0.3 {}
-T {1 um fingers at IC near 0.01; both drains sit on matched diodes, so DIBL leaves the pair symmetric} 0 -300 0 0 0.2 0.2 {}
-T {5 fingers of 1.06 um against the pair's 8 of 1 um: m = 0.5 in effect, since at VDS near 0 the diffusor lacks the pair's DIBL; set between the slow_cold 1% THD input and the fast_hot linear range} 360 -280 0 0 0.2 0.2 {}
+T {Self-cascodes: M1c and M2c, gated by the inputs and twice as strong, hold the drains of M1 and M2 near 1.4 Vt, so the drain effect no longer moves m with vdd. IC near 0.01} 0 -300 0 0 0.2 0.2 {}
+T {Every device of the core is made of 1u/4u fingers, so that m does not move with narrow-width effects at the process corners. 6 diffusor fingers against a composite of 12 gives m = 0.5} 360 -280 0 0 0.2 0.2 {}
 T {unit sink and cascode of the bias lines, 5 nA each} 0 280 0 0 0.2 0.2 {}
 T {NMOS mirror: stacked diodes, so the copy sees the diode's own VDS; each device two W0.5/L10 in series, so VGS stays near 3.5 Vt at ff and 70 C} 600 -700 0 0 0.2 0.2 {}
 T {large gate area for flicker noise; diode nodes well under 1 pF (R6)} 0 -660 0 0 0.2 0.2 {}
@@ -20,22 +20,22 @@ C {ipin.sym} -300 -410 0 0 {name=p4 lab=nbias}
 C {ipin.sym} -300 -380 0 0 {name=p5 lab=ncas}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -320 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=M1 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -210 0 1 {name=l1 lab=d1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=M1 l=4u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -210 0 1 {name=l1 lab=x1}
 C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 60 -150 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 60 -180 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M2 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -210 0 1 {name=l5 lab=d2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M2 l=4u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -210 0 1 {name=l5 lab=x2}
 C {lab_pin.sym} 580 -180 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 620 -150 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 620 -180 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=2u w=5.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=4u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -210 0 1 {name=l9 lab=s1}
 C {lab_pin.sym} 340 -180 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 380 -150 0 1 {name=l11 lab=s2}
 C {lab_pin.sym} 380 -180 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=2u w=5.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=4u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -210 0 1 {name=l13 lab=s2}
 C {lab_pin.sym} 460 -180 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 500 -150 0 1 {name=l15 lab=s1}
@@ -138,3 +138,13 @@ C {lab_pin.sym} 940 -30 0 1 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1040 -60 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1040 -90 0 1 {name=l67 lab=s2}
 C {lab_pin.sym} 1040 -30 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -340 0 0 {name=M1c l=4u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -370 0 1 {name=l132 lab=d1}
+C {lab_pin.sym} 20 -340 0 0 {name=l133 lab=inp}
+C {lab_pin.sym} 60 -310 0 1 {name=l134 lab=x1}
+C {lab_pin.sym} 60 -340 0 1 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -340 0 0 {name=M2c l=4u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -370 0 1 {name=l136 lab=d2}
+C {lab_pin.sym} 580 -340 0 0 {name=l137 lab=inn}
+C {lab_pin.sym} 620 -310 0 1 {name=l138 lab=x2}
+C {lab_pin.sym} 620 -340 0 1 {name=l139 lab=vss}

@@ -77,9 +77,10 @@ The transconductor follows "Linearized transconductors for subthreshold cochlear
   here, so the NMOS mirror of gm_dd is built from stacked diodes and series pairs of long narrow devices, and every
   analog block runs from a supply switched by a PMOS header.
 - Sizing m by W/L. The original set m = 0.25 by the diffusor's gate voltage, since its devices had fixed ratios.
-  Here m = 0.5 is set by finger counts of one L, and the diffusor's finger width (1.06 um against the pair's
-  1 um) makes up for the DIBL that the saturated pair has and the diffusor at VDS near 0 lacks. The pair's drains
-  sit on matched diodes, because a plain one-mirror output lost two thirds of the linear range to DIBL.
+  Here m = 0.5 is set by finger counts of one 1u/4u finger. Each input device is a self-cascode (18 fingers under
+  36 with the same gate), which holds its drain near Vt ln 3 above its source, so the drain effect that follows
+  vdd no longer moves m. The pair's drains sit on matched diodes, because a plain one-mirror output lost two
+  thirds of the linear range to the drain effect.
 - Flicker noise. Small devices carry large 1/f noise, so the mirror devices are 4 by 8 um (PMOS) and the noise
   figures come from .noise with the kit's flicker model. Each Gm of the filters is two gm_dd in parallel with twice
   the capacitance, which halves the noise power.

@@ -93,3 +93,83 @@ current steps of 50 pA still overshoot by 21 to 34% (ringing, no sustained oscil
 leaves vcm by up to -190 and +145 mV at each zero crossing at slow_cold, briefly outside gm_dd's output
 compliance. The envelope stays linear (track_db 19.9 to 21.6 dB over the corners), so the loop is left as it is
 for now; these figures come from the block benches of rect, which are not in CI.
+
+## The effective m of gm_dd followed the supply
+
+Both drains of the pair sit one PMOS diode below vdda, so the pair's VDS, and with it the drain effect that sets
+the effective m, moved with the supply. `gm_linear` gave 74.2 mV at typ but 28.1 mV at ff, 1.32 V, 0 C and
+37.5 mV at tt, 1.32 V, 70 C, and 34.9 to 61.4 mV over ten mismatch samples at fast_hot. The fix is a self-cascode
+in each half of the pair, with every device of the core built from the same 1u/4u finger:
+
+- M1 (18 fingers) carries the input and M1c (36 fingers) stacks on its drain, with the same gate. M1c holds the
+  drain of M1 at about Vt ln 3 above its source (31 to 43 mV over the crossings), set by the finger ratio and not by
+  vdd, and the drain effect of M1c reaches the composite only through that ratio (one third).
+- The composite is as strong as 12 fingers, so 6 diffusor fingers give m = 0.5 by count. gm then has a hump of
+  0.18 to 0.44% over the crossings, which stretches the 1% span without the risk of a hump near 1% collapsing it.
+- The lower device runs at about 1.4 Vt of VDS by design. M1c stays saturated with 150 to 450 mV over its VDSsat
+  at every corner, and both stay in weak inversion (VGS - VT from -0.15 to -0.23 V).
+- No bias is added, since both gates are the inputs. The cost is gate area on every input (240 um2 against
+  27 um2) and a pole at the inner node, which moves gm_phase_deg from -1.36 to -1.61 degrees at typ.
+
+With the cell's supply set apart from the bias block at tt, 27 C (a scratch copy of `gm_linear`), 1.08 and
+1.32 V now give gm0 within 1.0% of each other, against 5.3% for the 4 um pair below. The spread that is left over
+the crossings follows temperature.
+
+`gm_linear`, schematic, at each corner and crossing:
+
+| corner | temp | vdd | linear_range_mv | gm0_ns | gm_phase_deg |
+|---|---|---|---|---|---|
+| typ | 27 | 1.2 | 64.0 | 102.8 | -1.61 |
+| typ | 0 | 1.08 | 55.2 | 102.5 | -1.60 |
+| typ | 0 | 1.32 | 61.3 | 101.5 | -1.58 |
+| typ | 70 | 1.08 | 68.7 | 104.8 | -1.64 |
+| typ | 70 | 1.32 | 76.3 | 104.2 | -1.62 |
+| slow_cold | 0 | 1.08 | 55.2 | 101.5 | -1.59 |
+| slow_cold | 0 | 1.32 | 61.6 | 100.5 | -1.57 |
+| slow_cold | 70 | 1.08 | 68.7 | 103.3 | -1.64 |
+| slow_cold | 70 | 1.32 | 76.7 | 102.5 | -1.63 |
+| fast_hot | 0 | 1.08 | 55.1 | 103.5 | -1.61 |
+| fast_hot | 0 | 1.32 | 60.9 | 102.5 | -1.59 |
+| fast_hot | 70 | 1.08 | 68.2 | 114.1 | -1.55 |
+| fast_hot | 70 | 1.32 | 75.4 | 113.5 | -1.52 |
+
+Over ten mismatch samples at fast_hot the linear range spans 47.7 to 82.1 mV (gm0 107.4 to 120.9 nS).
+`dynamic_range` at slow_cold gives a 1% THD input of 43.5 mV and 47.5 dB (noise 129.3 uV) on the nominal run.
+Over ten mismatch samples the THD input spans 38.3 to 47.4 mV and the dynamic range 47.0 to 47.5 dB on nine
+samples. Samples 5 and 6 stay under the 40 mV of FS (38.8 and 38.3 mV), so the THD input over mismatch at
+slow_cold is still open. Sample 7 gave no figure, because the operating point of `.noise` failed (below).
+At typ `dynamic_range` gives 43.6 mV, 47.9 dB and 124.3 uV (129.4 uV before). The gate area on the inputs loads
+the integrator nodes, and `channel_ac` puts f0 at 1951, 1762 and 2379 Hz at typ, slow_cold and fast_hot (1998,
+1850 and 2399 Hz before), with Q from 1.99 to 2.03.
+With the diffusors in series (the planted fault), `gm_linear` gives 12.3, 11.3 and 14.1 mV at typ, slow_cold and
+fast_hot.
+
+### Attempt 1: a 4 um pair
+
+The pair and the diffusors were made 4 um long at the same W/L (8 fingers of 2 um, diffusors 5 fingers of
+2.12 um). Over the crossings `gm_linear` gave 43.2 to 81.3 mV, and 46.5 to 82.9 mV over ten mismatch samples at
+fast_hot, but the supply still moved m. With the cell's supply alone at 1.08 and 1.32 V (tt, 27 C) the span was
+48.0 and 72.3 mV and gm0 fell by 5.3%, and a 6 um pair (quick crossings) was no better. gm was flat at
+1.08 V and humped by 0.6% at 1.32 V, so no diffusor width suits both. `dynamic_range` at slow_cold put the 1% THD
+input at 38.3 mV on the nominal run and 28.9 to 40.2 mV over ten samples (dynamic range 45.3 to 47.3 dB). The
+drain effect in this model does not fall off with length as DIBL would, so the pair's VDS itself had to be fixed.
+
+### Attempt 2: self-cascodes with diffusor fingers of their own width
+
+Upper devices three times the strength of a 2 um pair, with the 5.3 um diffusors, made the effective m too high
+(20 to 27 mV over the quick crossings), and narrowing the diffusors to 5 fingers of 0.7 um gave 32.4 mV at ff,
+1.32 V, 0 C against 55.3 mV at ss, 1.08 V, 70 C. The same spread by process (ff lowest) remained with a 4 um
+pair and 1.4 um diffusor fingers against the pair's 2 um (44.7 to 61.6 mV). An upper device 1 um long held the
+lower one at only 1 Vt. The cause is that the corners shift narrow and wide fingers differently, so m moved with
+the process. The fix is one finger (1u/4u) for every device of the core, after which the process corners gave
+nearly the same span at each supply and temperature.
+
+### Operating point of the channel benches at slow_cold
+
+The self-cascodes make the operating point of the channel harder to find. Sample 7 of `dynamic_range` at
+slow_cold failed its `.noise` operating point on node iref (gmin stepping, source stepping and the transient
+start all failed), and an op-only copy of that deck failed on 1 of 30 seeds at slow_cold and on none of 30 at typ,
+where the 4 um pair and the first gm_dd failed on none. Raising itl1 rescued that seed at 1000 iterations but not
+at 200 or 300, so it is not a cure. Estimated wire loads of 4 fF on the inner nodes x1 and x2 made
+`gm_linear` fail the same way at ss, 1.32 V, 0 C, and they were left out, since in the drawn core those nodes are
+diffusion shared between the stacked fingers. This stays open.
