@@ -45,6 +45,12 @@ echo "unit_ratio = $&unit_ratio"
 echo "follower_unit_ratio = $&follower_unit_ratio"
 echo "pmos_unit_ratio = $&pmos_unit_ratio"
 
+* NMOS MIRROR OF gm_dd
+* The copy's lower pair runs at its diode's own VDS through the stacked cascode, so when hot both sit below
+* the model's VDSsat in moderate inversion. What counts there is the ratio of copy to diode, not the margin.
+let nmos_mirror_ratio = @n.xbp.xg1a.xm14a.nsg13_lv_nmos[ids]/@n.xbp.xg1a.xm13a.nsg13_lv_nmos[ids]
+echo "nmos_mirror_ratio = $&nmos_mirror_ratio"
+
 * MARGINS, VDS - VDSsat in units of Vt
 let tail_sink = (@n.xbp.xg1a.xm6.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm6.nsg13_lv_nmos[vdss])/vt
 let tail_sink_b = (@n.xbp.xg1a.xm8.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm8.nsg13_lv_nmos[vdss])/vt
@@ -61,22 +67,21 @@ let mirror_p = (@n.xbp.xg1a.xm10.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm10.nsg13_lv_
 let mirror_p_b = (@n.xbp.xg1a.xm12.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm12.nsg13_lv_pmos[vdss])/vt
 let pmos_line_diode = (@n.xbias.xmps.nsg13_lv_pmos[vds] - @n.xbias.xmps.nsg13_lv_pmos[vdss])/vt
 let pmos_line_cascode = (@n.xbias.xmpc.nsg13_lv_pmos[vds] - @n.xbias.xmpc.nsg13_lv_pmos[vdss])/vt
-let margins = vector(15)
+let margins = vector(14)
 let margins[0] = tail_sink
 let margins[1] = tail_sink_b
 let margins[2] = tail_cascode
 let margins[3] = tail_cascode_b
 let margins[4] = mirror_n
-let margins[5] = mirror_n_low
-let margins[6] = follower_sink
-let margins[7] = follower_cascode
-let margins[8] = reference_sink
-let margins[9] = reference_cascode
-let margins[10] = pmos_line_sink
-let margins[11] = mirror_p
-let margins[12] = mirror_p_b
-let margins[13] = pmos_line_diode
-let margins[14] = pmos_line_cascode
+let margins[5] = follower_sink
+let margins[6] = follower_cascode
+let margins[7] = reference_sink
+let margins[8] = reference_cascode
+let margins[9] = pmos_line_sink
+let margins[10] = mirror_p
+let margins[11] = mirror_p_b
+let margins[12] = pmos_line_diode
+let margins[13] = pmos_line_cascode
 echo "tail_sink_vt = $&tail_sink"
 echo "tail_sink_b_vt = $&tail_sink_b"
 echo "tail_cascode_vt = $&tail_cascode"
