@@ -1,6 +1,6 @@
 * BAND-PASS SECTION
 * two-integrator loop, each Gm two gm_dd in parallel; Q = sqrt(Ca/Cb), f0 = Gm/(2 pi sqrt(Ca Cb))
-.subckt bp2 lp bp vcm pd nbias ncas vdd vss
+.subckt bp2 lp bp vcm clamp nbias ncas vdd vss
 Xg1a lp b bp nbias ncas vdd vss gm_dd
 Xg1b lp b bp nbias ncas vdd vss gm_dd
 Xgqa vcm bp bp nbias ncas vdd vss gm_dd
@@ -11,7 +11,7 @@ Xg2b bp vcm b nbias ncas vdd vss gm_dd
 XCa bp vss cap_cmim w=136.7u l=136.7u
 XCb b vss cap_cmim w=74.3u l=74.3u
 
-* POWER-DOWN CLAMPS
-XMclampbp bp pd vcm vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
-XMclampb b pd vcm vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+* WAKE-UP CLAMPS
+XMclampbp bp clamp vcm vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+XMclampb b clamp vcm vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 .ends

@@ -1,17 +1,18 @@
 * DORVOX CHANNEL
-* vdda is the switched analog supply from the header in bias
+* vdda is the switched analog supply from the header in bias. The state nodes are clamped to vcm during
+* boost only: clamped through power-down, they would feed the host's vcm into the dead supply.
 .subckt channel in vcm iref en rst_n clk env env_ref ready vdd vss
 Xctl en rst_n clk pd_b pd boost boost_b ready vdd vss wake_ctl vhigh={vdd}
 Xbias iref vdda nbias ncas pbias pcas pd_b pd boost boost_b vdd vss bias
 
 * BAND-PASS PATH
-Xlp in lp vcm pd nbias ncas vdda vss lp1
-Xbp lp bp vcm pd nbias ncas vdda vss bp2
+Xlp in lp vcm boost nbias ncas vdda vss lp1
+Xbp lp bp vcm boost nbias ncas vdda vss bp2
 
 * ENVELOPE
 Xgr bp vs x nbias ncas vdda vss gm_dd
 Xgl vcm envc envc nbias ncas vdda vss gm_dd
-Xrect x vs envc vcm pd_b pd nbias ncas pbias pcas vdda vss rect
+Xrect x vs envc vcm pd_b boost nbias ncas pbias pcas vdda vss rect
 
 * OUTPUT AND ITS BASELINE
 Xfollower envc env nbias ncas vdda vss follower

@@ -156,6 +156,15 @@ The header stays, since it alone meets the power-down limit (idd at most 3.7 nA 
 Meeting 1 nA from vcm needs a change inside gm_dd (for example a switch in each tail stack and in the output mirror
 that is off in power-down), and the row stays open.
 
+A third attempt clamps lp, bp, b, envc and vs to vcm only while boost is high, just after each release, so that
+no clamp joins vcm to a state node in power-down. `wake` still settles in 2.0, 1.75 and 1.75 ms at typ, slow_cold
+and fast_hot. `sleep` then gives 19.6 nA from vcm at ff, 70 C (6.3 nA at tt, 70 C, 2.0 nA at ss, 70 C, and at most
+1.4 nA at 0 C). What is left is gate current. An unpowered gm_dd with both inputs at 0.6 V draws 2.3 nA at ff, 1.32 V,
+70 C, because the self-cascoded input devices carry 240 um2 of gate on each input and their channel sits near 0 V
+in power-down. Eight gm_dd inputs hang on vcm, and the two lp1 inputs on the microphone node, which the bench also
+feeds from vcm. Three attempts have missed the row, and it stays printed as unmet. A way out is to keep the pair's
+channel near vcm in power-down, which the switched supply does not allow.
+
 ## Startup at slow_best_passives
 
 `startup` with the crossings configuration at slow_best_passives stops with 'timestep too small' at 3.00003 ms, the
