@@ -192,8 +192,37 @@ def channel(folder):
     # An off-band rise under the floor is read at the floor, so select_db is then a lower bound.
     off_band = max(rises["low"], rises["high"], RISE_FLOOR)
     result = {"track_db": 20 * math.log10(rises["half"] / rises["twentieth"]),
-              "select_db": 20 * math.log10(rises["half"] / off_band)}
+              "select_db": 20 * math.log10(rises["half"] / off_band),
+              "baseline_ratio": abs(means["silent"]) / rises["half"],
+              "silent_mv": means["silent"] * 1e3}
     return result | {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
+
+
+LEVELS = {"half": 2, "eighth": 8, "thirty_second": 32, "hundred_twenty_eighth": 128}  # FS over the tone's peak
+
+
+def levels(folder):
+    figures = logged_figures(folder / "run.log")
+    time, columns = read_wrdata(folder / "levels.txt", ["envelope"])
+    segment = figure(figures, "segment_s")
+    names = ["silent", *LEVELS]
+    means = {}
+    for index, name in enumerate(names):
+        end = figure(figures, "first_segment_end_s") + index * segment
+        means[name] = window_mean(time, columns["envelope"], end - 1e-3, end)
+    rises = {name: means[name] - means["silent"] for name in LEVELS}
+    if rises["half"] < RISE_FLOOR:
+        raise MeasureError(f"no envelope rise at FS/2: {rises['half'] * 1e3:.4g} mV")
+    # A rise of a hundredth of the floor or less is a dead rectifier, which no dB figure can express.
+    dead = [name for name in LEVELS if rises[name] <= RISE_FLOOR / 100]
+    if dead:
+        raise MeasureError(f"no envelope rise at {', '.join(dead)} of FS")
+    ideal = {name: 20 * math.log10(LEVELS[name] / LEVELS["half"]) for name in LEVELS}
+    error = {name: 20 * math.log10(rises["half"] / rises[name]) - ideal[name] for name in LEVELS if name != "half"}
+    return ({"track_error_db": error["hundred_twenty_eighth"]}
+            | {f"track_error_{name}_db": value for name, value in error.items() if name != "hundred_twenty_eighth"}
+            | {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
+            | {"silent_mv": means["silent"] * 1e3})
 
 
 def dynamic_range(folder):
@@ -233,7 +262,7 @@ def startup(folder):
     return {"settle_ms": worst * 1e3}
 
 
-BENCHES = {"wake": wake, "channel": channel, "dynamic_range": dynamic_range, "startup": startup}
+BENCHES = {"wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range, "startup": startup}
 
 
 def main(argv):

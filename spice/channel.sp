@@ -10,7 +10,7 @@ Xbp lp bp vcm pd nbias ncas vdda vss bp2
 
 * ENVELOPE
 Xgr bp vs x nbias ncas vdda vss gm_dd
-Xgl vcm envc envc nbias ncas vdda vss gm_dd
+Xgl vcm envc envc nbias ncas vdda vss leak
 Xrect x vs envc vcm pd_b pd nbias ncas pbias pcas vdda vss rect
 
 * OUTPUT AND ITS BASELINE

@@ -162,12 +162,13 @@ def test_level_above_target_at_once_fails():
 
 # BENCHES
 
-def channel_folder(tmp_path, rises):
+def channel_folder(tmp_path, rises, silent=0.2e-3):
     segment, first_end = 4e-3, 5e-3
     time = np.linspace(0, first_end + 4 * segment, 21001)
-    envelope = np.full_like(time, 0.2)
+    envelope = np.full_like(time, silent)
+    # each level starts just after its boundary, as a settled envelope would
     for index, rise in enumerate(rises):
-        envelope[time > first_end + index * segment] = 0.2 + rise
+        envelope[time > first_end + index * segment + 20e-6] = silent + rise
     write_wrdata(tmp_path / "channel.txt", time, envelope=envelope)
     (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n")
     return tmp_path
@@ -195,3 +196,84 @@ def test_channel_with_a_garbled_log_fails(tmp_path):
     (folder / "run.log").write_text("segment_s = 0.004\nfirst_segment_end_s = five\n")
     with pytest.raises(MeasureError):
         measure.channel(folder)
+
+
+def test_channel_baseline_ratio_of_a_known_offset(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3])
+    assert measure.channel(folder)["baseline_ratio"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_channel_baseline_ratio_takes_a_negative_offset_by_size(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3], silent=-1e-3)
+    figures = measure.channel(folder)
+    assert figures["baseline_ratio"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["silent_mv"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_channel_baseline_ratio_without_a_waveform_fails(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3])
+    (folder / "channel.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.channel(folder)
+
+
+# LEVEL SWEEP
+
+def levels_folder(tmp_path, rises, silent=0.2):
+    segment, first_end = 4e-3, 5e-3
+    time = np.linspace(0, first_end + 4 * segment, 21001)
+    envelope = np.full_like(time, silent)
+    # each level starts just after its boundary, as a settled envelope would
+    for index, rise in enumerate(rises):
+        envelope[time > first_end + index * segment + 20e-6] = silent + rise
+    write_wrdata(tmp_path / "levels.txt", time, envelope=envelope)
+    (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n")
+    return tmp_path
+
+
+def test_levels_of_an_ideal_rectifier(tmp_path):
+    figures = measure.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3]))
+    assert figures["track_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["track_error_eighth_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["rise_half_mv"] == pytest.approx(8.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("short, expected", [(2.0, 20 * math.log10(2)), (0.5, -20 * math.log10(2))])
+def test_levels_catch_a_factor_of_two_at_the_lowest_level(tmp_path, short, expected):
+    figures = measure.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3 / short]))
+    assert figures["track_error_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_levels_in_swapped_order_give_a_large_error(tmp_path):
+    figures = measure.levels(levels_folder(tmp_path, [0.125e-3, 0.5e-3, 2e-3, 8e-3]))
+    assert figures["track_error_db"] == pytest.approx(-20 * math.log10(64) * 2, abs=0.01)
+
+
+def test_levels_with_a_falling_envelope_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.levels(levels_folder(tmp_path, [-8e-3, -2e-3, -0.5e-3, -0.125e-3]))
+
+
+def test_levels_dead_at_the_lowest_level_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.0]))
+
+
+def test_levels_without_a_waveform_fail(tmp_path):
+    (tmp_path / "run.log").write_text("first_segment_end_s = 0.005\nsegment_s = 0.004\n")
+    with pytest.raises(MeasureError):
+        measure.levels(tmp_path)
+
+
+def test_levels_with_a_garbled_waveform_fail(tmp_path):
+    folder = levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3])
+    (folder / "levels.txt").write_text("time envelope\n0 0.2\n0.001 nope\n")
+    with pytest.raises(MeasureError):
+        measure.levels(folder)
+
+
+def test_levels_with_a_missing_segment_length_fail(tmp_path):
+    folder = levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3])
+    (folder / "run.log").write_text("first_segment_end_s = 0.005\n")
+    with pytest.raises(MeasureError):
+        measure.levels(folder)

@@ -17,7 +17,7 @@ C {ipin.sym} -300 -230 0 0 {name=p10 lab=pcas}
 C {iopin.sym} -300 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p12 lab=vss}
 T {AMPLIFIER} 0 -360 0 0 0.3 0.3 {}
-T {The small W2/L1 pair on one 5 nA tail unit keeps x light. Short mirrors keep their poles well above the crossover, and the output swings g near both rails.} 0 -335 0 0 0.2 0.2 {}
+T {The small W2/L1 pair on one 5 nA tail unit keeps x light. The PMOS mirrors are short for poles well above the crossover. The NMOS mirror MA9/MA10 is L8, so its diode stays saturated at fast_hot; at L2 it copied high and left x 32 mV under vcm.} 0 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -250 0 0 {name=MA1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -280 0 1 {name=l1 lab=a1}
 C {lab_pin.sym} 20 -250 0 0 {name=l2 lab=x}
@@ -58,12 +58,12 @@ C {lab_pin.sym} 1180 -280 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1140 -250 0 0 {name=l30 lab=a1}
 C {lab_pin.sym} 1180 -220 0 1 {name=l31 lab=m1}
 C {lab_pin.sym} 1180 -250 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -110 0 0 {name=MA9 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -110 0 0 {name=MA9 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -140 0 1 {name=l33 lab=m1}
 C {lab_pin.sym} 20 -110 0 0 {name=l34 lab=m1}
 C {lab_pin.sym} 60 -80 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 60 -110 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -110 0 0 {name=MA10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -110 0 0 {name=MA10 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -140 0 1 {name=l37 lab=g}
 C {lab_pin.sym} 180 -110 0 0 {name=l38 lab=m1}
 C {lab_pin.sym} 220 -80 0 1 {name=l39 lab=vss}
@@ -255,3 +255,30 @@ C {lab_pin.sym} 40 2440 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 2410 0 0 {name=CP10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 2380 0 1 {name=l169 lab=at}
 C {lab_pin.sym} 200 2440 0 1 {name=l170 lab=vss}
+T {LEAK REPLICA} 0 2560 0 0 0.3 0.3 {}
+T {At ff and 70 C an idle W0.3/L10 NMOS conducts near 0.7 nA at VGS = 0, so MNCa/MNCb feed pp some 1.3 nA with no signal, and MPE2 copies it into envc. Two matched units under matched cascodes draw the same current from envc. The minimum switch on pd_b keeps the replica from drawing on vcm through the clamp in power-down.} 0 2585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 2670 0 0 {name=MNLa l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 2640 0 1 {name=l171 lab=nlc}
+C {lab_pin.sym} 20 2670 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 60 2700 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 60 2670 0 1 {name=l174 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2670 0 0 {name=MNLb l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2640 0 1 {name=l175 lab=nlc}
+C {lab_pin.sym} 180 2670 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 220 2700 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 220 2670 0 1 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2670 0 0 {name=MNLCa l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2640 0 1 {name=l179 lab=lsw}
+C {lab_pin.sym} 340 2670 0 0 {name=l180 lab=ncas}
+C {lab_pin.sym} 380 2700 0 1 {name=l181 lab=nlc}
+C {lab_pin.sym} 380 2670 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2670 0 0 {name=MNLCb l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2640 0 1 {name=l183 lab=lsw}
+C {lab_pin.sym} 500 2670 0 0 {name=l184 lab=ncas}
+C {lab_pin.sym} 540 2700 0 1 {name=l185 lab=nlc}
+C {lab_pin.sym} 540 2670 0 1 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2670 0 0 {name=MNLS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2640 0 1 {name=l187 lab=envc}
+C {lab_pin.sym} 660 2670 0 0 {name=l188 lab=pd_b}
+C {lab_pin.sym} 700 2700 0 1 {name=l189 lab=lsw}
+C {lab_pin.sym} 700 2670 0 1 {name=l190 lab=vss}

@@ -1,0 +1,52 @@
+levels: envelope of the whole channel for a 2 kHz tone stepped down from FS/2 to FS/128
+.include $ROOT/benches/stimulus.inc
+.include $ROOT/spice/wake_ctl.sp
+.include $ROOT/spice/lp1.sp
+.include $ROOT/spice/bp2.sp
+.include $ROOT/spice/channel.sp
+.param enable_at = 0.1m
+.param first_end = 5m
+.param segment = 4m
+.csparam first_end = {first_end}
+.csparam segment = {segment}
+.csparam stop_at = {first_end + 4*segment}
+
+* SUPPLY AND HOST
+Vdd vdd 0 {vdd}
+Xref iref 0 ptat_ref
+Xvcm vcm 0 host_vcm
+Xclk clk 0 clock
+Ven en_raw 0 pwl(0 0 {enable_at} 0 {enable_at + 100n} {vdd})
+Ren en_raw en 1k
+Vrst rst_raw 0 {vdd}
+Rrst rst_raw rst_n 1k
+
+* TONES: silent, then 2 kHz at FS/2, FS/8, FS/32 and FS/128
+.param t1 = {first_end}
+.param t2 = {first_end + segment}
+.param t3 = {first_end + 2*segment}
+.param t4 = {first_end + 3*segment}
+Btone src vcm V = sin(2*pi*tone_hz*time)*({fs/2}*u(time - t1)*u(t2 - time)
++ + {fs/8}*u(time - t2)*u(t3 - time)
++ + {fs/32}*u(time - t3)*u(t4 - time)
++ + {fs/128}*u(time - t4))
+Xmic src in 0 mic
+
+* CHANNEL AND SAMPLING LOADS
+Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
+Xload env 0 sample_load
+Xload_ref env_ref 0 sample_load
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(env) v(env_ref)
+tran 2u $&stop_at
+let envelope = v(env) - v(env_ref)
+wrdata levels.txt envelope
+echo "first_segment_end_s = $&first_end"
+echo "segment_s = $&segment"
+.endc
+.end
