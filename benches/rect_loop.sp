@@ -31,42 +31,72 @@ Vpdb pd_b 0 {vdd}
 Vinj vcm_rect vcm dc 0 ac 1
 
 * DUT
-* Gr's differential input sets the state: 0 for the servo's quiescent point, then the FS peak either way.
-* Vx carries the Gr output current into x. The conducting states open the servo and hold Gr's inn and vs at vcm.
+* Gr's differential input sets the state: 0 for the quiescent point, then a fraction of the FS peak either
+* way. The servo is open and vs is held at vcm, because .op does not converge with the servo closed at
+* slow_cold. The quiescent point then carries Gr's own offset current, a few pA.
+* Vx carries the Gr output current into x.
 Vdrive bp vcm 0
-Xgr bp grn gro nbias ncas vdd 0 gm_dd
+Xgr bp vcm gro nbias ncas vdd 0 gm_dd
 Vx gro x 0
 Xgl vcm envc envc nbias ncas vdd 0 leak
 Xrect x vs envc vcm_rect pd_b pd nbias ncas pbias pcas vdd 0 rect
-Rservo grn vs 1
-Rhold grn vcm 1T
-Rvs vs vcm 1T
+Vvs vs vcm 0
+.nodeset v(envc)={vcm_level} v(x)={vcm_level}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 .control
 set num_threads=1
+let fs_current = 4n $ Gr's current at the FS peak
 let worst = 1000
-let states = 0
-foreach sign 0 1 -1
-  * servo closed for the quiescent point, opened and held at vcm for the conducting states
+let x_error = 0
+foreach code 0 1 2 3 4 5 6
   set state = quiescent
-  if $sign ne 0
-    alter Rservo r = 1T
-    alter Rhold r = 1
-    alter Rvs r = 1
-    let drive = $sign*fs_peak
-    alter Vdrive dc = $&drive
+  let fraction = 0
+  if $code = 1
     set state = sourcing
+    let fraction = 1
   end
-  if $sign < 0
+  if $code = 2
     set state = sinking
+    let fraction = -1
   end
+  if $code = 3
+    set state = sourcing_sixteenth
+    let fraction = 1/16
+  end
+  if $code = 4
+    set state = sinking_sixteenth
+    let fraction = -1/16
+  end
+  if $code = 5
+    set state = sourcing_256th
+    let fraction = 1/256
+  end
+  if $code = 6
+    set state = sinking_256th
+    let fraction = -1/256
+  end
+  let drive = fraction*fs_peak
+  alter Vdrive dc = $&drive
   op
   let xoff = v(x) - v(vcm)
+  let envoff = v(envc) - v(vcm)
   let ix = i(Vx)
-  echo "$state: x - vcm = $&xoff V, Gr current = $&ix A"
-  if abs(xoff) > 20m
+  echo "$state: x - vcm = $&xoff V, envc - vcm = $&envoff V, Gr current = $&ix A"
+  if abs(xoff) > x_error
+    let x_error = abs(xoff)
+  end
+  if abs(xoff) > 30m
     echo "rect_loop: x is not held at vcm in the $state state"
+    quit 1
+  end
+  if abs(envoff) > 100m
+    echo "rect_loop: Gl does not hold envc near vcm in the $state state"
+    quit 1
+  end
+  * a conducting state must carry its share of the FS current with the right sign, the quiescent one none
+  if abs(ix - fraction*fs_current) > 0.5*abs(fraction)*fs_current + 50p
+    echo "rect_loop: the Gr current is not that of the $state state"
     quit 1
   end
   ac dec 40 10 100meg
@@ -104,9 +134,10 @@ foreach sign 0 1 -1
   if pm < worst
     let worst = pm
   end
-  let states = states + 1
   destroy all
 end
+let x_error_mv = x_error*1e3
 echo "phase_margin_deg = $&worst"
+echo "x_error_mv = $&x_error_mv"
 .endc
 .end

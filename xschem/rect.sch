@@ -17,7 +17,7 @@ C {ipin.sym} -300 -230 0 0 {name=p10 lab=pcas}
 C {iopin.sym} -300 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p12 lab=vss}
 T {AMPLIFIER} 0 -360 0 0 0.3 0.3 {}
-T {The small W2/L1 pair on one 5 nA tail unit keeps x light. The PMOS mirrors are short for poles well above the crossover. The NMOS mirror MA9/MA10 is L8, so its diode stays saturated at fast_hot; at L2 it copied high and left x 32 mV under vcm.} 0 -335 0 0 0.2 0.2 {}
+T {The small W2/L1 pair keeps x light. Two 5 nA tail units double the slew of g, which sets how far x strays while g crosses the dead band. The NMOS mirror MA9/MA10 is L8, so its diode stays saturated at fast_hot; at L2 it copied high and left x 32 mV under vcm.} 0 -335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -250 0 0 {name=MA1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -280 0 1 {name=l1 lab=a1}
 C {lab_pin.sym} 20 -250 0 0 {name=l2 lab=x}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 180 -110 0 0 {name=l38 lab=m1}
 C {lab_pin.sym} 220 -80 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 220 -110 0 1 {name=l40 lab=vss}
 T {COMPENSATION} 0 60 0 0 0.3 0.3 {}
-T {73 fF on g damps the loop down to 0.5 nA. A larger value lets x stray further at each zero crossing.} 0 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {CG returns to q, a diode fed with a 1/8 copy of a2, instead of to vss. The diode's 1/gm (near 80 Mohm) in series with CG puts a zero under the crossover, and q moves against x, which adds to it. Without the zero the loop has two poles that cross below unity gain for currents from about 1 pA to 0.5 nA (phase margin 20 to 38 degrees). CG2 to vss holds the margin at full scale.} 0 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 140 0 1 {name=l41 lab=g}
-C {lab_pin.sym} 40 200 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 40 200 0 1 {name=l42 lab=q}
 T {STEERING} 0 340 0 0 0.3 0.3 {}
-T {W0.3/L8 keeps a dead band at fast_hot (overlap near 3 pA) and still carries 6 nA at slow_cold.} 0 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 450 0 0 {name=MN l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN is a minimum-length device: the halo raises its threshold, so at fast_hot it leaks several times less than at L8 and the idle overlap of MN and MP stays small. At L8 the overlap compressed the envelope at FS/128 by 3 dB at fast_hot. W1 keeps g 70 mV under vdd at the FS peak at slow_cold, where W0.15 ran the amplifier into its rail.} 0 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 450 0 0 {name=MN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 420 0 1 {name=l43 lab=dp}
 C {lab_pin.sym} 20 450 0 0 {name=l44 lab=g}
 C {lab_pin.sym} 60 480 0 1 {name=l45 lab=x}
@@ -282,3 +282,29 @@ C {lab_pin.sym} 700 2640 0 1 {name=l187 lab=envc}
 C {lab_pin.sym} 660 2670 0 0 {name=l188 lab=pd_b}
 C {lab_pin.sym} 700 2700 0 1 {name=l189 lab=lsw}
 C {lab_pin.sym} 700 2670 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -110 0 0 {name=MA3b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -140 0 1 {name=l191 lab=at}
+C {lab_pin.sym} 820 -110 0 0 {name=l192 lab=ncas}
+C {lab_pin.sym} 860 -80 0 1 {name=l193 lab=tcb}
+C {lab_pin.sym} 860 -110 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -110 0 0 {name=MA4b l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -140 0 1 {name=l195 lab=tcb}
+C {lab_pin.sym} 980 -110 0 0 {name=l196 lab=nbias}
+C {lab_pin.sym} 1020 -80 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 1020 -110 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -110 0 0 {name=MA11 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -140 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 340 -110 0 0 {name=l200 lab=a2}
+C {lab_pin.sym} 380 -80 0 1 {name=l201 lab=q}
+C {lab_pin.sym} 380 -110 0 1 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -110 0 0 {name=MA12 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -140 0 1 {name=l203 lab=q}
+C {lab_pin.sym} 500 -110 0 0 {name=l204 lab=q}
+C {lab_pin.sym} 540 -80 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 540 -110 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 170 0 0 {name=CG2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 140 0 1 {name=l207 lab=g}
+C {lab_pin.sym} 200 200 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 2410 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 2380 0 1 {name=l209 lab=q}
+C {lab_pin.sym} 360 2440 0 1 {name=l210 lab=vss}
