@@ -74,8 +74,8 @@ C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=15.5u l=15.5u m=
 C {lab_pin.sym} 40 140 0 1 {name=l41 lab=g}
 C {lab_pin.sym} 40 200 0 1 {name=l42 lab=q}
 T {STEERING} 0 340 0 0 0.3 0.3 {}
-T {MN is a minimum-length device: the halo raises its threshold, so at fast_hot it leaks several times less than at L8 and the idle overlap of MN and MP stays small. At L8 the overlap compressed the envelope at FS/128 by 3 dB at fast_hot. W1 keeps g 70 mV under vdd at the FS peak at slow_cold, where W0.15 ran the amplifier into its rail.} 0 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 450 0 0 {name=MN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W0.3/L8 keeps a dead band at fast_hot (overlap near 3 pA) and still carries 6 nA at slow_cold. A minimum-length MN leaked less at fast_hot but cost 6 dB of tracking at FS/128 at typ in the channel.} 0 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 450 0 0 {name=MN l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 420 0 1 {name=l43 lab=dp}
 C {lab_pin.sym} 20 450 0 0 {name=l44 lab=g}
 C {lab_pin.sym} 60 480 0 1 {name=l45 lab=x}

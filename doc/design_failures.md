@@ -81,10 +81,19 @@ which would give the diode the sinks' own VDS, is not built.
 
 ## The rectifier's operating point does not converge in .op
 
-With rect in the circuit, ngspice's operating point fails and falls back to a transient, and at slow_cold that
-transient stopped with ncas and the path nodes near 0 V. The channel benches start from power-down, where the
-fallback settles (signoff notes it), and the margins bench holds Gr's output with a source in place of rect, so
-rect's own margins are not in it.
+With rect in the circuit, ngspice's operating point fails and falls back to a transient. The cause is the DC
+servo. vs has no DC path of its own: it is set where the servo's copies of the two half-wave currents balance,
+and near the quiescent point those currents are a few pA, so the node's conductance is some 1e-13 S and the
+Jacobian is near singular. In the rect_loop bench at slow_cold, gmin and source stepping both failed, and the
+transient fallback stopped in a state with envc and vs near 0 V (Gl saturated, Gr sourcing 10 nA), which is
+not a solution of the running circuit.
+
+The channel benches keep the fallback on purpose. They start from power-down, where the clamps hold envc and vs
+at vcm and the header holds vdda off, so the fallback settles to that state, and the enable edge then starts the
+circuit the way the sequencer does in silicon. The rect_loop bench opens the servo instead (vs held at vcm,
+Gr's inputs at vcm), sets .nodeset on envc and x, and raises itl1. With those, every state converges at typ,
+slow_cold and fast_hot. itl6 (source stepping) made things worse: with it, the fast_hot quiescent point came out
+as NaN.
 
 ## The rectifier's input loop rings on small steps
 
@@ -93,3 +102,91 @@ current steps of 50 pA still overshoot by 21 to 34% (ringing, no sustained oscil
 leaves vcm by up to -190 and +145 mV at each zero crossing at slow_cold, briefly outside gm_dd's output
 compliance. The envelope stays linear (track_db 19.9 to 21.6 dB over the corners), so the loop is left as it is
 for now; these figures come from the block benches of rect, which are not in CI.
+
+The loop is now measured by `rect_loop`, and these figures were superseded by the changes below.
+
+## Two poles in the rectifier's loop (rect_loop, attempt 1)
+
+`rect_loop` breaks the loop at the amplifier's reference input (vcm of rect) and reads the phase margin with
+the servo open and Gr holding a DC current into x. With CG from g to vss, the margin was 66 to 72 degrees at
+the FS peak and 54 (typ), 78 (slow_cold) and 26 degrees (fast_hot) at the quiescent point. A sweep of the DC
+current showed 20 to 38 degrees from about 1 pA to 0.5 nA in either direction at every corner. The loop has one
+pole at g and one at x, where the pole moves with the steering current (gm/Cx). Between the current at which the
+x pole passes under the crossover and the one at which the g pole's DC gain runs out, both poles sit below
+unity gain. That span is the square of the amplifier's DC gain (about 40) wide. The 50 pA step ringing
+lies in it.
+
+## Miller compensation lost the small signals (block bench, attempt 2)
+
+A 10 fF capacitor from g to x gave 54 degrees or more at every current and corner, but every zero crossing then
+takes Cc times the g swing across the dead band out of the input charge. On a rect-only transient bench
+(2 kHz tone at bp, servo closed) the FS/2 over FS/128 error grew from 0.95 to 7.9 dB at typ and from 0.04 to
+21 dB at slow_cold. With 3 fF the margin fell to 40 degrees and the error was still 2.2 to 2.8 dB.
+
+## Class AB with a floating diode stack (block bench, attempt 3)
+
+Driving MP's gate from the amplifier's NMOS output and MN's from its PMOS output, with an NMOS and a PMOS
+diode in series between the two gates, removed the hard dead band. With 10 fF of Miller capacitance the margin
+was 62 degrees or more everywhere. The quiescent current came out at 0.2 (slow_cold), 0.5 (typ) and 5 pA
+(fast_hot), so its spread across the corners is wide. The error at FS/128 was still 4.0 dB at typ and 10.9 dB
+at slow_cold, because g still travels some 0.2 V between the currents that matter and the Miller capacitor
+takes that charge. Neither attempt is built.
+
+## Lead compensation (rect_loop, built)
+
+CG now returns to q, a diode-connected W0.5/L8 NMOS that carries a 1/8 copy of a2's current, instead of to
+vss. The diode's 1/gm (about 80 Mohm) in series with CG is a zero below the crossover, and q moves against x, so
+the zero is stronger than the resistor alone. It takes no charge from x, so the dead band is crossed as before.
+A 60 fF CG2 to vss keeps the margin at the FS peak, and a second 5 nA tail unit doubles the slew of g, which the
+larger CG would otherwise have halved. `rect_loop` reads the quiescent point and DC currents of FS, FS/16 and
+FS/256 of the peak either way. The least margin is 48.1 degrees at typ (FS/16 sinking) and 56.8 degrees at
+fast_hot (FS/256 sourcing). At slow_cold the FS/256 sourcing point does not converge: .op returns x 36 mV under
+vcm with Gr sourcing 17 pA, which no working state allows, and the bench stops there. The other six states at
+slow_cold read 46.5 degrees or more. Reordering the states and a nodeset on g did not help. The row stays pending
+at slow_cold.
+
+## The amplifier's NMOS mirror copied high at fast_hot
+
+With MA9/MA10 at W0.5/L2, the m1 diode ran near 2 Vt at fast_hot and MA10 copied more than its diode, so the
+quiescent x sat 32 mV under vcm (`rect_loop`, fast_hot). At L8, x sits within 13 mV of vcm in every state.
+
+## Overlap of MN and MP at fast_hot (block bench, not kept)
+
+At fast_hot MN and MP both conduct a few pA at the quiescent point, and with a peak current near 25 pA at FS/128
+that overlap compresses the envelope. The block bench gave a 3.0 dB error at fast_hot with MN at W0.3/L8.
+A minimum-length MN, whose halo gives it a higher threshold, leaks about five times less, and W0.15/L0.13 gave
+1.7 dB. At slow_cold, however, W0.15 needed 1.06 V on g for the FS peak (vdd 1.08 V), the amplifier ran into its
+rail and `rect_loop` found no unity-gain crossing in the sinking state. W1/L0.13 passed `rect_loop` (51.9, 50.1
+and 60.1 degrees at typ, slow_cold and fast_hot), but in the whole channel `levels` at typ gave 6.3 dB against
+0.53 dB with W0.3/L8, and the silent env - env_ref rose from 0.05 to 0.22 mV. MN is back at W0.3/L8.
+
+## Leakage into envc at fast_hot
+
+At ff and 70 C an idle W0.3/L10 NMOS conducts about 0.7 nA at VGS = 0. MNCa/MNCb, the positive half's copies,
+sit at that point with no signal, so pp carried about 1.3 nA and MPE2 copied it into envc. A DC bench with
+envc held at vcm measured 1.37 nA from rect at fast_hot and 62 pA at typ. A mirror whose copy sees the diode's
+own VDS (as in gm_dd) did not help: the cascode cannot pull its source to the diode's near-zero VDS, and the
+leak was still 835 pA. Two matched replica units under matched cascodes now draw the same current from envc,
+through a minimum switch on pd_b so that nothing is drawn from vcm in power-down. The leak fell to 47 pA at
+fast_hot and 2.6 pA at typ, and `channel` gives a silent env - env_ref of 0.61 mV at fast_hot (10.8 mV before).
+
+## Offset of Gl and the followers (channel)
+
+Gl is now its own cell, leak: gm_dd's circuit at four times the area of every device with the same W/L, so its
+current densities, DIBL, gm and linear range are gm_dd's (tails as two W2/L8 in series, PMOS mirror devices as
+two W8/L8, NMOS mirror devices as two W1/L10 each). The follower's device went from W4/L1 to W16/L4. Both halve
+the offset that area sets. The ten mismatch samples at typ have not been run yet, so the mismatch row stays
+pending. At the corners `channel` gives a silent env - env_ref of 0.05 mV (typ), 0.15 mV (slow_cold) and
+0.61 mV (fast_hot).
+
+## Envelope tracking at slow_cold and fast_hot (levels, open)
+
+`levels` gives a track_error_db of 0.78 dB at typ but 6.3 dB at slow_cold and 13.9 dB at fast_hot with the first
+rectifier, and 7.0 and 11.4 dB after the changes above (MN at W0.15). The block bench with the channel's levels
+at bp gives only 1.6 dB (slow_cold) and 4.7 dB (fast_hot), so part of the error comes from the channel around
+the rectifier. A run of `levels` at slow_cold with the steering currents saved shows one cause. In silence the
+servo settles with MP carrying 8.9 pA and MN none, because the servo balances its copies, whose NMOS mirrors
+sit in the region where their idle leakage and their 1/n small-signal gain set the balance, not the steering
+currents themselves. A standing 8.9 pA against a peak of some 23 pA at FS/128 rectifies only part of each
+half-wave. The servo must balance the steering currents themselves, for example with mirrors that stay accurate
+near zero current, and that is not built. The row stays pending.
