@@ -182,7 +182,7 @@ pending. At the corners `channel` gives a silent env - env_ref of 0.05 mV (typ),
 ## Envelope tracking at slow_cold and fast_hot (levels, open)
 
 `levels` gives a track_error_db of 0.78 dB at typ but 6.3 dB at slow_cold and 13.9 dB at fast_hot with the first
-rectifier, and 7.0 and 11.4 dB after the changes above (MN at W0.15). The block bench with the channel's levels
+rectifier, and 0.53, 6.0 and 13.5 dB with the rectifier as built now. The block bench with the channel's levels
 at bp gives only 1.6 dB (slow_cold) and 4.7 dB (fast_hot), so part of the error comes from the channel around
 the rectifier. A run of `levels` at slow_cold with the steering currents saved shows one cause. In silence the
 servo settles with MP carrying 8.9 pA and MN none, because the servo balances its copies, whose NMOS mirrors
@@ -190,3 +190,10 @@ sit in the region where their idle leakage and their 1/n small-signal gain set t
 currents themselves. A standing 8.9 pA against a peak of some 23 pA at FS/128 rectifies only part of each
 half-wave. The servo must balance the steering currents themselves, for example with mirrors that stay accurate
 near zero current, and that is not built. The row stays pending.
+
+## The wake bench stops at the enable edge at slow_cold
+
+With the rectifier as built, `wake` at slow_cold stops with 'timestep too small' on node iref 3 us after the
+en edge. The same bench ran with MN at W1/L0.13 (wake_ms 1.75 ms) and fails with W0.3/L8, so the rectifier only
+moves the numerics. iref floating between the bias block's divert and pass switches is the cause already
+recorded in the review (R20), and its fix belongs to the bias block. This stays open.
