@@ -175,8 +175,10 @@ fast_hot and 2.6 pA at typ, and `channel` gives a silent env - env_ref of 0.61 m
 Gl is now its own cell, leak: gm_dd's circuit at four times the area of every device with the same W/L, so its
 current densities, DIBL, gm and linear range are gm_dd's (tails as two W2/L8 in series, PMOS mirror devices as
 two W8/L8, NMOS mirror devices as two W1/L10 each). The follower's device went from W4/L1 to W16/L4. Both halve
-the offset that area sets. The ten mismatch samples at typ have not been run yet, so the mismatch row stays
-pending. At the corners `channel` gives a silent env - env_ref of 0.05 mV (typ), 0.15 mV (slow_cold) and
+the offset that area sets. Over the mismatch samples at typ (`channel --samples 10`) the silent env - env_ref
+spans -2.15 to +4.06 mV (-4.1 to +9.9 mV before) against a rise of 7.3 to 8.6 mV at FS/2, so baseline_ratio
+reaches 0.47 and two samples miss 0.25. A further halving needs four times the area again, or a leak with less
+offset by design. The mismatch row stays pending. At the corners `channel` gives a silent env - env_ref of 0.05 mV (typ), 0.15 mV (slow_cold) and
 0.61 mV (fast_hot).
 
 ## Envelope tracking at slow_cold and fast_hot (levels, open)
