@@ -13,7 +13,7 @@ levels: envelope of the whole channel for a 2 kHz tone stepped down from FS/2 to
 
 * SUPPLY AND HOST
 Vdd vdd 0 {vdd}
-Xref iref 0 ptat_ref
+Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Xclk clk 0 clock
 Ven en_raw 0 pwl(0 0 {enable_at} 0 {enable_at + 100n} {vdd})

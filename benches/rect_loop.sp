@@ -45,7 +45,8 @@ Xrect x vs envc vcm_rect pd_b pd nbias ncas pbias pcas vdd 0 rect
 Vvs vs vcm 0
 .nodeset v(x)={vcm_level}
 
-.options method=gear reltol=1e-4 itl1=1000
+* gmin at 1e-15 S, since the default 1e-12 S passes about as much as the FS/256 state carries
+.options method=gear reltol=1e-4 itl1=1000 gmin=1e-15
 .control
 set num_threads=1
 let fs_current = 4n $ Gr's current at the FS peak
