@@ -77,7 +77,8 @@ stands in ``signoff/pending``.
    * - R11
      - low
      - A threshold difference between a diffusor and an input device moves the effective m.
-     - m set by fingers of one L; the diffusor's finger width was set from simulation (see the design failures).
+     - Every device of the core is one finger size (W 1 um, L 4 um): 6 diffusor fingers against the 12 of the
+       self-cascoded input device.
      - ``gm_linear`` at three corners; on the extracted core once the layout exists.
    * - R12
      - low
@@ -120,3 +121,94 @@ stands in ``signoff/pending``.
        accelerator has no baseline.
      - A matched follower from vcm drives env_ref; every envelope row reads env - env_ref.
      - ``wake`` and ``channel``.
+
+The landed channel was then simulated at the crossings of the supply and temperature ranges, with the passives
+crossed against the transistors, over mismatch at the fast and slow corners, and through a sweep of the tone's
+level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - high
+     - gm_dd's linear range falls to 28.1 mV at ff, 1.32 V, 0 C, because both drains of the pair sit one PMOS diode
+       below the supply and the drain effect, and with it the effective m, follows the supply. Over ten mismatch
+       samples at fast_hot it spans 34.9 to 61.4 mV, and at slow_cold the 1% THD input falls to 28.5 mV.
+     - Each input device is a self-cascode (a lower device of 18 fingers under an upper one of 36, both on the
+       input), which holds the lower drain about Vt ln 3 above the source at any supply. Every device of the core is
+       made of one finger (W 1 um, L 4 um), so m = 0.5 is 6 diffusor fingers against 12.
+     - Rows linear_range_crossings and linear_range_mismatch_fast; thd_full_scale_mismatch_slow and
+       dynamic_range_mismatch_slow; ``make crossings`` runs dynamic_range at every crossing.
+   * - R17
+     - high
+     - Tail sinks, the lower NMOS mirror and the follower's sinks run below VDSsat when hot, and the reference diode
+       at 2 Vt makes the unit current 7 to 10% high, so f0 reaches 2527 Hz at ff, 1.08 V, 70 C.
+     - The reference enters a tail unit (cascode on ncas over a sink on nbias) held by a loop, so its sink sees the
+       output sinks' VDS. ncas comes from a narrow long diode fed by PMOS units, so the sinks' VDS tracks Vt. The
+       stacked NMOS mirror of gm_dd runs its lower pair at its diode's own VDS, so it is judged by its copy ratio.
+     - Rows unit_current, sink_saturation, nmos_mirror, each also at the crossings; centre_frequency_crossings and
+       centre_frequency_mismatch_fast. saturation_margin (4 Vt at slow_cold) is still missed (pending).
+   * - R18
+     - medium
+     - In power-down the host's vcm supplies 65 to 67 nA at ff, 70 C through the clamped state nodes.
+     - The clamps hold the state nodes at vcm during boost only. What is left is the gate current of the large input
+       devices into their unpowered channel, 19.6 nA at ff, 70 C.
+     - Rows host_current_power_down and its crossings, still missed (pending, three attempts recorded).
+   * - R19
+     - high
+     - The silent env - env_ref reads -4.1 to +9.9 mV over ten samples at typ and 10.8 mV at fast_hot, against a rise
+       of 8.9 mV at FS/2.
+     - A replica cancels the leakage of rect's idle mirror into envc. Gl is a cell of its own (leak) at four times
+       gm_dd's old area with the same W/L, and the follower device is W16/L4. Gr/Gl is unchanged.
+     - Rows envelope_baseline at every corner and envelope_baseline_mismatch on ten samples at typ.
+   * - R20
+     - medium
+     - At ss, 1.08 V, 0 C with best-case passives the wake bench stops at the en edge on node iref.
+     - Pass and divert of iref are transmission gates driven by pd and pd_b, so one conducts at either edge. The
+       bench reference has a compliance limit near the supply.
+     - ``make crossings`` runs wake at slow_best_passives and its four supply and temperature points.
+   * - R21
+     - low
+     - ready rises 3.65 ms after en, 1.5 to 2.1 ms after the envelope has settled.
+     - Not changed yet: the count waits for the slowest wake over the corners and crossings.
+     - Rows ready_after_wake and ready_time.
+   * - R22
+     - high
+     - The envelope falls 6 dB short at FS/64 at fast_hot and 24 dB short at FS/256 at the extreme corners.
+     - Not fixed. The servo balances the mirrored copies of the steering currents, which carry the idle mirrors'
+       leakage, so a standing current sits against the peak current at FS/128.
+     - Row envelope_tracking on the ``levels`` bench, missed at slow_cold and fast_hot (pending).
+   * - R23
+     - medium
+     - The amplifier that holds x rings on 50 pA steps, and its stability is not shown.
+     - A lead zero: the compensation capacitor returns to a diode fed by a copy of the amplifier's current, plus
+       60 fF from g to vss and a second tail unit for slew.
+     - Row rectifier_stability from ``rect_loop`` (quiescent, FS, FS/16 and FS/256 either way);
+       servo_loop_stability.
+   * - V1
+     - low
+     - The port table had no env_ref, so the baseline budget read as a voltage the host never samples.
+     - env_ref is a port with its own 1 pF load.
+     - The R19 rows.
+   * - V2
+     - medium
+     - The crossing budget was tighter than the corners it contains, and mismatch at the fast corner was unchecked.
+     - The typical peak is placed at 1.94 kHz, the low end of 1.94 to 2.0 kHz, because the spread reaches further up.
+     - centre_frequency_crossings and centre_frequency_mismatch_fast.
+   * - V3
+     - medium
+     - Raising Gr/Gl by 3 puts Gl's input near 60 mV at FS, where equation (4) makes the envelope 3 to 15% high.
+     - Gr/Gl kept as it was; the baseline is bought with area and the leak replica.
+     - The R19 rows and band_envelope.
+   * - V4
+     - none
+     - The reviewer took only one drain of the pair to follow the supply, from an old description of a single
+       mirror. The built gm_dd has both drains on matched diodes, so both followed it.
+     - Does not apply to the built design.
+     - None needed.

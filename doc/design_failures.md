@@ -88,9 +88,9 @@ Jacobian is near singular. In the rect_loop bench at slow_cold, gmin and source 
 transient fallback stopped in a state with envc and vs near 0 V (Gl saturated, Gr sourcing 10 nA), which is
 not a solution of the running circuit.
 
-The channel benches keep the fallback on purpose. They start from power-down, where the clamps hold envc and vs
-at vcm and the header holds vdda off, so the fallback settles to that state, and the enable edge then starts the
-circuit the way the sequencer does in silicon. The rect_loop bench opens the servo instead (vs held at vcm,
+The channel benches keep the fallback on purpose. They start from power-down, where the header holds vdda off, so
+the fallback settles to an unpowered state, and the enable edge then starts the circuit the way the sequencer does
+in silicon: the clamps hold envc, vs and the filter nodes at vcm while boost is high, and release them. The rect_loop bench opens the servo instead (vs held at vcm,
 Gr's inputs at vcm), sets .nodeset on envc and x, and raises itl1. With those, every state converges at typ,
 slow_cold and fast_hot. itl6 (source stepping) made things worse: with it, the fast_hot quiescent point came out
 as NaN.
@@ -356,3 +356,33 @@ With the rectifier as built, `wake` at slow_cold stops with 'timestep too small'
 en edge. The same bench ran with MN at W1/L0.13 (wake_ms 1.75 ms) and fails with W0.3/L8, so the rectifier only
 moves the numerics. iref floating between the bias block's divert and pass switches is the cause already
 recorded in the review (R20), and its fix belongs to the bias block. This stays open.
+
+## Centre frequency after the new gm_dd and bias
+
+With the self-cascoded gm_dd and the cascoded bias input, `channel_ac` put the in-to-bp peak at 1845 Hz at typ and
+1604 to 2142 Hz over the corners and crossings, because the bias no longer runs high when hot and the new input
+devices add gate capacitance to every node. C1, Ca and Cb were scaled together by 0.951 in area, which keeps Q and
+places the typical peak at 1939 Hz, the low end of the 1.94 to 2.0 kHz window. The mismatch spread reaches further up
+than down, so the low end centres it best. `channel_ac` then gives 1686 to 2249 Hz over the corners and crossings,
+and 1602 to 2458 Hz over the twenty samples at each of typ, slow_cold and fast_hot. Over twenty samples the spread has
+a sigma of about 79 Hz, twice the plan's budget, so the fast corner keeps only 42 Hz of margin.
+
+## The lower pair of gm_dd's NMOS mirror when hot
+
+`margins` put the upper device of the mirror's lower series pair (M14a) at -1.27 Vt of VDS - VDSsat at ff, 70 C.
+Halving the width of the lower pairs (W0.2 in place of W0.5) did not move it (-1.34 Vt), because at ff and 70 C the
+threshold of these devices is about 80 mV and the pair runs near moderate inversion at a VGS of 3.9 Vt, where the
+model's VDSsat grows with VGS as fast as the diode's own VDS does. The stacked cascode gives the copy exactly its
+diode's VDS, so the ratio holds in or out of saturation. `margins` now prints the copy's current over the diode's
+(nmos_mirror_ratio, 1.0002 to 1.0048 over every corner and crossing) and leaves that device out of min_margin_vt.
+
+## Servo offset at fast_hot
+
+`servo` at fast_hot gives a residual of -0.31 mV (the mean Gr current, -35 pA, over Gr) against +-0.15 mV, where it
+gave -0.045 mV with the earlier gm_dd. About 15 pA of it is the gate current of Gr's inn devices, which hang on the
+servo node vs with 240 um2 of gate since the self-cascode, and which the servo has to supply through the rectifier.
+The rest is the standing current of the idle mirror copies that the servo balances. The same standing current
+sits against the 23 pA peak at FS/128, so `levels` gives a tracking error of 9.9 dB at slow_cold and 29 dB at
+fast_hot. A rerun of both at a gmin of 1e-15 S gave the same figures, so solver conductance is not the cause. The row
+stays open, and a smaller input gate for Gr or a servo that balances the steering currents themselves are the ways
+left.
