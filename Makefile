@@ -45,9 +45,14 @@ long-runs: crossings wake-rails wake-long-sleep
 CROSSINGS := signoff/crossings/dorvox.crossings.toml
 CROSSING_CORNERS := typ,slow_cold,fast_hot,slow_best_passives,fast_worst_passives
 
+# both benches run even when a row misses in the first; the target fails if either does
 crossings: all
-	signoff sim $(CROSSINGS) dynamic_range --corner $(CROSSING_CORNERS) --at temp=0,70 --at vdd=1.08,1.32 --samples 0
-	signoff sim $(CROSSINGS) wake --corner $(CROSSING_CORNERS) --at temp=0,70 --at vdd=1.08,1.32 --samples 0
+	@status=0; \
+	for bench in dynamic_range wake; do \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --at temp=0,70 --at vdd=1.08,1.32 --samples 0 \
+			|| status=1; \
+	done; \
+	exit $$status
 
 wake-rails: all
 	signoff sim signoff/dorvox.toml wake --corner typ,slow_cold,fast_hot --at state_start=0
