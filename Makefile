@@ -55,13 +55,13 @@ crossings: all
 	exit $$status
 
 wake-rails: all
-	signoff sim signoff/dorvox.toml wake --corner typ,slow_cold,fast_hot --at state_start=0
-	signoff sim signoff/dorvox.toml wake --corner typ --at state_start=1.2
-	signoff sim signoff/dorvox.toml wake --corner slow_cold --at state_start=1.08
-	signoff sim signoff/dorvox.toml wake --corner fast_hot --at state_start=1.32
+	signoff sim signoff/dorvox.toml wake --corner typ,slow_cold,fast_hot --at state_start=0 --out build/signoff/wake_rails
+	signoff sim signoff/dorvox.toml wake --corner typ --at state_start=1.2 --out build/signoff/wake_rails
+	signoff sim signoff/dorvox.toml wake --corner slow_cold --at state_start=1.08 --out build/signoff/wake_rails
+	signoff sim signoff/dorvox.toml wake --corner fast_hot --at state_start=1.32 --out build/signoff/wake_rails
 
 wake-long-sleep: all
-	signoff sim signoff/dorvox.toml wake --corner fast_hot --at enable_at=100m --at tone_stop=108m --at stop_at=112m
+	signoff sim signoff/dorvox.toml wake --corner fast_hot --at enable_at=100m --at tone_stop=108m --at stop_at=112m --out build/signoff/wake_long_sleep
 
 plots:
 	$(PYTHON) doc/plots.py
