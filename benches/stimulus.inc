@@ -11,10 +11,11 @@ Cmic in vss 10p
 
 * 10 nA PTAT reference at 27 C with a finite output impedance
 * Its current falls to zero as out nears vdd, like the PMOS output of a real reference, and the current
-* is drawn from vss so that no supply figure counts it.
+* is drawn from vss so that no supply figure counts it. 1 pF stands for the reference's pin and line.
 .subckt ptat_ref out vdd vss
 Bref vss out I = 10n*(temper+273.15)/300.15*tanh(v(vdd,out)/(2*8.617333e-5*(temper+273.15)))
 Rref out vss 1G
+Cref out vss 1p
 .ends
 
 * host reference level through its own source resistance

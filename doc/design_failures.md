@@ -383,6 +383,19 @@ gave -0.045 mV with the earlier gm_dd. About 15 pA of it is the gate current of 
 servo node vs with 240 um2 of gate since the self-cascode, and which the servo has to supply through the rectifier.
 The rest is the standing current of the idle mirror copies that the servo balances. The same standing current
 sits against the 23 pA peak at FS/128, so `levels` gives a tracking error of 9.9 dB at slow_cold and 29 dB at
-fast_hot. A rerun of both at a gmin of 1e-15 S gave the same figures, so solver conductance is not the cause. The row
+fast_hot. A rerun of `levels` at fast_hot at a gmin of 1e-15 S, and again at an abstol of 1e-15 A, gave the same
+29 dB, so solver tolerance is not the cause. The row
 stays open, and a smaller input gate for Gr or a servo that balances the steering currents themselves are the ways
 left.
+
+## Startup stopped at the en edge on iref
+
+In the first full sign-off run after the cascoded bias input, `startup` stopped with 'timestep too small' on node
+iref at the falling en edge at typ and slow_cold, and one `channel` sample at typ stopped the same way at the rising
+edge. At either edge the steering of iref changes over within nanoseconds, and the node carried only its 20 fF of
+wire, against a reference whose current depends on the node's voltage through its compliance limit. The bench
+reference now has 1 pF of output capacitance, which its pin and line have in any application. That cleared typ
+but not slow_cold. Trials of the step control on the same three runs showed that the failure moves with any small
+change (a trapezoid-order limit, a 1 pS shunt on every node, a tighter reltol, each failed at one corner or another),
+and that a charge tolerance of 0.1 fC clears all three. The default of 10 fC is the whole charge of a 20 fF node at
+0.5 V, so `startup` now runs with chgtol=1e-16. The block itself is unchanged.
