@@ -162,16 +162,20 @@ def test_level_above_target_at_once_fails():
 
 # BENCHES
 
-def channel_folder(tmp_path, rises, silent=0.2e-3):
+def segment_folder(tmp_path, name, rises, silent):
     segment, first_end = 4e-3, 5e-3
     time = np.linspace(0, first_end + 4 * segment, 21001)
     envelope = np.full_like(time, silent)
     # each level starts just after its boundary, as a settled envelope would
     for index, rise in enumerate(rises):
         envelope[time > first_end + index * segment + 20e-6] = silent + rise
-    write_wrdata(tmp_path / "channel.txt", time, envelope=envelope)
+    write_wrdata(tmp_path / name, time, envelope=envelope)
     (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n")
     return tmp_path
+
+
+def channel_folder(tmp_path, rises, silent=0.2e-3):
+    return segment_folder(tmp_path, "channel.txt", rises, silent)
 
 
 @pytest.mark.parametrize("low, high", [(2e-3, 1e-3), (1e-3, 2e-3)])
@@ -220,15 +224,7 @@ def test_channel_baseline_ratio_without_a_waveform_fails(tmp_path):
 # LEVEL SWEEP
 
 def levels_folder(tmp_path, rises, silent=0.2):
-    segment, first_end = 4e-3, 5e-3
-    time = np.linspace(0, first_end + 4 * segment, 21001)
-    envelope = np.full_like(time, silent)
-    # each level starts just after its boundary, as a settled envelope would
-    for index, rise in enumerate(rises):
-        envelope[time > first_end + index * segment + 20e-6] = silent + rise
-    write_wrdata(tmp_path / "levels.txt", time, envelope=envelope)
-    (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n")
-    return tmp_path
+    return segment_folder(tmp_path, "levels.txt", rises, silent)
 
 
 def test_levels_of_an_ideal_rectifier(tmp_path):

@@ -58,8 +58,15 @@ while en is low. Its routed standard-cell netlist, simulated with the kit's cell
 0.05 nA at typ, 0.03 nA at slow_cold and 0.49 nA at fast_hot with en low, beside the analog power-down
 current above. Its current with en high is not in the active power figure, because the channel benches run the
 sequencer as RTL (see signoff/pending). The sleep bench also prints the current that the host's vcm source
-supplies in power-down, which reaches 65 nA at fast_hot through the clamps and the drain junctions of the switched
-supply.
+supplies in power-down. It reaches 22 nA at fast_hot, which is the gate current of the large input devices of
+gm_dd into their unpowered channel, and it stays on the pending list against its 1 nA row.
+
+## Envelope baseline
+
+The host reads env - env_ref. With no tone this difference is not zero. Its residual comes from the offset of
+the leak Gl, the mismatch of the two followers and what is left of the leakage into envc when hot. The silent
+level is BASELINE_FIGURES. The host removes it by averaging env - env_ref over a silent frame after each wake-up
+and subtracting that value, which the accelerator can do once ready is high.
 
 ![band-pass response](plots/response.png)
 
@@ -84,7 +91,8 @@ The transconductor follows "Linearized transconductors for subthreshold cochlear
 - Flicker noise. Small devices carry large 1/f noise, so the mirror devices are 4 by 8 um (PMOS) and the noise
   figures come from .noise with the kit's flicker model. Each Gm of the filters is two gm_dd in parallel with twice
   the capacitance, which halves the noise power.
-- Power-down. A header cuts the analog supply, the bias lines are pulled to their rails, the reference is
-  diverted to vss, and small-area NMOS clamps hold lp, bp, b, envc and the servo capacitor at vcm, so every wake-up
-  starts from the same state. A second header cuts the sequencer's supply, since its standard cells alone leak
+- Power-down. A header cuts the analog supply, the bias lines are pulled to their rails and the reference is
+  diverted to vss through switches that make before they break. Small-area NMOS clamps hold lp, bp, b, envc and
+  the servo capacitor at vcm while boost is high after each release, so every wake-up starts from the same state
+  and nothing joins vcm to the unpowered nodes in power-down. A second header cuts the sequencer's supply, since its standard cells alone leak
   far more than the 15 nA limit when hot.
