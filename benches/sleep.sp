@@ -22,7 +22,8 @@ Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
 Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
 
-.options method=gear reltol=1e-4
+* charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save i(vdd) i(viref) i(vvcm)

@@ -398,4 +398,6 @@ reference now has 1 pF of output capacitance, which its pin and line have in any
 but not slow_cold. Trials of the step control on the same three runs showed that the failure moves with any small
 change (a trapezoid-order limit, a 1 pS shunt on every node, a tighter reltol, each failed at one corner or another),
 and that a charge tolerance of 0.1 fC clears all three. The default of 10 fC is the whole charge of a 20 fF node at
-0.5 V, so `startup` now runs with chgtol=1e-16. The block itself is unchanged.
+0.5 V, so `startup` now runs with chgtol=1e-16. The next sign-off run stopped `wake` and `levels` at slow_cold at the
+rising en edge in the same way, so every bench that runs the sequencer (startup, wake, sleep, channel, levels) now
+runs with it, and all of them run at typ, slow_cold and fast_hot. The block itself is unchanged.
