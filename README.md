@@ -42,29 +42,38 @@ far in doc/design_failures.md.
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads, no extraction yet), in
-the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone on 2026-12-22 (verdict SIGNOFF OPEN).
-None comes from the model, which is not built yet. The mismatch column gives the range over the fixed-seed
-samples at typ, with their count.
+the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN).
+None comes from the model, which is not built yet. The crossings column gives the range over both ends of supply
+(1.08 and 1.32 V) and temperature (0 and 70 C) at all three process corners. The mismatch column gives the range
+over the fixed-seed samples, with their count and corner.
 
-| row | limit | typ | slow_cold | fast_hot | mismatch (typ) | status |
-|---|---|---|---|---|---|---|
-| linear_range (mV) | >= 35 | 74.2 | 53.3 | 37.4 | | met on the schematic; extraction pending |
-| dynamic_range (dB) | >= 44 | 47.9 | 47.4 | 48.3 | 45.7 to 48.2 (10) | met |
-| centre_frequency (Hz) | 1500 to 2500 | 1998 | 1850 | 2399 | 1891 to 2112 (20) | met on the schematic |
-| wake_up (ms) | <= 4 | 2.0 | 2.0 | 1.5 | | met (stretch 2 ms met) |
-| active_power (uW) | <= 1 | 0.37 | | | | met, sequencer's own current not included |
-| power_down_current (nA) | <= 15 | 0.23 | 0.05 | 3.7 | | met |
-| sequencer with en low (nA) | <= 10 | 0.05 | 0.03 | 0.49 | | met (project row) |
-| band_envelope, track_db (dB) | 18 to 22 | 19.9 | 20.1 | 21.6 | 19.8 to 20.7 (10) | met |
-| band_selectivity (dB) | >= 8 | 16.4 | 14.8 | 18.5 | | met |
-| stability, bp_q | <= 4 | 2.01 | 1.98 | 2.01 | 1.87 to 2.13 (20) | met |
-| startup (ms) | <= 1 | 0.16 | 0.16 | 0.16 | | met |
-| 1% THD input (mV peak) | >= 40 (FS) | 45.6 | 40.5 | 65.0 | 35.0 to 48.4 (10) | met at the corners (project row) |
-| DC servo overshoot (%) | <= 10 | 0.0 | 0.5 | 0.0 | | met (project row) |
-| saturation margin (Vt) | >= 4 | | 3.05 | | | open (project row) |
-| model_agreement (%) | <= 5 | | | | | open: no model yet |
+| row | limit | typ | slow_cold | fast_hot | crossings | mismatch | status |
+|---|---|---|---|---|---|---|---|
+| linear_range (mV) | >= 35 | 64.0 | 55.3 | 75.3 | 55.1 to 76.7 | 45.1 to 77.8 (10, fast_hot) | met on the schematic; extraction pending |
+| dynamic_range (dB) | >= 44 | 47.6 | 47.2 | 48.0 | | 45.2 to 47.3 (10, typ); 44.3 to 46.9 (10, slow_cold) | met |
+| centre_frequency (Hz) | 1500 to 2500 | 1939 | 1713 | 2213 | 1686 to 2249 | 1824 to 2184 (20, typ); 2101 to 2458 (20, fast_hot) | met on the schematic |
+| wake_up (ms) | <= 4 | 2.0 | 1.75 | 1.75 | | | met (stretch 2 ms met) |
+| active_power (uW) | <= 1 | 0.37 | | | | | met, sequencer's own current not included |
+| power_down_current (nA) | <= 15 | 0.05 | 0.04 | 1.3 | 0.04 to 1.3 | | met |
+| sequencer with en low (nA) | <= 10 | 0.05 | 0.03 | 0.49 | | | met (project row) |
+| band_envelope, track_db (dB) | 18 to 22 | 19.8 | | | | 19.7 to 21.2 (10, typ) | met |
+| band_selectivity (dB) | >= 8 | 16.1 | 12.8 | 20.0 | | | met |
+| stability, bp_q | <= 4 | 2.01 | 1.98 | 2.01 | 1.98 to 2.04 | 1.91 to 2.19 (20, typ) | met |
+| rectifier_stability (deg) | >= 45 | 48.1 | 46.5 | 56.4 | | | met |
+| servo_loop_stability (%) | <= 10 | 0.0 | 0.5 | 0.0 | | | met |
+| startup (ms) | <= 1 | 0.30 | 0.41 | 0.25 | | | met |
+| 1% THD input (mV peak) | >= 40 (FS) | 43.4 | 45.3 | 53.8 | | 36.1 to 47.4 (10, slow_cold) | met at the corners, missed over mismatch (project rows) |
+| unit current over iref/2 | 0.97 to 1.03 | 0.996 | 0.992 | 0.999 | 0.991 to 0.999 | | met (project rows) |
+| least sink margin, VDS - VDSsat (Vt) | >= 0 | 2.76 | 3.16 | 1.92 | 1.62 to 3.73 | | met (project rows) |
+| saturation margin at slow_cold (Vt) | >= 4 | | 3.16 | | | | open (project row) |
+| current from vcm in power-down (nA) | -1 to 1 | 1.6 | 0.18 | 22.4 | 0.18 to 22.4 | | open (project rows) |
+| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.005 | 0.029 | 0.082 | | 0.005 to 0.253 (10, typ) | met at the corners, open over mismatch (project rows) |
+| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.16 | 9.9 | 28.9 | | | open (project row) |
+| DC servo offset (mV) | -0.15 to 0.15 | -0.002 | 0.003 | -0.31 | | | open (project row) |
+| model_agreement (%) | <= 5 | | | | | | open: no model yet |
 
-Rows not met, and parts not built, are listed in signoff/pending with their best figures.
+Rows not met, and parts not built, are listed in signoff/pending with their best figures. The runs at the
+crossings that are too long for CI (dynamic_range and wake) are recorded in doc/long_runs.md.
 
 ## Tools
 
@@ -82,6 +91,8 @@ On a fresh machine, from the project root:
 - `.ci/run` installs the Python packages and runs `make check`, which builds everything, runs the tests of the
   measurement code and then `signoff run` on each configuration in signoff/.
 
-Long runs outside CI are make targets (`make long-runs`), recorded in doc/long_runs.md.
+Long runs outside CI are make targets (`make long-runs`, which includes `make crossings`), recorded in
+doc/long_runs.md.
 
-CI time: `.ci/run` took 9.8 minutes on 8 cores in its last run (2026-12-22), and 9.3 to 11 minutes in the runs before.
+CI time: `.ci/run` took 17.4 minutes on 8 cores in its last run (2026-12-23), and 16.9 to 18.5 minutes in the two
+runs before it on the same day.

@@ -2,7 +2,7 @@
 
 Dorvox turns a microphone signal into the envelope of its 2 kHz band for an always-on keyword-spotting
 accelerator. It runs on IHP SG13G2 sg13_lv devices from 1.08 to 1.32 V and 0 to 70 C. Figures are from the
-schematic with estimated wire loads, in the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, unless a
+schematic with estimated wire loads, in the `signoff run` of `.ci/run` on a clean clone on 2026-12-23, unless a
 line says otherwise.
 
 ## Operation
@@ -31,27 +31,35 @@ For a 2 kHz tone of amplitude A at the input, env - env_ref rises above its sile
 
 | parameter | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| centre frequency, in to bp | 1998 | 1850 | 2399 | Hz |
+| centre frequency, in to bp | 1939 | 1713 | 2213 | Hz |
 | band-pass Q (bp over lp) | 2.01 | 1.98 | 2.01 | |
-| gm_dd linear range (gm within 1%) | 74.2 | 53.3 | 37.4 | mV |
-| gm_dd zero-input Gm | 99.2 | 101.0 | 107.2 | nS |
-| input-referred noise, 100 Hz to 10 kHz | 129.4 | 122.6 | 175.8 | uV rms |
-| 2 kHz input at 1% THD at bp | 45.6 | 40.5 | 65.0 | mV peak |
-| dynamic range | 47.9 | 47.4 | 48.3 | dB |
-| envelope tracking, FS/2 over FS/20 | 19.9 | 20.1 | 21.6 | dB |
-| selectivity, 2 kHz over 500 Hz or 8 kHz | 16.4 | 14.8 | 18.5 | dB |
-| envelope rise at FS/2 (env - env_ref) | 8.87 | 8.37 | 6.48 | mV |
-| wake-up (3% of the settled rise) | 2.0 | 2.0 | 1.5 | ms |
-| active power with a tone at FS/2 | 0.37 | 0.30 | 0.53 | uW |
-| power-down supply current, analog | 0.23 | 0.05 | 3.7 | nA |
+| gm_dd linear range (gm within 1%) | 64.0 | 55.3 | 75.3 | mV |
+| gm_dd zero-input Gm | 97.2 | 93.9 | 100.6 | nS |
+| input-referred noise, 100 Hz to 10 kHz | 127.3 | 140.0 | 151.0 | uV rms |
+| 2 kHz input at 1% THD at bp | 43.4 | 45.3 | 53.8 | mV peak |
+| dynamic range | 47.6 | 47.2 | 48.0 | dB |
+| envelope tracking, FS/2 over FS/20 | 19.8 | 20.5 | 22.7 | dB |
+| envelope tracking, FS/2 over FS/128, less the ideal 36.1 dB | 0.2 | 9.9 | 28.9 | dB |
+| selectivity, 2 kHz over 500 Hz or 8 kHz | 16.1 | 12.8 | 20.0 | dB |
+| envelope rise at FS/2 (env - env_ref) | 8.78 | 6.11 | 8.71 | mV |
+| silent env - env_ref | 0.05 | 0.17 | 0.71 | mV |
+| wake-up (3% of the settled rise) | 2.0 | 1.75 | 1.75 | ms |
+| active power with a tone at FS/2 | 0.37 | 0.30 | 0.50 | uW |
+| power-down supply current, analog | 0.05 | 0.04 | 1.3 | nA |
 | reference current drawn in power-down | 10.0 | 9.1 | 11.4 | nA |
-| current from vcm in power-down | 3.9 | 0.3 | 65 | nA |
-| bias settling after enable or supply ramp | 0.16 | 0.16 | 0.16 | ms |
-| DC servo time constant | 0.48 | 0.46 | 0.50 | ms |
+| current from vcm in power-down | 1.6 | 0.18 | 22.4 | nA |
+| bias settling after enable or supply ramp | 0.30 | 0.41 | 0.25 | ms |
+| phase margin of the rectifier's input loop, least state | 48.1 | 46.5 | 56.4 | deg |
+| DC servo time constant | 0.47 | 0.46 | 0.48 | ms |
+| DC servo residual at the rectifier | -0.002 | 0.003 | -0.31 | mV |
 
-Over the 20 mismatch samples at typ the centre frequency spans 1891 to 2112 Hz, and over 10 samples the dynamic
-range spans 45.7 to 48.2 dB and track_db 19.8 to 20.7 dB. The 1% THD input falls to 35.0 mV peak on one of the
-10 samples, under FS.
+At both ends of supply and temperature at every process corner, the centre frequency spans 1686 to 2249 Hz and
+the linear range 55.1 to 76.7 mV. Over the 20 mismatch samples the centre frequency spans 1824 to 2184 Hz at typ and
+2101 to 2458 Hz at fast_hot. Over 10 samples the dynamic range spans 45.2 to 47.3 dB at typ and 44.3 to 46.9 dB at
+slow_cold, track_db spans 19.7 to 21.2 dB at typ, and the linear range spans 45.1 to 77.8 mV at fast_hot. The 1% THD
+input falls under FS on three of the 10 samples at slow_cold (36.1 mV least). The tracking of small levels fails
+at the slow and fast corners, because a standing current in the rectifier sits against the peak current at
+FS/128 (see signoff/pending).
 
 The sequencer is powered only while en is high, behind a header in seq_power, and dig_buf holds its outputs low
 while en is low. Its routed standard-cell netlist, simulated with the kit's cell SPICE behind that header, draws
@@ -65,7 +73,8 @@ gm_dd into their unpowered channel, and it stays on the pending list against its
 
 The host reads env - env_ref. With no tone this difference is not zero. Its residual comes from the offset of
 the leak Gl, the mismatch of the two followers and what is left of the leakage into envc when hot. The silent
-level is BASELINE_FIGURES. The host removes it by averaging env - env_ref over a silent frame after each wake-up
+level is 0.05, 0.17 and 0.71 mV at typ, slow_cold and fast_hot, and spans -2.35 to +1.09 mV over the ten
+mismatch samples at typ, against a rise of 7.0 to 10.1 mV at FS/2. The host removes it by averaging env - env_ref over a silent frame after each wake-up
 and subtracting that value, which the accelerator can do once ready is high.
 
 ![band-pass response](plots/response.png)
