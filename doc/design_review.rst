@@ -187,7 +187,7 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
    * - R23
      - medium
      - The amplifier that holds x rings on 50 pA steps, and its stability is not shown.
-     - A lead zero: the compensation capacitor returns to a diode fed by a copy of the amplifier's current, plus
+     - A phase-lead zero: the compensation capacitor returns to a diode fed by a copy of the amplifier's current, plus
        60 fF from g to vss and a second tail unit for slew.
      - Row rectifier_stability from ``rect_loop`` (quiescent, FS, FS/16 and FS/256 either way);
        servo_loop_stability.
