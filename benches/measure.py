@@ -177,15 +177,22 @@ def wake(folder):
 RISE_FLOOR = 10e-6  # V, a twentieth of the smallest rise that the channel bench expects
 
 
-def channel(folder):
+def segment_means(folder, waveform, names):
+    """Envelope mean over the last 1 ms of each segment of a run, the segments in the order of names."""
     figures = logged_figures(folder / "run.log")
-    time, columns = read_wrdata(folder / "channel.txt", ["envelope"])
+    time, columns = read_wrdata(folder / waveform, ["envelope"])
     segment = figure(figures, "segment_s")
-    names = ["silent", "twentieth", "half", "low", "high"]
+    first_end = figure(figures, "first_segment_end_s")
     means = {}
     for index, name in enumerate(names):
-        end = figure(figures, "first_segment_end_s") + index * segment
+        end = first_end + index * segment
         means[name] = window_mean(time, columns["envelope"], end - 1e-3, end)
+    return means
+
+
+def channel(folder):
+    names = ["silent", "twentieth", "half", "low", "high"]
+    means = segment_means(folder, "channel.txt", names)
     rises = {name: means[name] - means["silent"] for name in names[1:]}
     if rises["half"] < RISE_FLOOR or rises["twentieth"] < RISE_FLOOR:
         raise MeasureError(f"no envelope rise at 2 kHz: {rises['half'] * 1e3:.4g} and {rises['twentieth'] * 1e3:.4g} mV")
@@ -202,14 +209,7 @@ LEVELS = {"half": 2, "eighth": 8, "thirty_second": 32, "hundred_twenty_eighth": 
 
 
 def levels(folder):
-    figures = logged_figures(folder / "run.log")
-    time, columns = read_wrdata(folder / "levels.txt", ["envelope"])
-    segment = figure(figures, "segment_s")
-    names = ["silent", *LEVELS]
-    means = {}
-    for index, name in enumerate(names):
-        end = figure(figures, "first_segment_end_s") + index * segment
-        means[name] = window_mean(time, columns["envelope"], end - 1e-3, end)
+    means = segment_means(folder, "levels.txt", ["silent", *LEVELS])
     rises = {name: means[name] - means["silent"] for name in LEVELS}
     if rises["half"] < RISE_FLOOR:
         raise MeasureError(f"no envelope rise at FS/2: {rises['half'] * 1e3:.4g} mV")
