@@ -41,6 +41,20 @@ failed, because the 1% THD input falls under FS at two cold, low-supply points.
   the three corners only, where the least is 43.5 mV.
 - The wake-up stretch of 2 ms is missed at ff, 70 C with worst-case passives (2.25 ms).
 
+## Rectifier loop and servo at the crossings
+
+`signoff sim signoff/crossings/dorvox.crossings.toml rect_loop servo` at the same five corners and four supply and
+temperature points was run once by hand on 2026-12-23, at the commit whose message is "Pending: tracking figures
+of the clean-clone run". It is not a make target yet.
+
+- rect_loop gives a least phase margin of 45.4 to 70 deg at most points, but 44.9 deg at ss, 1.32 V, 0 C with
+  best-case passives (limit 45), and at tt, 1.32 V, 0 C it stops because the FS/256 sourcing state holds x 356 mV
+  under vcm.
+- The servo's overshoot stays at or under 1.0% everywhere. Its offset stays within 0.09 mV except at ff, 70 C, where
+  it is -0.31 mV at both supplies.
+
+Both misses are in signoff/pending.
+
 ## Wake-up with the state nodes started at the rails
 
 `make wake-rails` starts lp, bp, b, envc and the servo node vs at 0 V, and then at vdd, through `.ic`, with the
