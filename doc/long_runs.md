@@ -51,7 +51,7 @@ of the clean-clone run". It is not a make target yet.
   best-case passives (limit 45), and at tt, 1.32 V, 0 C it stops because the FS/256 sourcing state holds x 356 mV
   under vcm.
 - The servo's overshoot stays at or under 1.0% everywhere. Its offset stays within 0.09 mV except at ff, 70 C, where
-  it is -0.31 mV at both supplies.
+  it is -0.31 mV at 1.32 V with either end of the passives.
 
 Both misses are in signoff/pending.
 
