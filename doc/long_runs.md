@@ -47,7 +47,7 @@ failed, because the 1% THD input falls under FS at two cold, low-supply points.
 temperature points was run once by hand on 2026-12-23, at the commit whose message is "Pending: tracking figures
 of the clean-clone run". It is not a make target yet.
 
-- rect_loop gives a least phase margin of 45.4 to 70 deg at most points, but 44.9 deg at ss, 1.32 V, 0 C with
+- rect_loop gives a least phase margin of 45.4 to 58.7 deg at most points, but 44.9 deg at ss, 1.32 V, 0 C with
   best-case passives (limit 45), and at tt, 1.32 V, 0 C it stops because the FS/256 sourcing state holds x 356 mV
   under vcm.
 - The servo's overshoot stays at or under 1.0% everywhere. Its offset stays within 0.09 mV except at ff, 70 C, where
