@@ -38,7 +38,7 @@ let vt = v(thermal)
 
 * UNIT CURRENTS, over half the current into iref
 let half_iref = i(viref)/2
-let unit_ratio = @n.xbp.xg1a.xm6.nsg13_lv_nmos[ids]/half_iref
+let unit_ratio = @n.xbp.xg1a.xm6a.nsg13_lv_nmos[ids]/half_iref
 let follower_unit_ratio = @n.xfollower.xms1.nsg13_lv_nmos[ids]/half_iref
 let pmos_unit_ratio = i(vprobe)/half_iref
 echo "unit_ratio = $&unit_ratio"
@@ -52,15 +52,17 @@ let nmos_mirror_ratio = @n.xbp.xg1a.xm14a.nsg13_lv_nmos[ids]/@n.xbp.xg1a.xm13a.n
 echo "nmos_mirror_ratio = $&nmos_mirror_ratio"
 
 * MARGINS, VDS - VDSsat in units of Vt
-let tail_sink = (@n.xbp.xg1a.xm6.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm6.nsg13_lv_nmos[vdss])/vt
-let tail_sink_b = (@n.xbp.xg1a.xm8.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm8.nsg13_lv_nmos[vdss])/vt
+* A sink built as two devices in series is one long device: its VDS is the sum of both, and its VDSsat is that
+* of the upper device, whose source sits on the lower one.
+let tail_sink = (@n.xbp.xg1a.xm6a.nsg13_lv_nmos[vds] + @n.xbp.xg1a.xm6b.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm6a.nsg13_lv_nmos[vdss])/vt
+let tail_sink_b = (@n.xbp.xg1a.xm8a.nsg13_lv_nmos[vds] + @n.xbp.xg1a.xm8b.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm8a.nsg13_lv_nmos[vdss])/vt
 let tail_cascode = (@n.xbp.xg1a.xm5.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm5.nsg13_lv_nmos[vdss])/vt
 let tail_cascode_b = (@n.xbp.xg1a.xm7.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm7.nsg13_lv_nmos[vdss])/vt
 let mirror_n = (@n.xbp.xg1a.xm16a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm16a.nsg13_lv_nmos[vdss])/vt
 let mirror_n_low = (@n.xbp.xg1a.xm14a.nsg13_lv_nmos[vds] - @n.xbp.xg1a.xm14a.nsg13_lv_nmos[vdss])/vt
 let follower_sink = (@n.xfollower.xms1.nsg13_lv_nmos[vds] - @n.xfollower.xms1.nsg13_lv_nmos[vdss])/vt
 let follower_cascode = (@n.xfollower.xmc1.nsg13_lv_nmos[vds] - @n.xfollower.xmc1.nsg13_lv_nmos[vdss])/vt
-let reference_sink = (@n.xbias.xmrs1.nsg13_lv_nmos[vds] - @n.xbias.xmrs1.nsg13_lv_nmos[vdss])/vt
+let reference_sink = (@n.xbias.xmrs1a.nsg13_lv_nmos[vds] + @n.xbias.xmrs1b.nsg13_lv_nmos[vds] - @n.xbias.xmrs1a.nsg13_lv_nmos[vdss])/vt
 let reference_cascode = (@n.xbias.xmrc1.nsg13_lv_nmos[vds] - @n.xbias.xmrc1.nsg13_lv_nmos[vdss])/vt
 let pmos_line_sink = (@n.xbias.xmpn.nsg13_lv_nmos[vds] - @n.xbias.xmpn.nsg13_lv_nmos[vdss])/vt
 let mirror_p = (@n.xbp.xg1a.xm10.nsg13_lv_pmos[vds] - @n.xbp.xg1a.xm10.nsg13_lv_pmos[vdss])/vt

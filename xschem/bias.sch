@@ -9,7 +9,7 @@ T {10 um wide for a drop under 5 mV at 400 nA, 1 um long for under 1 nA off leak
 T {STEERING} 900 -140 0 0 0.3 0.3 {}
 T {pass and divert are transmission gates on both pd and pd_b, so each conducts as soon as either control says so and iref is always taken by one of them; minimum length leaks least when off} 900 -110 0 0 0.2 0.2 {}
 T {REFERENCE} 1800 -140 0 0 0.3 0.3 {}
-T {two cascoded tail units take iref, so each sink sees the VDS of every output sink} 1800 -110 0 0 0.2 0.2 {}
+T {two cascoded tail units take iref, so each sink sees the VDS of every output sink; each sink is built as the cells' tail sink (two W2/L8 in series), whose area sets the spread of every cell's current and of f0 over mismatch} 1800 -110 0 0 0.2 0.2 {}
 T {LEVEL SHIFT} 0 560 0 0 0.3 0.3 {}
 T {follower and PMOS diode hold a 0.35 to 0.7 V above nbias, which keeps the reference cascode saturated at ff and 70 C, where nbias is under 60 mV; Ca sets the dominant pole of the loop} 0 590 0 0 0.2 0.2 {}
 T {PMOS LINES} 900 560 0 0 0.3 0.3 {}
@@ -74,21 +74,31 @@ C {lab_pin.sym} 1860 -30 0 1 {name=l29 lab=a}
 C {lab_pin.sym} 1820 0 0 0 {name=l30 lab=ncas}
 C {lab_pin.sym} 1860 30 0 1 {name=l31 lab=r1}
 C {lab_pin.sym} 1860 0 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=Mrs1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l33 lab=r1}
-C {lab_pin.sym} 1960 0 0 0 {name=l34 lab=nbias}
-C {lab_pin.sym} 2000 30 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 2000 0 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=Mrs1a l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 1 {name=lrs1a1 lab=r1}
+C {lab_pin.sym} 1960 0 0 0 {name=lrs1a2 lab=nbias}
+C {lab_pin.sym} 2000 30 0 1 {name=lrs1a3 lab=r1m}
+C {lab_pin.sym} 2000 0 0 1 {name=lrs1a4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=Mrs1b l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 -30 0 1 {name=lrs1b1 lab=r1m}
+C {lab_pin.sym} 2020 0 0 0 {name=lrs1b2 lab=nbias}
+C {lab_pin.sym} 2060 30 0 1 {name=lrs1b3 lab=vss}
+C {lab_pin.sym} 2060 0 0 1 {name=lrs1b4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=Mrc2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -30 0 1 {name=l37 lab=a}
 C {lab_pin.sym} 2100 0 0 0 {name=l38 lab=ncas}
 C {lab_pin.sym} 2140 30 0 1 {name=l39 lab=r2}
 C {lab_pin.sym} 2140 0 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 0 0 0 {name=Mrs2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 -30 0 1 {name=l41 lab=r2}
-C {lab_pin.sym} 2240 0 0 0 {name=l42 lab=nbias}
-C {lab_pin.sym} 2280 30 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2280 0 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 0 0 0 {name=Mrs2a l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -30 0 1 {name=lrs2a1 lab=r2}
+C {lab_pin.sym} 2240 0 0 0 {name=lrs2a2 lab=nbias}
+C {lab_pin.sym} 2280 30 0 1 {name=lrs2a3 lab=r2m}
+C {lab_pin.sym} 2280 0 0 1 {name=lrs2a4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 0 0 0 {name=Mrs2b l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 -30 0 1 {name=lrs2b1 lab=r2m}
+C {lab_pin.sym} 2300 0 0 0 {name=lrs2b2 lab=nbias}
+C {lab_pin.sym} 2340 30 0 1 {name=lrs2b3 lab=vss}
+C {lab_pin.sym} 2340 0 0 1 {name=lrs2b4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=Ca model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 2400 30 0 1 {name=l46 lab=vss}

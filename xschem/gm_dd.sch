@@ -10,7 +10,7 @@ T {TAIL SINKS} 0 60 0 0 0.3 0.3 {}
 T {MIRRORS} 0 -620 0 0 0.3 0.3 {}
 T {Self-cascodes: M1c and M2c, gated by the inputs and twice as strong, hold the drains of M1 and M2 near 1.4 Vt, so the drain effect no longer moves m with vdd. IC near 0.01} 0 -300 0 0 0.2 0.2 {}
 T {Every device of the core is made of 1u/4u fingers, so that m does not move with narrow-width effects at the process corners. 6 diffusor fingers against a composite of 12 gives m = 0.5} 360 -280 0 0 0.2 0.2 {}
-T {unit sink and cascode of the bias lines, 5 nA each} 0 280 0 0 0.2 0.2 {}
+T {unit sink and cascode of the bias lines, 5 nA each; each sink is two W2/L8 in series (the W/L of one W1/L8 at four times the area) for the matching of the two tails and of every cell against the reference} 0 300 0 0 0.2 0.2 {}
 T {NMOS mirror: stacked diodes, so the copy sees the diode's own VDS; each device two W0.5/L10 in series, so VGS stays near 3.5 Vt at ff and 70 C} 600 -700 0 0 0.2 0.2 {}
 T {large gate area for flicker noise; diode nodes well under 1 pF (R6)} 0 -660 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=inp}
@@ -45,21 +45,31 @@ C {lab_pin.sym} 60 110 0 1 {name=l17 lab=s1}
 C {lab_pin.sym} 20 140 0 0 {name=l18 lab=ncas}
 C {lab_pin.sym} 60 170 0 1 {name=l19 lab=t1}
 C {lab_pin.sym} 60 140 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 0 {name=M6 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 210 0 1 {name=l21 lab=t1}
-C {lab_pin.sym} 20 240 0 0 {name=l22 lab=nbias}
-C {lab_pin.sym} 60 270 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 60 240 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 0 {name=M6a l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 210 0 1 {name=lt6a1 lab=t1}
+C {lab_pin.sym} 20 240 0 0 {name=lt6a2 lab=nbias}
+C {lab_pin.sym} 60 270 0 1 {name=lt6a3 lab=t1m}
+C {lab_pin.sym} 60 240 0 1 {name=lt6a4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 240 0 0 {name=M6b l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 210 0 1 {name=lt6b1 lab=t1m}
+C {lab_pin.sym} 160 240 0 0 {name=lt6b2 lab=nbias}
+C {lab_pin.sym} 200 270 0 1 {name=lt6b3 lab=vss}
+C {lab_pin.sym} 200 240 0 1 {name=lt6b4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 110 0 1 {name=l25 lab=s2}
 C {lab_pin.sym} 580 140 0 0 {name=l26 lab=ncas}
 C {lab_pin.sym} 620 170 0 1 {name=l27 lab=t2}
 C {lab_pin.sym} 620 140 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=M8 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 210 0 1 {name=l29 lab=t2}
-C {lab_pin.sym} 580 240 0 0 {name=l30 lab=nbias}
-C {lab_pin.sym} 620 270 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 620 240 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=M8a l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 210 0 1 {name=lt8a1 lab=t2}
+C {lab_pin.sym} 580 240 0 0 {name=lt8a2 lab=nbias}
+C {lab_pin.sym} 620 270 0 1 {name=lt8a3 lab=t2m}
+C {lab_pin.sym} 620 240 0 1 {name=lt8a4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 240 0 0 {name=M8b l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 210 0 1 {name=lt8b1 lab=t2m}
+C {lab_pin.sym} 720 240 0 0 {name=lt8b2 lab=nbias}
+C {lab_pin.sym} 760 270 0 1 {name=lt8b3 lab=vss}
+C {lab_pin.sym} 760 240 0 1 {name=lt8b4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -480 0 0 {name=M9 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -510 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 -480 0 0 {name=l34 lab=d1}

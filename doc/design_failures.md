@@ -401,3 +401,52 @@ and that a charge tolerance of 0.1 fC clears all three. The default of 10 fC is 
 0.5 V, so `startup` now runs with chgtol=1e-16. The next sign-off run stopped `wake` and `levels` at slow_cold at the
 rising en edge in the same way, so every bench that runs the sequencer (startup, wake, sleep, channel, levels) now
 runs with it, and all of them run at typ, slow_cold and fast_hot. The block itself is unchanged.
+
+## The 1% THD input over mismatch at slow_cold
+
+`dynamic_range` at slow_cold on the ten fixed-seed samples (2026-12-23, before the change below) gave a 1% THD input
+of 36.1 to 47.4 mV, three samples under the 40 mV of FS, against 45.3 mV on the nominal run. The failing samples
+showed two causes, found by turning the kit's mismatch off (mm_ok=0) for one group of devices at a time in copies
+of the sample decks:
+
+- The reference sinks of bias (two W1/L8) set every cell's current, so their mismatch moved f0 for the whole
+  channel (sample 9: 1953 Hz against 1713 Hz nominal), and the 2 kHz tone met more gain. With the reference matched,
+  the tone's amplitude at bp fell from 30.7 to 24.1 mV.
+- Each cell's output offset (tail sinks, NMOS and PMOS mirrors and pair together, about 3 mV input-referred at 0 C)
+  puts G1 off centre by the sum of the offsets of Gq and G2, and the 60 mV swing of lp - b then makes a second
+  harmonic (1.1% on sample 6 against 0.2% nominal).
+
+### Attempt 1 (built): tail sinks and reference sinks at four times the area
+
+Every tail sink of gm_dd and the two reference sinks of bias are two W2/L8 devices in series, the W/L of one W1/L8
+at four times its area. Both sides of the mirror are built alike, since a series stack of W1/L8 devices carries
+about 4% less than one W1/L8 at the same VGS and VDS in this model (a stack in the reference alone moved f0 up by
+6.6%). `margins` at typ gives unit_ratio 0.998; the single W1/L8 sinks of the follower and the PMOS lines now carry
+3 to 5% more than a unit (follower_unit_ratio, pmos_unit_ratio), which nothing needs to match. `dynamic_range` at
+slow_cold over ten samples: 34.3 to 46.3 mV, one sample (5) under 40 mV, nominal 45.0 mV, dynamic range 45.9 to
+47.2 dB (44.3 dB least before). `channel_ac` at fast_hot over twenty samples: f0 from 2124 to 2290 Hz (2101 to
+2458 Hz before). Sample 5 still has f0 5% high, Q 2.15 and a peak gain 9% over nominal, and any one group of devices
+made ideal brings it back within 1% of nominal, so no single device sets it.
+
+### Attempt 2: a larger NMOS mirror in gm_dd
+
+The NMOS mirror is the largest term of the offset (each side W0.5/L20 in 10 um2). At four times the area (two W0.5
+fingers, four in series, same W/L) Q rose from 1.98 to 2.17 at slow_cold; with Ca and Cb moved to bring Q back to
+1.98 at the same f0, the nominal 1% THD input fell to 40.2 mV and the ten samples gave 33.4 to 42.6 mV. At twice the
+area, THD at 40 mV spanned 0.68 to 1.36% over ten samples against 0.67 to 1.49% for attempt 1. The mirror's pole
+sits on one side of the cell only and moves with that side's current, so it makes a second harmonic of its own
+(0.56% against 0.20% at 40 mV, nominal), and the extra phase raises the peak gain that the tone meets. A capacitor
+on d1 to give the other side the same delay took the second harmonic from 0.56 to 0.31% but raised the third, and
+THD at 40 mV stayed at 0.98%. Four times the area of the PMOS mirrors put Q at 2.35. Not kept.
+
+### Attempt 3: a lower m
+
+Stronger input composites (20, 22 and 24 fingers in M1 and M2 against 18, m = 0.47, 0.44 and 0.42) give gm a larger
+hump. On the attempt-1 samples, THD at 40 mV fell to at most 1.19, 0.92 and 0.68%, and with the capacitors scaled to
+put f0 back, 24 fingers gave 0.40 to 1.08%. `gm_linear` then found gm more than 1% above its zero-input value before
+it falls, so the linear range at the crossings collapsed to 24 to 35 mV with 24 fingers and to 34 mV with 22, under
+the 35 mV of linear_range. Not kept.
+
+The row stays open with 34.3 mV on sample 5. What is left is the mismatch of the whole cell against the 60 mV swing
+at G1; a band-pass whose G1 sees a smaller swing (b scaled down with more cells in G1) or a phase-lead in the
+integrators, so that the mirrors can grow without raising the peak gain, are the ways that remain.
