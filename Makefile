@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test check channel-typ long-runs crossings wake-rails wake-long-sleep plots clean
+.PHONY: all netlists rtl test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
 
 all: netlists rtl
 
@@ -62,6 +62,10 @@ wake-rails: all
 
 wake-long-sleep: all
 	signoff sim signoff/dorvox.toml wake --corner fast_hot --at enable_at=100m --at tone_stop=108m --at stop_at=112m --out build/signoff/wake_long_sleep
+
+# audio through the channel model on one core, with its speed against real time
+long-records:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.long_records
 
 plots:
 	$(PYTHON) doc/plots.py
