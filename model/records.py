@@ -112,8 +112,8 @@ class Channel:
         # path as G1's; G2's excess D(bp) enters b's equation
         def band_pass(state):
             bp, b = state
-            drive = lp + d(lp - b) - d(bp)
             feedback = d(bp)
+            drive = lp + d(lp - b) - feedback
             return (signal.lfilter(*self.bp_from_lp, drive) + signal.lfilter(*self.bp_from_b_excess, feedback),
                     signal.lfilter(*self.b_from_lp, drive) + signal.lfilter(*self.b_from_b_excess, feedback))
 
