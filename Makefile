@@ -4,9 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test check channel-typ long-runs crossings wake-rails wake-long-sleep plots clean
+.PHONY: all netlists layout rtl test check channel-typ long-runs crossings wake-rails wake-long-sleep plots clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -17,6 +17,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; rm -f $@; exit 1)
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/gm_dd.gds
+
+build/layout/gm_dd.gds: layout/gm_dd.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 # LOGIC
 rtl: build/rtl/wake_seq.vvp

@@ -130,24 +130,6 @@ C {lab_pin.sym} 1380 -230 0 1 {name=l128 lab=n16}
 C {lab_pin.sym} 1340 -200 0 0 {name=l129 lab=z}
 C {lab_pin.sym} 1380 -170 0 1 {name=l130 lab=y4}
 C {lab_pin.sym} 1380 -200 0 1 {name=l131 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 -480 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 940 -510 0 1 {name=l57 lab=d1}
-C {lab_pin.sym} 940 -450 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 -480 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1040 -510 0 1 {name=l59 lab=d2}
-C {lab_pin.sym} 1040 -450 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 -480 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1140 -510 0 1 {name=l61 lab=d3}
-C {lab_pin.sym} 1140 -450 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -480 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1240 -510 0 1 {name=l63 lab=out}
-C {lab_pin.sym} 1240 -450 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 -60 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 940 -90 0 1 {name=l65 lab=s1}
-C {lab_pin.sym} 940 -30 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 -60 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1040 -90 0 1 {name=l67 lab=s2}
-C {lab_pin.sym} 1040 -30 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -340 0 0 {name=M1c l=4u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -370 0 1 {name=l132 lab=d1}
 C {lab_pin.sym} 20 -340 0 0 {name=l133 lab=inp}
