@@ -5,7 +5,10 @@ set buses {vss vdd inp inn nbias ncas out d1 d2 x1 x2 s1 s2 t1 t2 z d3}
 set ports {inp inn out nbias ncas vdd vss}
 set xdev [expr {0.6 * [llength $buses] + 1.0}]
 set tracks {}
+set step 0.6                    ;# track pitch
+set count 0
 
+# HELPERS
 proc grid {v} { return [expr {round($v * 200) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -15,25 +18,24 @@ proc rect {layer x0 y0 x1 y1} {
 
 proc via {layer x y} { rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
 
-# HELPERS
 # A row is a tap strip, its source and drain tracks, one line of single-finger devices and
 # its gate tracks. Every finger is {gate left right}, and left is the drain terminal.
 proc row {type w l y fingers below above} {
-    global xdev tracks
+    global xdev tracks buses step count
     set pitch [expr {$l + 1.08}]
     set half [expr {$l / 2.0}]
     set xend [expr {$xdev + [llength $fingers] * $pitch - 0.4}]
     set tracky {}
     set k 0
     foreach net $below {
-        dict set tracky [list drain $net] [expr {$y + 1.2 + 0.6 * $k}]
+        dict set tracky [list diff $net] [expr {$y + 1.2 + $step * $k}]
         incr k
     }
-    set ydiff [expr {$y + 1.2 + 0.6 * $k + 0.2}]
+    set ydiff [expr {$y + 1.2 + $step * ($k - 1) + 0.5}]
     set ytop [expr {$ydiff + $w + 0.37}]
     set k 0
     foreach net $above {
-        dict set tracky [list gate $net] [expr {$ytop + 0.5 + 0.6 * $k}]
+        dict set tracky [list gate $net] [expr {$ytop + 0.5 + $step * $k}]
         incr k
     }
 
@@ -41,45 +43,48 @@ proc row {type w l y fingers below above} {
     set tie [lindex $below end]
     if {$type eq "sg13_lv_pmos"} {
         rect nwell [expr {$xdev - 1.0}] [expr {$y - 0.5}] [expr {$xend + 1.3}] [expr {$ytop + 0.3}]
-        set diff nsd; set cont nsc
+        set tap nsd; set cont nsc
     } else {
-        set diff psd; set cont psc
+        set tap psd; set cont psc
     }
-    rect $diff [expr {$xdev - 0.5}] $y [expr {$xend + 0.8}] [expr {$y + 0.6}]
+    rect $tap [expr {$xdev - 0.5}] $y [expr {$xend + 0.8}] [expr {$y + 0.6}]
     rect $cont [expr {$xdev - 0.35}] [expr {$y + 0.15}] [expr {$xend + 0.65}] [expr {$y + 0.45}]
     rect metal1 [expr {$xdev - 0.4}] [expr {$y + 0.1}] [expr {$xend + 0.7}] [expr {$y + 0.5}]
-    rect metal1 [expr {$xend + 0.4}] [expr {$y + 0.3}] [expr {$xend + 0.7}] [dict get $tracky [list drain $tie]]
-    set vias [list [list [expr {$xend + 0.55}] [dict get $tracky [list drain $tie]]]]
+    rect metal1 [expr {$xend + 0.4}] [expr {$y + 0.3}] [expr {$xend + 0.7}] [dict get $tracky [list diff $tie]]
+    set vias [list [list diff $tie] [expr {$xend + 0.55}]]
 
     set x [expr {$xdev + $half + 0.34}]
-    set i 0
     foreach finger $fingers {
         lassign $finger gate left right
         set y0 [expr {$type eq "sg13_lv_pmos" ? $ydiff - 0.31 : $ydiff - 0.18}]
         set x0 [expr {$type eq "sg13_lv_pmos" ? $x - $half - 0.65 : $x - $half - 0.34}]
         box [grid $x0] [grid $y0] [grid $x0] [grid $y0]
-        magic::gencell sg13g2::$type F${y}_$i w $w l $l nf 1 guard 0 botc 0 \
+        magic::gencell sg13g2::$type F[incr count] w $w l $l nf 1 guard 0 botc 0 \
             viasrc 0 viadrn 0 viagate 0
         foreach net [list $left $right] side {-1 1} {
             set xs [expr {$x + $side * ($half + 0.19)}]
-            set yt [dict get $tracky [list drain $net]]
+            set yt [dict get $tracky [list diff $net]]
             rect metal1 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$ydiff + 0.3}]
-            lappend vias [list $xs $yt]
+            lappend vias [list diff $net] $xs
         }
         set yt [dict get $tracky [list gate $gate]]
         rect metal1 [expr {$x - 0.15}] [expr {$ytop - 0.2}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-        lappend vias [list $x $yt]
+        lappend vias [list gate $gate] $x
         set x [expr {$x + $pitch}]
-        incr i
     }
 
+    # tracks run from the bus, or the first via, to the last via
     dict for {key yt} $tracky {
         set net [lindex $key end]
-        rect metal2 0 [expr {$yt - 0.15}] [expr {$xend + 0.8}] [expr {$yt + 0.15}]
+        set xs {}
+        foreach {k x} $vias { if {$k eq $key} { lappend xs $x } }
+        set xs [lsort -real $xs]
+        set x0 [expr {$net in $buses ? 0 : [lindex $xs 0] - 0.15}]
+        rect metal2 $x0 [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.15}]
         lappend tracks [list $net $yt]
     }
-    foreach v $vias { via via1 {*}$v }
-    return [expr {$ytop + 0.5 + 0.6 * [llength $above] + 0.4}]
+    foreach {key x} $vias { via via1 $x [dict get $tracky $key] }
+    return [expr {$ytop + 0.5 + $step * ([llength $above] - 1) + 1.0}]
 }
 
 proc swap {pattern} { return [string map {A B B A a b b a p n n p} $pattern] }
@@ -90,7 +95,7 @@ proc fingers {pattern map} {
     return $out
 }
 
-# TAIL SINKS, each half two fingers apart about the centre
+# TAIL SINKS, both stacks on one centroid
 set y 0
 set tail {D {vss vss vss} 6a {nbias t1 t1m} 6b {nbias t1m vss} 8a {nbias t2 t2m} 8b {nbias t2m vss}}
 set y [row sg13_lv_nmos 1 8 $y [fingers {D 6a 8a 6b 8b 8b 6b 8a 6a D} $tail] {t1 t1m t2 t2m vss} {nbias vss}]
@@ -122,7 +127,7 @@ set y [row sg13_lv_nmos 0.5 10 $y [fingers {D 14a 13a 13b 14b 16a 15a 15b 16b D}
 
 # PMOS MIRRORS
 set pmos {D {vdd vdd vdd} 9 {d1 d1 vdd} 10 {d1 out vdd} 11 {d2 d2 vdd} 12 {d2 z vdd}}
-set y [expr {$y + 0.6}]
+set y [expr {$y + 0.6}]          ;# room for the n-well edge
 set y [row sg13_lv_pmos 4 8 $y [fingers {D 10 9 11 12 D} $pmos] {d1 out d2 z vdd} {d1 d2 vdd}]
 
 # BUSES
