@@ -21,11 +21,17 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/gm_dd.gds
+layout: build/layout/gm_dd.gds build/extracted/gm_dd_merged.spice
 
 build/layout/gm_dd.gds: layout/gm_dd.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+# The channel simulates the extraction with the parallel fingers of each device merged, which runs about
+# ten times faster than 158 single fingers in every copy and keeps every wiring capacitor.
+build/extracted/gm_dd_merged.spice: build/layout/gm_dd.gds build/xschem/gm_dd.spice layout/merge_fingers.py
+	signoff extract signoff/gm_dd.toml gm_dd
+	$(PYTHON) layout/merge_fingers.py build/extracted/gm_dd.spice $@
 
 # LOGIC
 rtl: build/rtl/wake_seq.vvp

@@ -49,6 +49,9 @@ Vvs vs vcm 0
 .options method=gear reltol=1e-4 itl1=1000 gmin=1e-15
 .control
 set num_threads=1
+* Where .op falls back to a transient, ngspice runs it for 10 us, and x, moved by pA, is then still
+* on its way. 50 ms settles it at every corner.
+optran 1 1 1 10u 50m 0
 let fs_current = 4n $ Gr's current at the FS peak
 let worst = 1000
 let x_error = 0

@@ -450,3 +450,35 @@ the 35 mV of linear_range. Not kept.
 The row stays open with 34.3 mV on sample 5. What is left is the mismatch of the whole cell against the 60 mV swing
 at G1; a band-pass whose G1 sees a smaller swing (b scaled down with more cells in G1) or a phase-lead in the
 integrators, so that the mirrors can grow without raising the peak gain, are the ways that remain.
+
+## rect_loop stopped at slow_cold once the estimated wire loads left gm_dd
+
+With C1 to C6 gone from the schematic of gm_dd (the drawn cell takes its capacitance from extraction), a clean-clone
+run of `rect_loop` stopped at slow_cold: in the FS/256 sourcing state x sat 83 mV under vcm, where the run before
+held it within 1 mV. The .op of that state fails gmin and source stepping and falls back to a transient, which
+ngspice runs for 10 us unless told otherwise. The rectifier moves x with pA, so after 10 us x is still on its way,
+and where it stops depends on any capacitance in the cell. The bench now sets the fallback to 50 ms
+(`optran 1 1 1 10u 50m 0`), after which the same deck gives -0.97 mV in that state with or without the six loads.
+`rect_loop` then runs at every corner, at both ends of supply and temperature and at both passives crossings
+(20 points, 48.0 to 68.9 deg), including tt, 1.32 V, 0 C, where it stopped before with x 356 mV under vcm.
+
+The channel benches (wake, sleep, channel, startup, levels) reach their operating point the same way. Each of them
+starts in power-down and runs a transient of milliseconds through the wake-up before it measures, so the fallback's
+state is only their starting point; none of their figures is read before the sequencer has woken the channel.
+
+## The channel on the extracted gm_dd
+
+The drawn gm_dd (layout/gm_dd.tcl, 174 x 75 um) carries 1.46 pF of wiring, most of it on the metal2 tracks of the
+long core rows (d1 190 fF, d2 260 fF, s1 and s2 230 fF each). Its phase at 2 kHz goes from -1.63 to -2.77 degrees at
+typ (`gm_linear` on the extraction). `channel_ac` on the extraction, before any change, put f0 at 1827, 1627 and
+2067 Hz at typ, slow_cold and fast_hot, with Q near 2.11 and the peak gain up from 0.78 to 0.84. C1, Ca and Cb were
+scaled to bring the typical peak back to 1954 Hz and Q to 2.02 (C1 94.4 um, Ca 124.7 um and Cb 71.5 um a side).
+The peak gain stayed higher, since the extra lag lowers the damping that Gq gives, and `dynamic_range` at typ put
+the 1% THD input at 39.2 mV, under FS. Q was then set to 1.82 at typ (Ca 119.3 um and Cb 74.7 um a side), which
+lowers the swing that G1 sees: the 1% THD input is 41.7, 42.7 and 50.3 mV at typ, slow_cold and fast_hot, and
+`channel` keeps a selectivity of 12.8 dB at least (limit 8).
+
+With 158 single fingers in each of the eleven copies, `dynamic_range` took 16 minutes a run against 100 s on the
+schematic. layout/merge_fingers.py folds the parallel fingers of the extraction into one device of ng fingers each,
+with their widths and junction areas summed and every wiring capacitor kept, and the channel simulates that netlist
+(147 s a run).

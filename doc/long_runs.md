@@ -53,7 +53,10 @@ of the clean-clone run". It is not a make target yet.
 - The servo's overshoot stays at or under 1.0% everywhere. Its offset stays within 0.09 mV except at ff, 70 C, where
   it is -0.31 mV at 1.32 V with either end of the passives.
 
-Both misses are in signoff/pending.
+The rect_loop stop came from ngspice's 10 us transient fallback of .op (doc/design_failures.md). With the bench's
+fallback at 50 ms, `rect_loop` at the same 20 points, run again on 2026-12-23 after the tail and reference sinks
+grew, gives a least phase margin of 48.0 deg (at ss, 1.32 V, 0 C with best-case passives) up to 68.9 deg, and runs
+at every point. The servo offset is still in signoff/pending.
 
 ## Wake-up with the state nodes started at the rails
 
