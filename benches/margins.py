@@ -39,12 +39,17 @@ def subcircuit_devices(text, name):
     return devices
 
 
+def fingers_of(text, devices):
+    return {line.split()[0]: finger_count(line) for line in text.splitlines()
+            if line.split() and line.split()[0] in devices}
+
+
 def finger_count(line):
     match = re.search(r"\bng=(\d+)", line)
     return int(match.group(1)) if match else 1
 
 
-def match_devices(schematic, schematic_fingers, drawn):
+def match_devices(schematic, schematic_fingers, drawn, drawn_fingers):
     """Instances of the drawn netlist for each schematic device, found by gate, bulk and the pair of
     drain and source nets, since extraction renumbers devices and may swap drain and source."""
     if set(drawn) == set(schematic):
@@ -54,9 +59,9 @@ def match_devices(schematic, schematic_fingers, drawn):
         key = (gate, bulk, model, frozenset((drain, source)))
         found[name] = sorted(instance for instance, (d, g, s, b, m) in drawn.items()
                              if (g, b, m, frozenset((d, s))) == key)
-        if len(found[name]) != schematic_fingers[name]:
-            raise BenchError(f"{name}: {schematic_fingers[name]} fingers in the schematic, "
-                             f"{len(found[name])} in the drawn cell")
+        count = sum(drawn_fingers[instance] for instance in found[name])
+        if count != schematic_fingers[name]:
+            raise BenchError(f"{name}: {schematic_fingers[name]} fingers in the schematic, {count} in the drawn cell")
     return found
 
 
@@ -109,9 +114,9 @@ def main():
 
     schematic_text = (ROOT / "build" / "xschem" / "gm_dd.spice").read_text()
     schematic = subcircuit_devices(schematic_text, "gm_dd")
-    schematic_fingers = {line.split()[0]: finger_count(line) for line in schematic_text.splitlines()
-                         if line.split() and line.split()[0] in schematic}
-    instances = match_devices(schematic, schematic_fingers, subcircuit_devices(netlist.read_text(), "gm_dd"))
+    drawn_text = netlist.read_text()
+    drawn = subcircuit_devices(drawn_text, "gm_dd")
+    instances = match_devices(schematic, fingers_of(schematic_text, schematic), drawn, fingers_of(drawn_text, drawn))
 
     lines = (ROOT / "benches" / "margins.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     deck = "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"

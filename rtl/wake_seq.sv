@@ -3,7 +3,7 @@
 
 module wake_seq #(
     parameter int BOOST_CYCLES = 2,
-    parameter int READY_CYCLES = 120
+    parameter int READY_CYCLES = 83  // 2.5 ms, a 250 us window after the slowest wake-up (2.25 ms)
 ) (
     input  logic clk,   // 32.768 kHz, always on
     input  logic en,

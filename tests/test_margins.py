@@ -11,36 +11,43 @@ CASES = Path(__file__).resolve().parent / "cases"
 def netlists():
     schematic_text = (CASES / "margins_schematic.spice").read_text()
     schematic = margins.subcircuit_devices(schematic_text, "gm_dd")
-    fingers = {line.split()[0]: margins.finger_count(line) for line in schematic_text.splitlines()
-               if line.split() and line.split()[0] in schematic}
-    drawn = margins.subcircuit_devices((CASES / "margins_drawn.spice").read_text(), "gm_dd")
-    return schematic, fingers, drawn
+    drawn_text = (CASES / "margins_drawn.spice").read_text()
+    drawn = margins.subcircuit_devices(drawn_text, "gm_dd")
+    return schematic, margins.fingers_of(schematic_text, schematic), drawn, margins.fingers_of(drawn_text, drawn)
 
 
 # DEVICE MATCHING
 
 def test_fingers_are_found_whichever_way_drain_and_source_were_extracted():
-    schematic, fingers, drawn = netlists()
-    found = margins.match_devices(schematic, fingers, drawn)
+    schematic, fingers, drawn, drawn_fingers = netlists()
+    found = margins.match_devices(schematic, fingers, drawn, drawn_fingers)
     assert found == {"XM6a": ["X1", "X3"], "XM6b": ["X2", "X4"], "XM10": ["X5"]}
 
 
 def test_upper_and_lower_device_of_a_stack_are_not_confused():
-    schematic, fingers, drawn = netlists()
-    found = margins.match_devices(schematic, fingers, drawn)
+    schematic, fingers, drawn, drawn_fingers = netlists()
+    found = margins.match_devices(schematic, fingers, drawn, drawn_fingers)
     assert not set(found["XM6a"]) & set(found["XM6b"])
 
 
 def test_a_finger_missing_from_the_drawn_cell_fails():
-    schematic, fingers, drawn = netlists()
+    schematic, fingers, drawn, drawn_fingers = netlists()
     del drawn["X3"]
-    with pytest.raises(BenchError, match="XM6a"):
-        margins.match_devices(schematic, fingers, drawn)
+    with pytest.raises(BenchError, match="XM6a: 2 fingers in the schematic, 1"):
+        margins.match_devices(schematic, fingers, drawn, drawn_fingers)
 
 
 def test_the_schematic_itself_maps_to_its_own_devices():
-    schematic, fingers, _ = netlists()
-    assert margins.match_devices(schematic, fingers, schematic)["XM6b"] == ["XM6b"]
+    schematic, fingers, _, _ = netlists()
+    assert margins.match_devices(schematic, fingers, schematic, fingers)["XM6b"] == ["XM6b"]
+
+
+def test_merged_fingers_count_by_their_ng():
+    schematic, fingers, _, _ = netlists()
+    drawn = {"X7": ("t1", "nbias", "t1m", "vss", "sg13_lv_nmos"), "X8": ("vss", "nbias", "t1m", "vss", "sg13_lv_nmos"),
+             "X9": ("vdd", "d1", "out", "vdd", "sg13_lv_pmos")}
+    found = margins.match_devices(schematic, fingers, drawn, {"X7": 2, "X8": 2, "X9": 1})
+    assert found == {"XM6a": ["X7"], "XM6b": ["X8"], "XM10": ["X9"]}
 
 
 def test_a_netlist_without_the_cell_fails():

@@ -70,7 +70,7 @@ C {lab_pin.sym} 220 -80 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 220 -110 0 1 {name=l40 lab=vss}
 T {COMPENSATION} 0 60 0 0 0.3 0.3 {}
 T {CG returns to q, a diode fed with a 1/8 copy of a2, instead of to vss. The diode's 1/gm (near 80 Mohm) in series with CG puts a zero under the crossover, and q moves against x, which adds to it. Without the zero the loop has two poles that cross below unity gain for currents from about 1 pA to 0.5 nA (phase margin 20 to 38 degrees). CG2 to vss holds the margin at full scale.} 0 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 140 0 1 {name=l41 lab=g}
 C {lab_pin.sym} 40 200 0 1 {name=l42 lab=q}
 T {STEERING} 0 340 0 0 0.3 0.3 {}

@@ -3,7 +3,7 @@
 
 module wake_seq_model #(
     parameter int BOOST_CYCLES = 2,
-    parameter int READY_CYCLES = 120
+    parameter int READY_CYCLES = 83
 ) (
     input  logic clk,
     input  logic en,

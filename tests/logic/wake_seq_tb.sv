@@ -4,7 +4,7 @@
 module wake_seq_tb;
 
     localparam int  BOOST_CYCLES = 2;
-    localparam int  READY_CYCLES = 120;
+    localparam int  READY_CYCLES = 83;
     localparam real PERIOD       = 30517.578125;  // 32.768 kHz
     localparam real READY_LIMIT  = 4.0e6;         // ns from en
 

@@ -482,3 +482,12 @@ With 158 single fingers in each of the eleven copies, `dynamic_range` took 16 mi
 schematic. layout/merge_fingers.py folds the parallel fingers of the extraction into one device of ng fingers each,
 with their widths and junction areas summed and every wiring capacitor kept, and the channel simulates that netlist
 (147 s a run).
+
+## The rectifier's loop on the extracted Gr
+
+The first clean-clone run with the extracted gm_dd in every copy put the least phase margin of `rect_loop` at 38.8,
+41.2 and 39.6 deg at slow_cold, typ and fast_hot, in the quiescent state (crossover 4.2 kHz at slow_cold, 59 deg
+before). The output of Gr at x carries the drawn cell's wiring and junctions, which moves the second pole of the loop
+down. CG, which sets the lead zero with the diode at q, went from 15.5 um to 30 um a side: on the same slow_cold
+deck, 10, 15.5, 22 and 30 um gave 33.8, 38.8, 47.0 and 55.3 deg. `rect_loop` then gives 55.3 to 65.2 deg at the
+three corners, and `channel` keeps track_db at 19.9 to 21.4 dB and the selectivity at 12.8 dB or more.
