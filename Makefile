@@ -82,8 +82,12 @@ wake-long-sleep: all
 long-records:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.long_records
 
-plots:
+# the layout picture needs a Python with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots: layout
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/layout_plot.py
 
 clean:
 	rm -rf build

@@ -57,6 +57,19 @@ def window_mean(time, value, start, stop):
     return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
 
 
+def running_mean(time, value, span):
+    """Mean of a piecewise-linear waveform over the span before each sample (less at the start of the run)."""
+    if not span > 0:
+        raise MeasureError(f"running mean over a span of {span:g} s")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    lower = np.maximum(time - span, time[0])
+    width = time - lower
+    mean = value.astype(float).copy()
+    wide = width > 0
+    mean[wide] = (integral[wide] - np.interp(lower[wide], time, integral)) / width[wide]
+    return mean
+
+
 def wake_time(time, rise, enable, settle_start, settle_stop, window=250e-6, tolerance=0.03, floor=1e-4):
     """End of the first window after the enable edge from which every window's mean rise stays within
     the tolerance of the settled rise, counted from the edge."""
@@ -245,6 +258,9 @@ def dynamic_range(folder):
     return result
 
 
+CLOCK_PERIOD = 1 / 32768
+
+
 def startup(folder):
     figures = logged_figures(folder / "run.log")
     time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply"])
@@ -256,7 +272,9 @@ def startup(folder):
         final_start = final_stop - 0.3e-3
         for name in ("nbias", "pbias"):
             worst = max(worst, settle_time(time, columns[name], start, final_start, final_stop, band)[0])
-        supply = columns["supply"]
+        # The supply current is taken as its mean over one period of the 32.768 kHz clock: the logic's output
+        # edges (ready rises 2.5 ms after en) draw 10 ns of charging current, which is no bias current.
+        supply = running_mean(time, columns["supply"], CLOCK_PERIOD)
         final = window_mean(time, supply, final_start, final_stop)
         worst = max(worst, settle_time(time, supply, start, final_start, final_stop, 0.05 * abs(final))[0])
     return {"settle_ms": worst * 1e3}

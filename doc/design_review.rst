@@ -79,7 +79,8 @@ stands in ``signoff/pending``.
      - A threshold difference between a diffusor and an input device moves the effective m.
      - Every device of the core is one finger size (W 1 um, L 4 um): 6 diffusor fingers against the 12 of the
        self-cascoded input device.
-     - ``gm_linear`` at three corners; on the extracted core once the layout exists.
+     - ``gm_linear`` on the extracted core in gm_dd.toml (three corners) and in the channel (three corners, twelve
+       crossings, ten samples at fast_hot); the core is drawn as 120 identical fingers in common-centroid rows.
    * - R12
      - low
      - Envelope ripple at a 0.5 ms time constant is 5.3%, and 250 us windows cancel it only at 2 kHz.
@@ -176,8 +177,9 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
    * - R21
      - low
      - ready rises 3.65 ms after en, 1.5 to 2.1 ms after the envelope has settled.
-     - Not changed yet: the count waits for the slowest wake over the corners and crossings.
-     - Rows ready_after_wake and ready_time.
+     - The count is 83 cycles, so ready rises 2.52 ms after en, one 250 us window after the slowest wake-up
+       measured (2.25 ms at ff, 70 C with worst-case passives in ``make crossings``).
+     - Rows ready_after_wake and ready_time (``wake`` at three corners); ``seq_bench`` (ready_max_ms 2.53).
    * - R22
      - high
      - The envelope falls 6 dB short at FS/64 at fast_hot and 24 dB short at FS/256 at the extreme corners.

@@ -129,6 +129,29 @@ def test_settle_time_still_moving_at_the_end_fails():
         measure.settle_time(time, time * 1e3, 0.0, 4e-3, 5e-3, 0.05)
 
 
+def test_running_mean_of_a_short_spike():
+    time = np.linspace(0, 1e-3, 100001)
+    value = np.ones_like(time)
+    value[50000] = 1e4
+    mean = measure.running_mean(time, value, 30e-6)
+    assert mean[40000] == pytest.approx(1.0)
+    assert np.max(mean) == pytest.approx(1.0 + (1e4 - 1) * 10e-9 / 30e-6, rel=1e-3)
+
+
+def test_running_mean_of_a_step_lags_by_its_span():
+    time = np.linspace(0, 1e-3, 100001)
+    value = 2.0 * (time >= 0.5e-3) - 1.0
+    mean = measure.running_mean(time, value, 0.1e-3)
+    assert mean[np.searchsorted(time, 0.55e-3)] == pytest.approx(0.0, abs=1e-3)
+    assert mean[np.searchsorted(time, 0.45e-3)] == pytest.approx(-1.0)
+    assert mean[np.searchsorted(time, 0.65e-3)] == pytest.approx(1.0)
+
+
+def test_running_mean_over_no_span_fails():
+    with pytest.raises(MeasureError):
+        measure.running_mean(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.0)
+
+
 # SPECTRA
 
 @pytest.mark.parametrize("third", [0.01, 0.02])

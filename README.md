@@ -33,11 +33,14 @@ reference biases the channel. A wake sequencer on the 32.768 kHz clock powers it
 | iref | input | 10 nA PTAT reference current, sunk by the channel |
 | en, rst_n, clk | input | enable, reset and the 32.768 kHz always-on clock |
 | env, env_ref | output | band envelope and its baseline, each driving a 1 pF sampling load; read env - env_ref |
-| ready | output | envelope valid, 3.65 ms after the en edge |
+| ready | output | envelope valid, 2.52 ms after the en edge |
 | vdd, vss | supply | 1.2 V nominal |
 
 The datasheet is in doc/datasheet.md, the review table in doc/design_review.rst and the design failures met so
-far in doc/design_failures.md.
+far in doc/design_failures.md. The transconductor gm_dd is drawn (layout/gm_dd.tcl, 174 x 75 um) and every copy in
+the channel benches is simulated from its extraction. The other blocks are simulated from their schematics. A
+behavioural model of the channel in Python (model/) is checked against the transistors by the model_agreement
+bench.
 
 ## Results
 
@@ -79,20 +82,26 @@ crossings that are too long for CI (dynamic_range and wake) are recorded in doc/
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row above. Its
 last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on the
-pending list). The build uses xschem, ngspice 45 with the Icarus d_cosim shim, Icarus Verilog, the stock
-OpenROAD flow for IHP SG13G2 and Python 3 with numpy and pytest.
+pending list). The build uses xschem, Magic with the kit's technology (layout and extraction), netgen, KLayout,
+ngspice 45 with the Icarus d_cosim shim, Icarus Verilog, the stock OpenROAD flow for IHP SG13G2 and Python 3 with
+numpy, scipy and pytest.
 
 ## Use
 
 On a fresh machine, from the project root:
 
-- `make channel-typ` builds the netlists and the sequencer and runs the whole channel at typical, printing its
-  envelope figures (track_db, select_db and the rises).
+- `make` builds the netlists, the layout of gm_dd with its extraction and the sequencer.
+- `make channel-typ` runs the whole channel at typical, printing its envelope figures (track_db, select_db and the
+  rises).
 - `.ci/run` installs the Python packages and runs `make check`, which builds everything, runs the tests of the
-  measurement code and then `signoff run` on each configuration in signoff/.
+  measurement code and the model, and then `signoff run` on each configuration in signoff/ (dorvox.toml for the
+  channel, gm_dd.toml for the drawn core alone).
+- `make long-records` runs 10 s of audio through the model and prints how much faster than real time it ran.
+- `make plots` redraws the datasheet's plots from the last sign-off run and the layout.
 
 Long runs outside CI are make targets (`make long-runs`, which includes `make crossings`), recorded in
-doc/long_runs.md.
+doc/long_runs.md. The model writes the parameter file of each corner to model_parameters.toml in that corner's run
+folder of model_agreement.
 
 CI time: `.ci/run` took 17.4 minutes on 8 cores in its last run (2026-12-23), and 16.9 to 18.5 minutes in the two
 runs before it on the same day.

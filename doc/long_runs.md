@@ -85,3 +85,12 @@ commit whose message is "Long-run targets in their own output folders; crossings
 
 The wake-up, the settled rise and the active power equal those after 1 ms of power-down, so a long sleep with the
 state nodes floating leaves nothing that the boost clamps do not restore.
+
+## Long records on the model
+
+`make long-records` pushes 10 s of audio at 48 kHz (tones at 500 Hz, 2 kHz and 8 kHz at two levels, tone bursts
+and seeded noise) through the model of the whole channel: every Gm follows equation (4) of "Linearized
+transconductors for subthreshold cochlear filter banks", then the servo high-pass, the full-wave rectifier and the
+envelope. Run on 2026-12-23 on one core while a CI run used the other seven, it took 0.40 s of CPU, 25 times faster
+than real time, against the 1000 times that we aim at. Most of the time goes into equation (4), evaluated six
+times a sample; a table of that term or a compiled kernel are the ways left.
