@@ -4,9 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists layout rtl test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
+.PHONY: all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
 
-all: netlists layout rtl
+all: netlists layout rtl flow
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -39,6 +39,15 @@ rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s wake_seq -o $@ $<
+
+# the sequencer placed and routed by the stock OpenROAD flow; seq_flow times it, and the wake bench simulates
+# its routed netlist for the sequencer's share of the active power
+ROUTED := build/flow/results/ihp-sg13g2/wake_seq/base/6_final.v
+
+flow: $(ROUTED)
+
+$(ROUTED): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run_flow.py
+	$(PYTHON) flow/run_flow.py --build
 
 # TESTS AND SIGN-OFF
 test:

@@ -172,7 +172,36 @@ def figure(figures, name):
 
 # BENCHES
 
-def wake(folder):
+def run_header(deck):
+    """The lines of a sign-off run's deck that set the corner (models, options, temperature, supply), up to and
+    with its include of the cells' netlists, which is made absolute."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    lines = deck.read_text().splitlines()[1:]
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2 and words[1] == "cells.spice":
+            header = [text for text in lines[:index] if text.strip() and not text.startswith("*")]
+            if not any(text.lower().startswith(".lib") for text in header) or not any(
+                    text.lower().startswith(".temp") for text in header):
+                raise MeasureError(f"{deck}: no model library or temperature before the cells")
+            return "\n".join(header + [f".include {deck.parent.resolve() / 'cells.spice'}"])
+    raise MeasureError(f"{deck}: no include of cells.spice")
+
+
+def sequencer_current(folder, vdd):
+    """Supply current of the routed sequencer with en high, at the corner of the run in folder (see
+    benches/seq_supply.py, en_high); the channel benches run the sequencer as RTL, which draws nothing."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import seq_supply
+    try:
+        return seq_supply.en_high(folder / "sequencer", run_header(folder / "run.sp"), vdd)
+    except (RuntimeError, SystemExit) as error:
+        raise MeasureError(str(error)) from None
+
+
+def wake(folder, sequencer=sequencer_current):
     figures = logged_figures(folder / "run.log")
     enable, tone_stop, stop = (figure(figures, name) for name in ("enable_s", "tone_stop_s", "stop_s"))
     time, columns = read_wrdata(folder / "wake.txt", ["envelope", "ready"])
@@ -183,8 +212,11 @@ def wake(folder):
     if len(ready) == 0:
         raise MeasureError("ready never rose")
     ready_s = time[ready[0]] - enable
+    vdd = figure(figures, "vdd_v")
+    sequencer_uw = sequencer(folder, vdd) * vdd * 1e6
     return {"wake_ms": wake_s * 1e3, "ready_ms": ready_s * 1e3, "ready_margin_ms": (ready_s - wake_s) * 1e3,
-            "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3}
+            "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3,
+            "sequencer_uw": sequencer_uw, "active_uw": figure(figures, "analog_uw") + sequencer_uw}
 
 
 RISE_FLOOR = 10e-6  # V, a twentieth of the smallest rise that the channel bench expects

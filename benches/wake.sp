@@ -46,11 +46,12 @@ save v(env) v(env_ref) v(ready) i(vdd)
 tran 2u $&stop_at
 let active_from = tone_stop - 2m
 meas tran idd avg i(vdd) from=$&active_from to=$&tone_stop
-let active_uw = -idd*supply*1e6
+* the sequencer's share, from its routed netlist, is added by the post (benches/measure.py)
+let analog_uw = -idd*supply*1e6
 let envelope = v(env) - v(env_ref)
 let ready = v(ready)
 wrdata wake.txt envelope ready
-echo "active_uw = $&active_uw"
+echo "analog_uw = $&analog_uw"
 echo "enable_s = $&enable_at"
 echo "tone_stop_s = $&tone_stop"
 echo "stop_s = $&stop_at"

@@ -107,8 +107,14 @@ def time_corner(corner):
     return figures
 
 
-def main():
-    run_flow()
+def main(argv):
+    # `make flow` builds the layout (--build); the sign-off bench times and counts what it built.
+    if "--build" in argv:
+        run_flow()
+        return
+    for name in ("6_final.odb", "6_final.sdc", "6_final.v"):
+        if not (RESULTS / name).exists():
+            fail(f"no {name}: build the flow first (make flow)")
     violations = route_violations()
     corners = {corner: time_corner(corner) for corner in CORNERS}
 
@@ -123,4 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

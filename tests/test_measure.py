@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -296,3 +297,56 @@ def test_levels_with_a_missing_segment_length_fail(tmp_path):
     (folder / "run.log").write_text("first_segment_end_s = 0.005\n")
     with pytest.raises(MeasureError):
         measure.levels(folder)
+
+
+# SEQUENCER SHARE OF THE ACTIVE POWER
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_run_header_keeps_the_corner_and_makes_the_cells_absolute():
+    header = measure.run_header(CASES / "run_deck.sp").splitlines()
+    assert header[0].endswith("cornerMOSlv.lib mos_ss")
+    assert ".temp 0" in header and ".param vdd=1.08" in header
+    assert header[-1] == f".include {CASES / 'cells.spice'}"
+    assert not any("fs = 40m" in line or line.startswith("Vdd") for line in header)
+
+
+@pytest.mark.parametrize("cut", [".include cells.spice", ".temp", ".lib"])
+def test_run_header_of_a_deck_without_a_needed_line_fails(tmp_path, cut):
+    lines = (CASES / "run_deck.sp").read_text().splitlines()
+    (tmp_path / "run.sp").write_text("\n".join(line for line in lines if not line.startswith(cut)))
+    with pytest.raises(MeasureError):
+        measure.run_header(tmp_path / "run.sp")
+
+
+def test_run_header_of_a_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.run_header(tmp_path / "run.sp")
+
+
+def wake_folder(tmp_path, analog_uw):
+    time = np.linspace(0, 10e-3, 10001)
+    enable, tone_stop = 1e-3, 8e-3
+    rise = np.where((time > enable) & (time < tone_stop), 5e-3 * (1 - np.exp(-(time - enable) / 0.3e-3)), 0.0)
+    ready = np.where(time > enable + 2.5e-3, 1.2, 0.0)
+    rows = "\n".join(f"{t:.9e} {r:.9e} {q:.9e}" for t, r, q in zip(time, rise, ready))
+    (tmp_path / "wake.txt").write_text("time envelope ready\n" + rows + "\n")
+    (tmp_path / "run.log").write_text(f"analog_uw = {analog_uw}\nenable_s = {enable}\ntone_stop_s = {tone_stop}\n"
+                                      f"stop_s = 10e-3\nvdd_v = 1.2\n")
+    return tmp_path
+
+
+def test_active_power_adds_the_sequencer_to_the_analog_supply(tmp_path):
+    folder = wake_folder(tmp_path, 0.38)
+    values = measure.wake(folder, sequencer=lambda folder, vdd: 100e-9)
+    assert values["sequencer_uw"] == pytest.approx(0.12)
+    assert values["active_uw"] == pytest.approx(0.50)
+    assert values["ready_ms"] == pytest.approx(2.5, abs=2e-3)
+
+
+def test_active_power_without_the_analog_figure_fails(tmp_path):
+    folder = wake_folder(tmp_path, 0.38)
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace("analog_uw", "other_uw"))
+    with pytest.raises(MeasureError):
+        measure.wake(folder, sequencer=lambda folder, vdd: 100e-9)

@@ -9,7 +9,7 @@ from contextlib import nullcontext
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[1]
+ROOT = HERE.parent
 NETLIST = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "wake_seq" / "base" / "6_final.v"
 SCHEMATICS = ROOT / "build" / "xschem"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -27,13 +27,15 @@ READY_LIMIT = 4e-3
 # are renamed so that the isolation buffers can take the channel names.
 RENAMED = {"en": "en_core", "pd_b": "pd_b_seq", "boost": "boost_seq", "ready": "ready_seq"}
 
-DECK = """wake_seq routed netlist behind seq_power, {case}
-.lib cornerMOSlv.lib {mos}
+HEADER = """.lib cornerMOSlv.lib {mos}
 .lib cornerCAP.lib {cap}
 .temp {temp}
-.include {cells}
 .include {schematics}/seq_power.spice
-.include {schematics}/dig_buf.spice
+.include {schematics}/dig_buf.spice"""
+
+DECK = """wake_seq routed netlist behind seq_power, {case}
+{header}
+.include {cells}
 {instances}
 
 * SUPPLY AND HOST
@@ -47,7 +49,7 @@ vrst rst_source 0 pwl(0 0 5u 0 5.1u {vdd})
 rrst rst_source rst_n 1k
 
 * POWER GATE AND ISOLATION
-Xpower en vddl en_core vdd 0 seq_power
+{power}
 Xpd_b pd_b_seq en pd_b pd vdd_iso 0 dig_buf
 Xboost boost_seq en boost boost_b vdd_iso 0 dig_buf
 Xready ready_seq en ready ready_b vdd_iso 0 dig_buf
@@ -59,11 +61,12 @@ cready ready 0 100f
 
 * rshunt gets the transient past the release edge at slow_cold, where it
 * stopped with 'timestep too small'. It adds a few pA in power-down, where
-* nearly every node of the vddl domain sits at 0 V.
-.options method=gear reltol=1e-4 rshunt=1e12
+* nearly every node of the vddl domain sits at 0 V. The charge tolerance of
+* 0.1 fC, as in the channel benches, gets the run with en high past its edges.
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .control
 set num_threads=1
-save i(vsupply) i(viso) v(vddl) v(en_core) v(pd_b) v(boost) v(ready)
+save i(vsupply) i(viso) {saves} v(vddl) v(en_core) v(pd_b) v(boost) v(ready)
 tran 50n {stop}
 {measures}
 .endc
@@ -75,6 +78,24 @@ meas tran idd_iso avg i(viso) from=0.1m to={stop}
 meas tran vddl_level avg v(vddl) from=0.1m to={stop}
 meas tran pd_b_level avg v(pd_b) from=0.1m to={stop}
 meas tran ready_level avg v(ready) from=0.1m to={stop}"""
+
+# The header of seq_power, which carries the logic's supply vddl, is switched
+# on for good here. A transient of the routed cells on that soft supply stops
+# with 'timestep too small' at the first edge (reset release or clock), even
+# with a 200 ohm resistor in place of the header; on a source it runs. So the
+# cells sit on vlogic at vdd, which the on header's drop (under 1 mV at these
+# currents) leaves them, and seq_power runs beside them on its own vddl.
+POWER = "Xpower en vddl en_core vdd 0 seq_power"
+POWER_ON = """Xpower en vddl_header en_core vdd 0 seq_power
+vlogic vddl 0 {vdd}"""
+
+# en is high from the start and the reset is released at 5 us; the counter
+# then counts towards ready, which toggles more cells than after ready, when it
+# holds. The window spans five clock periods.
+EN_HIGH = """let idd_total = i(vsupply) + i(vlogic)
+meas tran idd avg idd_total from={start} to={stop}"""
+EN_HIGH_START = 0.1e-3
+EN_HIGH_STOP = EN_HIGH_START + 5 * PERIOD
 
 WAKE = """meas tran idd avg i(vsupply) from={high_start} to={high_stop}
 meas tran t_vddl when v(vddl)={half_vdd} rise=1
@@ -131,37 +152,34 @@ def run(work, name, deck):
     return values
 
 
-def deck(corner, cells, case, en, stop, measures):
-    mos, cap, vdd, temp = CORNERS[corner]
-    return DECK.format(case=case, mos=mos, cap=cap, temp=temp, cells=CELLS, schematics=SCHEMATICS,
-                       instances=cells, vdd=vdd, half=PERIOD / 2 - 100e-9, period=PERIOD, en=en,
-                       stop=stop, measures=measures)
+def corner_header(corner):
+    mos, cap, _, temp = CORNERS[corner]
+    return HEADER.format(mos=mos, cap=cap, temp=temp, schematics=SCHEMATICS)
 
 
-def en_low(work, corner, cells):
-    vdd = CORNERS[corner][2]
-    stop = 0.6e-3
-    values = run(work, f"supply_{corner}_en_low", deck(corner, cells, "en low", "0", stop, EN_LOW.format(stop=stop)))
-    needed = ("idd", "idd_iso", "vddl_level", "pd_b_level", "ready_level")
-    if values is None or any(key not in values for key in needed):
-        sys.exit(f"seq_supply: ngspice failed at {corner}, en low")
-    if values["pd_b_level"] > vdd / 2 or values["ready_level"] > vdd / 2:
-        sys.exit(f"seq_supply: an output is high with en low at {corner}")
-    return values
+def deck(corner, cells, case, en, stop, measures, header=None, vdd=None, header_on=False):
+    """A deck of the routed sequencer at one of CORNERS, or under a given header (models, temperature and the
+    netlists of seq_power and dig_buf) at a given supply."""
+    if header is None:
+        header, vdd = corner_header(corner), CORNERS[corner][2]
+    power = POWER_ON.format(vdd=vdd) if header_on else POWER
+    return DECK.format(case=case, header=header, cells=CELLS, instances=cells, vdd=vdd, power=power,
+                       saves="i(vlogic)" if header_on else "", half=PERIOD / 2 - 100e-9, period=PERIOD,
+                       en=en, stop=stop, measures=measures)
 
 
-def wake(work, corner, cells):
-    vdd = CORNERS[corner][2]
-    stop = EN_EDGE + READY_LIMIT + 0.1e-3
-    measures = WAKE.format(high_start=EN_EDGE + 0.2e-3, high_stop=EN_EDGE + 3.5e-3, half_vdd=vdd / 2,
-                           edge=EN_EDGE, quiet=EN_EDGE + 0.8 * PERIOD)
-    en = f"pwl(0 0 {EN_EDGE} 0 {EN_EDGE + 100e-9} {vdd})"
-    values = run(work, f"supply_{corner}_wake", deck(corner, cells, "release after power-down", en, stop, measures))
-    needed = ("idd", "t_vddl", "t_en_core", "glitch", "glitch_boost", "glitch_ready",
-              "t_pd_b", "t_boost_on", "t_boost_off", "t_ready")
-    if values is None or any(key not in values for key in needed):
-        return None
-    return values
+def en_high(work, header, vdd, name="en_high"):
+    """Supply current of the routed sequencer and seq_power with en high from the start, while the counter
+    counts; it stands in for the release transient, which stops at the en edge (run that with --release)."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((PDK / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    measures = EN_HIGH.format(start=EN_HIGH_START, stop=EN_HIGH_STOP)
+    text = deck(None, instances(), "en high from the start", f"{vdd}", EN_HIGH_STOP, measures, header, vdd,
+                header_on=True)
+    values = run(work, name, text)
+    if values is None or "idd" not in values:
+        raise RuntimeError(f"seq_supply: the run with en high failed, see {work / (name + '.log')}")
+    return -values["idd"]
 
 
 def report(corner, low, high):
@@ -216,7 +234,8 @@ def main(argv):
         work = Path(folder)
         (work / ".spiceinit").write_text(spiceinit.read_text())
 
-        # Two ngspice runs at a time, the en-low and the release deck of one corner
+        # Two ngspice runs at a time, the en-low and the release deck of one corner. The current with en high
+        # is taken at each corner of the wake bench, by en_high.
         with ThreadPoolExecutor(max_workers=2) as pool:
             for corner in corners:
                 low = pool.submit(en_low, work, corner, cells)

@@ -501,3 +501,16 @@ output edge, not a bias current, and with ready at 3.65 ms it had fallen after t
 takes the supply current as its mean over one period of the 32.768 kHz clock before it looks at the band
 (benches/measure.py, running_mean, with tests); nbias and pbias are still judged sample by sample. At typ the settle
 time is then 0.33 ms (`signoff sim signoff/dorvox.toml startup --corner typ`).
+
+## The sequencer's current with en high
+
+The channel benches run the sequencer as RTL in Icarus, which draws nothing, so `wake.active_uw` held only the
+analog supply. A transient of the routed netlist (build/flow, the kit's cell SPICE) with en high from the start
+stopped with 'timestep too small' at the reset release, as the release transient stops at the en edge. It stopped
+the same way at reltol 1e-3, with gmin 1e-10, cshunt 0.1 to 10 fF, maxord 1, rshunt 1 G, KLU and trapezoidal
+integration, and with a 200 ohm resistor or a 1 pF capacitor in place of the header. With the cells on a source it
+runs, given the channel benches' charge tolerance of 0.1 fC. The post of `wake` now simulates the routed cells on a
+source at vdd (the on header drops under 1 mV at these currents) and seq_power beside them, with en high from the
+start, at the corner of each wake run, over five clock periods while the counter counts, and adds that power to
+the analog power. `signoff sim signoff/dorvox.toml wake --corner typ` gives 0.0995 uW for the sequencer and
+0.481 uW in all (0.382 uW before). The release at transistor level stays in signoff/pending.
