@@ -31,6 +31,8 @@ set wr_vecnames
 
 * NOISE, referred to the input by the gain at 2 kHz
 noise v(bp) Vsrc dec 50 100 10k
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
 ac lin 1 $&tone $&tone
 let noise_in_uv = noise2.onoise_total/abs(v(bp))*1e6
 echo "noise_in_uv = $&noise_in_uv"

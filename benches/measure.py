@@ -15,7 +15,7 @@ class MeasureError(Exception):
 
 # WAVEFORM FILES
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -32,12 +32,12 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: rows do not match the header {header}")
     table = np.array(rows)
     columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    missing = [name for name in ["time", *names] if name.lower() not in columns]
+    missing = [name for name in [scale, *names] if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    time = columns["time"]
+    time = columns[scale]
     if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     # ngspice writes a breakpoint twice; the later row stands
     keep = np.append(np.diff(time) > 0, True)
     return time[keep], {name: columns[name.lower()][keep] for name in names}
@@ -312,7 +312,40 @@ def startup(folder):
     return {"settle_ms": worst * 1e3}
 
 
-BENCHES = {"wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range, "startup": startup}
+# EFFECTIVE m OF gm_dd
+
+def diffusor_gm_shape(vdm, kappa, m, vt):
+    """Equation (4)'s gm over its zero-input value, from model/transconductor.py."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model.transconductor import double_diffusor_gm, nominal_gm
+    return double_diffusor_gm(vdm, 1.0, kappa, vt, m) / nominal_gm(1.0, kappa, vt, m)
+
+
+def fit_effective_m(vdm, gm, vt, fit_error=0.02):
+    """m and kappa of equation (4) that best fit a measured gm curve, with the input offset free."""
+    from scipy.optimize import least_squares
+    if len(vdm) < 20 or not np.all(np.isfinite(gm)) or np.any(gm <= 0):
+        raise MeasureError("the gm curve has too few points, or a gm that is not positive")
+    centre = gm[np.argmin(np.abs(vdm))]
+
+    def residual(params):
+        kappa, m, offset, scale = params
+        return gm / centre - scale * diffusor_gm_shape(vdm - offset, kappa, m, vt)
+
+    fit = least_squares(residual, [0.7, 0.5, 0.0, 1.0], bounds=([0.2, 0.02, -0.02, 0.5], [1.5, 20.0, 0.02, 2.0]))
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not fit.success or rms > fit_error:
+        raise MeasureError(f"equation (4) does not fit the gm curve (rms error {rms:.3g})")
+    kappa, m, offset, _ = fit.x
+    return {"effective_m": m, "fit_kappa": kappa, "fit_offset_mv": offset * 1e3, "fit_rms_error": rms}
+
+
+def gm_linear(folder):
+    time, columns = read_wrdata(folder / "gm_linear.txt", ["sweep_gm"], scale="sweep_input")
+    return fit_effective_m(time, columns["sweep_gm"], thermal_voltage())
+
+
+BENCHES = {"gm_linear": gm_linear, "wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range, "startup": startup}
 
 
 def main(argv):

@@ -1,4 +1,5 @@
-"""Datasheet plots from the runs of `signoff run signoff/dorvox.toml` (build/signoff/dorvox/spec).
+"""Datasheet plots from the runs of `signoff run signoff/dorvox.toml` (build/signoff/dorvox/spec, or the folder
+given as the argument).
 
 Writes doc/plots/*.png; the PNG files in the repository were made by this script."""
 
@@ -50,6 +51,48 @@ def transconductance():
     figure.savefig(OUT / "gm.png", dpi=110)
 
 
+def noise():
+    figure, axes = plt.subplots(figsize=(5.5, 3.5))
+    for corner in CORNERS:
+        data = columns(RUNS / "dynamic_range" / corner / "noise_spectrum.txt")
+        axes.loglog(data["frequency"], data["inoise_spectrum"] * 1e6, label=corner)
+    axes.set(xlabel="frequency (Hz)", ylabel="input-referred noise (uV/sqrt(Hz))")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "noise.png", dpi=110)
+
+
+LEVELS = {"half": 2, "eighth": 8, "thirty_second": 32, "hundred_twenty_eighth": 128}
+FULL_SCALE_MV = 40
+
+
+def logged(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name.strip()] = float(value)
+    return values
+
+
+def envelope():
+    figure, axes = plt.subplots(figsize=(5.5, 3.5))
+    amplitudes = np.array([FULL_SCALE_MV / divisor for divisor in LEVELS.values()])
+    for corner in CORNERS:
+        values = logged(RUNS / "levels" / corner / "post.log")
+        rises = np.array([values[f"rise_{name}_mv"] for name in LEVELS])
+        axes.loglog(amplitudes, rises, "o-", label=corner)
+        if corner == "typ":
+            proportional = rises[0] * amplitudes / amplitudes[0]
+    axes.loglog(amplitudes, proportional, "k--", label="proportional, through typ at FS/2")
+    axes.set(xlabel="2 kHz input amplitude A (mV peak)", ylabel="env - env_ref rise (mV)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "envelope.png", dpi=110)
+
+
 def wake():
     data = columns(RUNS / "wake" / "typ" / "wake.txt")
     figure, axes = plt.subplots(figsize=(5.5, 3.5))
@@ -63,9 +106,11 @@ def wake():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        RUNS = Path(sys.argv[1])
     OUT.mkdir(parents=True, exist_ok=True)
-    for plot in (response, transconductance, wake):
+    for plot in (response, transconductance, noise, envelope, wake):
         try:
             plot()
-        except OSError as error:
-            sys.exit(f"plots: {error}")
+        except (OSError, KeyError) as error:
+            sys.exit(f"plots: {plot.__name__}: {error}")

@@ -350,3 +350,50 @@ def test_active_power_without_the_analog_figure_fails(tmp_path):
     (folder / "run.log").write_text((folder / "run.log").read_text().replace("analog_uw", "other_uw"))
     with pytest.raises(MeasureError):
         measure.wake(folder, sequencer=lambda folder, vdd: 100e-9)
+
+
+# EFFECTIVE m
+
+def diffusor_curve(m, kappa=0.7, offset=0.0, vt=0.025852):
+    vdm = np.linspace(-60e-3, 60e-3, 241)
+    return vdm, 97e-9 * measure.diffusor_gm_shape(vdm - offset, kappa, m, vt), vt
+
+
+@pytest.mark.parametrize("m", [0.25, 0.5, 1.0])
+def test_effective_m_of_a_known_curve(m):
+    vdm, gm, vt = diffusor_curve(m)
+    fit = measure.fit_effective_m(vdm, gm, vt)
+    assert fit["effective_m"] == pytest.approx(m, rel=0.01)
+    assert fit["fit_kappa"] == pytest.approx(0.7, rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -2e-3])
+def test_effective_m_finds_the_sign_of_the_offset(offset):
+    vdm, gm, vt = diffusor_curve(0.5, offset=offset)
+    fit = measure.fit_effective_m(vdm, gm, vt)
+    assert fit["fit_offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+    assert fit["effective_m"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_effective_m_of_a_curve_unlike_equation_4_fails():
+    vdm = np.linspace(-60e-3, 60e-3, 241)
+    with pytest.raises(MeasureError):
+        measure.fit_effective_m(vdm, 97e-9 * (1 + 8 * vdm), 0.025852)
+
+
+def test_effective_m_of_a_garbled_curve_fails():
+    vdm, gm, vt = diffusor_curve(0.5)
+    gm[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fit_effective_m(vdm, gm, vt)
+
+
+def test_effective_m_reads_the_bench_file(tmp_path, monkeypatch):
+    vdm, gm, vt = diffusor_curve(0.5, vt=8.617333e-5 * 300.15)
+    rows = "\n".join(f"{v:.10e} {g:.10e}" for v, g in zip(vdm, gm))
+    (tmp_path / "gm_linear.txt").write_text("sweep_input sweep_gm\n" + rows + "\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.gm_linear(tmp_path)["effective_m"] == pytest.approx(0.5, rel=0.01)
+    (tmp_path / "gm_linear.txt").write_text("sweep_input\n" + "\n".join(f"{v:.10e}" for v in vdm) + "\n")
+    with pytest.raises(MeasureError):
+        measure.gm_linear(tmp_path)

@@ -44,39 +44,49 @@ bench.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no extraction yet), in
-the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN).
-None comes from the model, which is not built yet. The crossings column gives the range over both ends of supply
-(1.08 and 1.32 V) and temperature (0 and 70 C) at all three process corners. The mismatch column gives the range
-over the fixed-seed samples, with their count and corner.
+The figures below come from the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone of commit
+RUNCOMMIT on 2026-12-23 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
+(capacitance only, parallel fingers merged), and the other blocks are their schematics. The logic rows come from
+the RTL in Icarus and from the routed netlist. signoff labels the analog rows "on the schematic", because bias,
+leak, rect, follower and the sequencer's cells are not drawn. The crossings column gives the range over both ends
+of supply (1.08 and 1.32 V) and temperature (0 and 70 C) at all three process corners. The mismatch column gives
+the range over the fixed-seed samples, with their count and corner.
 
 | row | limit | typ | slow_cold | fast_hot | crossings | mismatch | status |
 |---|---|---|---|---|---|---|---|
-| linear_range (mV) | >= 35 | 64.0 | 55.3 | 75.3 | 55.1 to 76.7 | 45.1 to 77.8 (10, fast_hot) | met on the schematic; extraction pending |
-| dynamic_range (dB) | >= 44 | 47.6 | 47.2 | 48.0 | | 45.2 to 47.3 (10, typ); 44.3 to 46.9 (10, slow_cold) | met |
-| centre_frequency (Hz) | 1500 to 2500 | 1939 | 1713 | 2213 | 1686 to 2249 | 1824 to 2184 (20, typ); 2101 to 2458 (20, fast_hot) | met on the schematic |
+| linear_range (mV) | >= 35 | 64.0 | 55.2 | 75.3 | 55.1 to 76.7 | 50.2 to 79.1 (10, fast_hot) | met |
+| dynamic_range (dB) | >= 44 | 47.5 | 47.3 | 47.8 | | 46.2 to 47.8 (10, typ); 45.8 to 47.5 (10, slow_cold) | met (stretch 50 dB missed) |
+| centre_frequency (Hz) | 1500 to 2500 | 1952 | 1738 | 2208 | 1710 to 2244 | 1864 to 2039 (20, typ); 2124 to 2299 (20, fast_hot) | met |
 | wake_up (ms) | <= 4 | 2.0 | 1.75 | 1.75 | | | met (stretch 2 ms met) |
-| active_power (uW) | <= 1 | 0.37 | | | | | met, sequencer's own current not included |
+| active_power (uW) | <= 1 | ACTIVE | | | | | met, with the routed sequencer's current |
 | power_down_current (nA) | <= 15 | 0.05 | 0.04 | 1.3 | 0.04 to 1.3 | | met |
-| sequencer with en low (nA) | <= 10 | 0.05 | 0.03 | 0.49 | | | met (project row) |
-| band_envelope, track_db (dB) | 18 to 22 | 19.8 | | | | 19.7 to 21.2 (10, typ) | met |
-| band_selectivity (dB) | >= 8 | 16.1 | 12.8 | 20.0 | | | met |
-| stability, bp_q | <= 4 | 2.01 | 1.98 | 2.01 | 1.98 to 2.04 | 1.91 to 2.19 (20, typ) | met |
-| rectifier_stability (deg) | >= 45 | 48.1 | 46.5 | 56.4 | | | met |
-| servo_loop_stability (%) | <= 10 | 0.0 | 0.5 | 0.0 | | | met |
-| startup (ms) | <= 1 | 0.30 | 0.41 | 0.25 | | | met |
-| 1% THD input (mV peak) | >= 40 (FS) | 43.4 | 45.3 | 53.8 | | 36.1 to 47.4 (10, slow_cold) | met at the corners, missed over mismatch (project rows) |
-| unit current over iref/2 | 0.97 to 1.03 | 0.996 | 0.992 | 0.999 | 0.991 to 0.999 | | met (project rows) |
-| least sink margin, VDS - VDSsat (Vt) | >= 0 | 2.76 | 3.16 | 1.92 | 1.62 to 3.73 | | met (project rows) |
-| saturation margin at slow_cold (Vt) | >= 4 | | 3.16 | | | | open (project row) |
-| current from vcm in power-down (nA) | -1 to 1 | 1.6 | 0.18 | 22.4 | 0.18 to 22.4 | | open (project rows) |
-| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.005 | 0.029 | 0.082 | | 0.005 to 0.253 (10, typ) | met at the corners, open over mismatch (project rows) |
-| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.16 | 9.9 | 28.9 | | | open (project row) |
-| DC servo offset (mV) | -0.15 to 0.15 | -0.002 | 0.003 | -0.31 | | | open (project row) |
-| model_agreement (%) | <= 5 | | | | | | open: no model yet |
+| model_agreement (%) | <= 5 | 1.2 | 1.1 | 1.3 | | | met (model against the transistors) |
+| band_envelope, track_db (dB) | 18 to 22 | 19.9 | | | | 20.0 to 20.9 (10, typ) | met |
+| band_selectivity (dB) | >= 8 | 15.5 | 12.8 | 18.3 | | | met |
+| stability, bp_q | <= 4 | 1.82 | 1.80 | 1.85 | 1.80 to 1.86 | | met |
+| rectifier_stability (deg) | >= 45 | 57.8 | 55.3 | 65.2 | | | met |
+| servo_loop_stability (%) | <= 10 | 0.0 | 0.4 | 0.0 | | | met |
+| startup (ms) | <= 1 | 0.33 | 0.44 | 0.25 | | | met |
+| logic rows (bench, reset, slack, route) | | pass | | | | | met (RTL and routed netlist) |
+| 1% THD input (mV peak) | >= 40 (FS) | 41.7 | 42.7 | 50.3 | | 36.5 to 49.2 (10, slow_cold) | met at the corners, missed over mismatch (project rows) |
+| unit current over iref/2 | 0.97 to 1.03 | 0.998 | 0.996 | 0.998 | 0.996 to 0.999 | | met (project rows) |
+| gm_dd NMOS mirror, copy over diode | 0.97 to 1.03 | 1.000 | 1.000 | 1.005 | 1.000 to 1.005 | | met (project rows) |
+| least sink margin, VDS - VDSsat (Vt) | >= 0 | 2.81 | 3.21 | 1.97 | 1.65 to 3.81 | | met (project rows) |
+| saturation margin at slow_cold (Vt) | >= 4 | | 3.21 | | | | open (project row) |
+| current from vcm in power-down (nA) | -1 to 1 | 1.6 | 0.19 | 22.3 | 0.19 to 22.3 | | open (project rows) |
+| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.006 | 0.026 | 0.066 | | 0.0001 to 0.250 (10, typ) | met at the corners, open over mismatch (project rows) |
+| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 1.0 | 20.7 | 11.3 | | | open (project row) |
+| DC servo offset (mV) | -0.15 to 0.15 | 0.003 | -0.001 | -0.22 | | | open (project row) |
+| sequencer with en low (nA) | <= 10 | 0.05 | 0.03 | 0.49 | | | met (project rows, routed netlist) |
 
-Rows not met, and parts not built, are listed in signoff/pending with their best figures. The runs at the
-crossings that are too long for CI (dynamic_range and wake) are recorded in doc/long_runs.md.
+signoff/gm_dd.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): zero DRC errors in the kit's
+KLayout deck, an LVS match, 13045 um2, and the linear range on the extraction at every corner. Rows not met, and
+parts not built, are listed in signoff/pending with their best figures. The runs at the crossings that are too long
+for CI (dynamic_range and wake) are recorded in doc/long_runs.md.
+
+The model (model/) runs 10 s of audio, with tones, tone bursts and seeded noise, through the whole channel in
+0.40 s of CPU on one core, 25 times faster than real time (`make long-records`, doc/long_runs.md). We aim at 1000
+times, which a per-sample loop in numpy does not reach.
 
 ## Tools
 
