@@ -15,7 +15,7 @@ T {follower and PMOS diode hold a 0.35 to 0.7 V above nbias, which keeps the ref
 T {PMOS LINES} 900 560 0 0 0.3 0.3 {}
 T {one tail unit feeds stacked PMOS unit diodes; Mst pulls pcas down and lifts ncas only while ncas sits below nbias, which happens at start-up alone} 900 590 0 0 0.2 0.2 {}
 T {CASCODE LINE} 1800 560 0 0 0.3 0.3 {}
-T {four PMOS units into a narrow 20 um long diode put every tail sink's VDS near 7.5 Vt, since that diode's VGS exceeds the unit cascode's by a near-constant multiple of Vt} 1800 590 0 0 0.2 0.2 {}
+T {six PMOS units into a narrow 20 um long diode leave every sink 4.3 Vt or more over VDSsat at ss, 1.08 V, 0 C, since that diode's VGS exceeds the unit cascode's by a near-constant multiple of Vt} 1800 590 0 0 0.2 0.2 {}
 T {POWER-DOWN} 0 1260 0 0 0.3 0.3 {}
 T {lines to their rails while pd is high} 0 1290 0 0 0.2 0.2 {}
 T {BOOST} 900 1260 0 0 0.3 0.3 {}
@@ -162,6 +162,16 @@ C {lab_pin.sym} 2280 670 0 1 {name=l91 lab=vdda}
 C {lab_pin.sym} 2240 700 0 0 {name=l92 lab=pbias}
 C {lab_pin.sym} 2280 730 0 1 {name=l93 lab=ncas}
 C {lab_pin.sym} 2280 700 0 1 {name=l94 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 860 0 0 {name=Mq5 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 830 0 1 {name=l173 lab=vdda}
+C {lab_pin.sym} 1820 860 0 0 {name=l174 lab=pbias}
+C {lab_pin.sym} 1860 890 0 1 {name=l175 lab=ncas}
+C {lab_pin.sym} 1860 860 0 1 {name=l176 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 860 0 0 {name=Mq6 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 830 0 1 {name=l177 lab=vdda}
+C {lab_pin.sym} 1960 860 0 0 {name=l178 lab=pbias}
+C {lab_pin.sym} 2000 890 0 1 {name=l179 lab=ncas}
+C {lab_pin.sym} 2000 860 0 1 {name=l180 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=Mt1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 1 {name=l95 lab=ncas}
 C {lab_pin.sym} 2380 700 0 0 {name=l96 lab=ncas}

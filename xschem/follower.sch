@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {FOLLOWER} 0 -140 0 0 0.3 0.3 {}
-T {W16/L4 stays in weak inversion at 40 nA with a low VGS, leaving headroom for the cascoded sink. Its area sets the offset between env and env_ref.} 0 -110 0 0 0.2 0.2 {}
+T {W32/L2 stays in weak inversion at 40 nA. Four times the W/L of a W16/L4 lowers VGS by 0.8 to 0.9 Vt at ss, which keeps the cascode 4 Vt over VDSsat at ss, 70 C with the raised ncas. The gate area, which sets the offset between env and env_ref and the gate current from vcm, stays at 64 um2.} 0 -110 0 0 0.2 0.2 {}
 T {SINK} 900 -140 0 0 0.3 0.3 {}
 T {eight cascoded unit sinks, 40 nA, recover a 1 pF kick within 10 us} 900 -110 0 0 0.2 0.2 {}
 T {WIRE LOAD} 1800 -140 0 0 0.3 0.3 {}
@@ -16,7 +16,7 @@ C {ipin.sym} -300 -440 0 0 {name=p3 lab=nbias}
 C {ipin.sym} -300 -410 0 0 {name=p4 lab=ncas}
 C {iopin.sym} -300 -380 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=Mf l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=Mf l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=envc}
 C {lab_pin.sym} 60 30 0 1 {name=l3 lab=env}

@@ -514,3 +514,46 @@ source at vdd (the on header drops under 1 mV at these currents) and seq_power b
 start, at the corner of each wake run, over five clock periods while the counter counts, and adds that power to
 the analog power. `signoff sim signoff/dorvox.toml wake --corner typ` gives 0.0995 uW for the sequencer and
 0.481 uW in all (0.382 uW before). The release at transistor level stays in signoff/pending.
+
+## Saturation margins at slow_cold (attempt 3)
+
+Before this change `margins` at slow_cold gave 3.21 Vt, set by sinks outside the follower: the PMOS line's
+feeding sink (3.21 Vt), the follower sink (3.32 Vt) and gm_dd's tail sinks (3.39 Vt). The follower's cascode had
+6.43 Vt and env sat 18.1 Vt above ground. A wider follower alone therefore cannot meet the row. In scratch copies
+of the margins deck, W32/L4 and W64/L4 lifted env by 0.73 and 1.46 Vt and left the least margin at 3.21 Vt.
+
+Two changes were made together:
+
+- The cascode line has six PMOS units into its diode (Mq5 and Mq6 added, four before). Every sink under an ncas
+  cascode gains about 1.1 Vt of margin at slow_cold.
+- The follower device is W32/L2 (4 fingers) in place of W16/L4. Four times the W/L lowers its VGS by 0.8 Vt at
+  slow_cold and 0.9 Vt at ss, 70 C (W64/L4 gives 1.46 Vt), and the gate area stays at 64 um2, so the offset
+  between env and env_ref and the gate current from vcm are not raised. Six units with the W16/L4 follower also meet the row
+  (4.30 Vt), but leave the follower's cascode at 3.24 Vt at ss, 1.08 V, 70 C. With W32/L2 it has 4.12 Vt there.
+
+| run | least margin | set by | crossings |
+|---|---|---|---|
+| slow_cold, before | 3.21 Vt | PMOS line sink | 3.21 to 3.81 Vt |
+| slow_cold | 4.30 Vt | PMOS line sink | 3.57 to 4.46 Vt (gm_dd tail cascode at 70 C) |
+| fast_hot | 1.98 Vt | PMOS line cascode | 1.98 to 2.77 Vt |
+| typ | 3.95 Vt | follower sink | 3.63 to 4.00 Vt |
+
+At fast_hot the least margin is inside the bias block and does not move (1.97 Vt before). The reference cascode
+falls from 3.48 to 2.31 Vt at ff, 1.08 V, 70 C, and sink_saturation is met at every corner run. The unit current
+stays within 0.5% of iref/2 at all three corners.
+
+`channel` at typ gives track_db 19.90 dB, select_db 15.55 dB and baseline_ratio 0.0069 (silent env - env_ref
+0.061 mV over an 8.88 mV rise at FS/2). Its ten mismatch samples give track_db 20.07 to 20.58 dB and a
+baseline_ratio of 0.012 to 0.267, with sample 2 over 0.25 (0.253 on the worst sample before). We did not find out
+whether this change moved that sample, since the comparison run with the W16/L4 follower was stopped before it
+finished. `wake` at typ gives wake_ms 2.0 and active_uw 0.494 (0.481 before), about what the two added units
+draw.
+
+Commands:
+
+- `signoff sim signoff/dorvox.toml margins --corner slow_cold` (also `fast_hot`, `typ`)
+- `signoff sim signoff/dorvox.toml channel --corner typ`
+- `signoff sim signoff/dorvox.toml wake --corner typ`
+
+The change is kept. `wake` at slow_cold, which stopped at the en edge with five units in attempt 2, was not run,
+and neither were `channel` or `wake` at slow_cold and fast_hot, `startup`, `levels`, `sleep` or `rect_loop`.
