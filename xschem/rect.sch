@@ -86,7 +86,7 @@ C {lab_pin.sym} 180 450 0 0 {name=l48 lab=g}
 C {lab_pin.sym} 220 480 0 1 {name=l49 lab=dn}
 C {lab_pin.sym} 220 450 0 1 {name=l50 lab=vdd}
 T {NEGATIVE HALF} 0 620 0 0 0.3 0.3 {}
-T {W0.5/L10 units for a low leakage floor. Two units copy to envc and one to the servo, which sees half of each half wave.} 0 645 0 0 0.2 0.2 {}
+T {W0.5/L10 units for a low leakage floor. Two units copy to envc and two to the servo, which sees each half wave in full. At half weight the servo needed twice the steering current to carry Gr's gate current away from vs, and left -0.22 mV of offset at fast_hot.} 0 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 730 0 0 {name=MPD1a l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 700 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 730 0 0 {name=l52 lab=dp}
@@ -211,7 +211,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 1710 0 0 {name=CE4 model=cap_cmim w=70u l=70u m=1
 C {lab_pin.sym} 520 1680 0 1 {name=l141 lab=envc}
 C {lab_pin.sym} 520 1740 0 1 {name=l142 lab=vss}
 T {SERVO CAPACITOR} 0 1880 0 0 0.3 0.3 {}
-T {25 pF sets 2 Cs/Gr near 0.5 ms (320 Hz).} 0 1905 0 0 0.2 0.2 {}
+T {25 pF sets Cs/Gr near 0.25 ms (650 Hz).} 0 1905 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 40 1990 0 0 {name=CS1 model=cap_cmim w=70u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 1960 0 1 {name=l143 lab=vs}
 C {lab_pin.sym} 40 2020 0 1 {name=l144 lab=vss}
@@ -308,3 +308,29 @@ C {lab_pin.sym} 200 200 0 1 {name=l208 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 360 2410 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 360 2380 0 1 {name=l209 lab=q}
 C {lab_pin.sym} 360 2440 0 1 {name=l210 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 730 0 0 {name=MPS1b l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 700 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1300 730 0 0 {name=l212 lab=dp}
+C {lab_pin.sym} 1340 760 0 1 {name=l213 lab=sn}
+C {lab_pin.sym} 1340 730 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 730 0 0 {name=MND2b l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 700 0 1 {name=l215 lab=sn}
+C {lab_pin.sym} 1460 730 0 0 {name=l216 lab=sn}
+C {lab_pin.sym} 1500 760 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 1500 730 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 730 0 0 {name=MNSb l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 700 0 1 {name=l219 lab=nsc}
+C {lab_pin.sym} 1620 730 0 0 {name=l220 lab=sn}
+C {lab_pin.sym} 1660 760 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 1660 730 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 730 0 0 {name=MNSCb l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 700 0 1 {name=l223 lab=vs}
+C {lab_pin.sym} 1780 730 0 0 {name=l224 lab=ncas}
+C {lab_pin.sym} 1820 760 0 1 {name=l225 lab=nsc}
+C {lab_pin.sym} 1820 730 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1150 0 0 {name=MPS2b l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 1120 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 1500 1150 0 0 {name=l228 lab=pp}
+C {lab_pin.sym} 1540 1180 0 1 {name=l229 lab=vs}
+C {lab_pin.sym} 1540 1150 0 1 {name=l230 lab=vdd}

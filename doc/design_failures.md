@@ -514,3 +514,66 @@ source at vdd (the on header drops under 1 mV at these currents) and seq_power b
 start, at the corner of each wake run, over five clock periods while the counter counts, and adds that power to
 the analog power. `signoff sim signoff/dorvox.toml wake --corner typ` gives 0.0995 uW for the sequencer and
 0.481 uW in all (0.382 uW before). The release at transistor level stays in signoff/pending.
+
+## Servo offset at fast_hot (attempt 2)
+
+A copy of the `servo` deck at fast_hot with zero-volt sources in every branch at vs showed where the residual
+comes from. Gr's inn gate drives 10.4 pA into vs (0.31 pA at typ and -0.04 pA at slow_cold). The idle copies MPS2
+and MNS carry 674 and 684 pA of leakage, and MNS must copy the gate current (less 0.6 pA through the clamp) above
+MPS2 to carry it away. It does so only through a standing steering current. The servo saw only half of each half
+wave, and near zero current the mirrors copy at about 1/n, so MN stood at 23.2 pA, which is the -0.218 mV that
+`servo` gives at fast_hot on this schematic.
+
+The servo copies now carry each half wave in full. MPS1b and MPS2b sit beside MPS1 and MPS2, and the sn mirror has
+two diode units (MND2, MND2b) and two copies (MNS, MNSb) under two W1/L8 cascodes, so the idle leakage at vs still
+cancels unit for unit. The gate current then needs about half the steering current. Cs stays at 25 pF, so the servo
+time constant halves to 0.25 ms.
+
+| bench, figure | corner | before | attempt 2 |
+|---|---|---|---|
+| servo, offset_mv | fast_hot | -0.218 | -0.081 |
+| servo, offset_mv | typ | 0.003 | 0.008 |
+| servo, offset_mv | slow_cold | -0.001 | -0.002 |
+| servo, offset_mv | ff, 1.08 V, 70 C | 0.024 (deck copy) | 0.055 |
+| servo, overshoot_pct | slow_cold | 0.44 | 2.02 |
+| servo, tau_ms | fast_hot | 0.49 | 0.24 |
+| rect_loop, phase_margin_deg | fast_hot | 65.2 | 65.2 |
+| levels, track_error_db | fast_hot | 28.9 (CI) | 2.13 |
+| levels, track_error_db | slow_cold | 9.9 (CI) | 4.72 |
+| levels, track_error_db | ff, 1.08 V, 70 C | | 5.34 |
+| channel, track_db | typ | 19.8 (CI) | 19.5 |
+
+The figures come from `signoff sim signoff/dorvox.toml servo --corner fast_hot,typ,slow_cold`, the same with
+`--corner fast_hot --at vdd=1.08`, `rect_loop --corner fast_hot`, `levels --corner fast_hot` (also at
+`--at vdd=1.08`), `levels --corner slow_cold` and `channel --corner typ --samples 0`. The change is kept. The
+servo_offset row is met at the three corners, and in the deck copy MN now stands at 9.4 pA at fast_hot against the
+23 pA peak at FS/128. `levels` is still 0.13 dB over its 2 dB limit at fast_hot and 2.7 dB over at slow_cold, so the
+envelope_tracking row stays open. The datasheet's servo time constant (0.47 ms) is the figure from before this
+change.
+
+## Servo offset at fast_hot (attempt 3)
+
+On top of attempt 2, MGC (W0.65/L0.45 NMOS, gate on vs, source and drain on ncas) was tried as a replica of Gr's
+gate current. It tunnels current out of vs, and since ncas follows the NMOS threshold (0.12, 0.28 and 0.41 V at
+fast_hot, typ and slow_cold on the bench's bias), its channel is inverted only where Gr's gate current is large. A
+DC deck with vs at 0.6 V gave 25.5, 0.50 and 0.001 pA for a W1/L1 device at fast_hot, typ and slow_cold, against
+10.7, 0.34 and -0.05 pA from Gr's inn. MGC draws 7.4 pA at ff, 70 C and 0.10 pA at typ, which puts the residual
+at fast_hot near zero, since a full replica (W1/L0.45, about 10 pA) overshot to 0.047 mV in a copy of the deck.
+
+| bench, figure | corner | attempt 2 | attempt 3 |
+|---|---|---|---|
+| servo, offset_mv | fast_hot | -0.081 | 0.010 |
+| servo, offset_mv | typ | 0.008 | 0.009 |
+| servo, offset_mv | slow_cold | -0.002 | -0.002 |
+| servo, offset_mv | ff, 1.08 V, 70 C | 0.055 | 0.137 |
+| servo, overshoot_pct | slow_cold | 2.02 | 2.02 |
+| rect_loop, phase_margin_deg | fast_hot | 65.2 | 65.2 |
+| levels, track_error_db | fast_hot | 2.13 | 1.72 |
+| levels, track_error_db | ff, 1.08 V, 70 C | 5.34 | 6.89 |
+
+The commands were those of attempt 2, less the `levels` run at slow_cold and the `channel` run. Gr's gate current
+follows d2, which sits one PMOS diode under the supply, and falls to 2.5 pA at ff, 1.08 V, 70 C, which points at the
+drain overlap of M2c. The replica does not follow the supply and
+still draws 7.4 pA there. The gain at 1.32 V is therefore lost at 1.08 V, where the residual comes within
+0.013 mV of the row's limit and the tracking error grows. MGC is not kept. A replica would need a partner node that
+falls below vs as d2 rises above it.
