@@ -212,11 +212,19 @@ def wake(folder, sequencer=sequencer_current):
     if len(ready) == 0:
         raise MeasureError("ready never rose")
     ready_s = time[ready[0]] - enable
+    values = {"wake_ms": wake_s * 1e3, "ready_ms": ready_s * 1e3, "ready_margin_ms": (ready_s - wake_s) * 1e3,
+              "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3}
+    analog_uw = figure(figures, "analog_uw")
+
+    # The routed sequencer's transient stops at some corners (signoff/pending, sequencer_release). There
+    # active_uw is left out, so that a row that reads it there fails as not measured.
     vdd = figure(figures, "vdd_v")
-    sequencer_uw = sequencer(folder, vdd) * vdd * 1e6
-    return {"wake_ms": wake_s * 1e3, "ready_ms": ready_s * 1e3, "ready_margin_ms": (ready_s - wake_s) * 1e3,
-            "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3,
-            "sequencer_uw": sequencer_uw, "active_uw": figure(figures, "analog_uw") + sequencer_uw}
+    try:
+        sequencer_uw = sequencer(folder, vdd) * vdd * 1e6
+    except MeasureError as error:
+        print(f"wake: no active_uw at this corner, because the sequencer's run failed: {error}")
+        return values
+    return {**values, "sequencer_uw": sequencer_uw, "active_uw": analog_uw + sequencer_uw}
 
 
 RISE_FLOOR = 10e-6  # V, a twentieth of the smallest rise that the channel bench expects

@@ -397,3 +397,12 @@ def test_effective_m_reads_the_bench_file(tmp_path, monkeypatch):
     (tmp_path / "gm_linear.txt").write_text("sweep_input\n" + "\n".join(f"{v:.10e}" for v in vdm) + "\n")
     with pytest.raises(MeasureError):
         measure.gm_linear(tmp_path)
+
+
+def test_active_power_is_left_out_when_the_sequencer_run_fails(tmp_path):
+    def stopped(folder, vdd):
+        raise MeasureError("timestep too small")
+
+    values = measure.wake(wake_folder(tmp_path, 0.38), sequencer=stopped)
+    assert "active_uw" not in values and "sequencer_uw" not in values
+    assert values["wake_ms"] > 0
