@@ -514,3 +514,56 @@ source at vdd (the on header drops under 1 mV at these currents) and seq_power b
 start, at the corner of each wake run, over five clock periods while the counter counts, and adds that power to
 the analog power. `signoff sim signoff/dorvox.toml wake --corner typ` gives 0.0995 uW for the sequencer and
 0.481 uW in all (0.382 uW before). The release at transistor level stays in signoff/pending.
+
+## Dynamic range stretch (attempt 1)
+
+`dynamic_range` at typ gives 47.5 dB (thd1_mv 41.7, noise 124.3 uV), and the stretch row asks for 50 dB. A `.noise`
+run of the same deck at typ, with each device's share of the output noise from 100 Hz to 10 kHz, gave:
+
+| Group (all cells of the group) | Share |
+| --- | --- |
+| G2 of bp2 (two cells) | 52.9% |
+| G1 of bp2 | 19.5% |
+| Gq of bp2 | 19.5% |
+| lp1 | 8.0% |
+| bias | 0.04% |
+
+| Device of gm_dd (over the 16 filter cells) | Share |
+| --- | --- |
+| PMOS mirror, M9, M10, M11 and M12 | 67.5%, 16.8 to 17.0% for each of the four |
+| NMOS mirror, M13 and M14 (lower and upper devices) | 16.5% |
+| diffusors M3 and M4 | 7.2% |
+| pair M1 and M2 | 6.1% |
+| tail sinks | 2.1% |
+
+By mechanism, 71% is channel shot noise (idid), 21% the gate noise term (igig, nearly all in the PMOS mirror) and
+8% flicker noise. The single largest devices are the four PMOS mirror devices of each G2 cell, 4.5% each. G2's
+noise reaches bp through G1 at Ca/Cb times the weight of G1's own, which is why it leads.
+
+G2 was given eight cells and Cb the matching share, with G1 and Gq at four cells each (Ca 162.4 um and Cb 155.2 um
+a side), so that the response stays where it was and the G2 term falls. `signoff sim signoff/dorvox.toml
+dynamic_range --corner typ --samples 0` gave 51.5 dB (thd1_mv 42.8, noise 80.9 uV), and `channel_ac` at typ put
+f0 at 1963 Hz with bp_q 1.81 (run with `--at temp=27`). In `wake` at typ the analog power rose from 0.382 to
+0.605 uW, which with the sequencer's 0.10 uW from the last run makes about 0.70 uW. The post of `wake` stopped,
+because the routed sequencer netlist was not built in this tree, and wake_ms (2.0 ms) was read from the same run by
+benches/measure.py with the sequencer term left out. `model_agreement` at typ then missed by 61% (limit 5%),
+because the Python model (model/response.py, records.py and mismatch.py) has two cells in every Gm. The change was
+not kept. It costs ten more cells and about 0.03 mm2 of MIM capacitor, and the model must carry the cell count of
+each Gm before it can go in.
+
+## Dynamic range stretch (attempt 2)
+
+G1 sees lp - b, which is sqrt(1 + Q^2) times lp at f0, so a lower Q raises the 1% THD input, while the wider band
+lets in more noise. With the cell counts unchanged, Ca and Cb were set to 91.8 um and 92.6 um a side, which puts the
+Q of the whole channel's response near 1.22 at typ (1.90 before, from a scratch AC run of the same deck, since
+`channel_ac` was not run for this attempt). `signoff sim signoff/dorvox.toml dynamic_range --corner typ --samples 0`
+gave 49.2 dB (thd1_mv 53.5, noise 131.1 uV). The THD input gained 2.2 dB and the noise cost 0.5 dB, which leaves the
+row 0.8 dB short, and a lower Q would also cut into the band selectivity. Not kept.
+
+## Dynamic range stretch (attempt 3)
+
+The two earlier changes were combined at a lower cost. G2 was given four cells with a larger Cb (123.1 um a side)
+and Ca was set to 97.7 um, with G1 and Gq at two cells each. A scratch AC run put the channel's Q near 1.44 and its peak at 1954 Hz at
+typ. `signoff sim signoff/dorvox.toml dynamic_range --corner typ --samples 0` gave 49.7 dB (thd1_mv 48.9, noise
+113.4 uV), 0.3 dB short. `model_agreement` was not run, but the model's two cells in every Gm would put it off as
+in attempt 1. Not kept.
