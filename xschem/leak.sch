@@ -12,7 +12,7 @@ C {ipin.sym} -300 -380 0 0 {name=p5 lab=ncas}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -320 0 0 {name=p7 lab=vss}
 T {INPUT PAIR} 0 -260 0 0 0.3 0.3 {}
-T {gm_dd's pair and diffusors at four times the width: the same current density and DIBL, so the same linear range and gm, and half the offset} 0 -300 0 0 0.2 0.2 {}
+T {A plain pair on one tail, without gm_dd's diffusors. Its linear range is near 60 mV instead of 95 mV, so the mirrors' mismatch puts a third less offset on envc, and the envelope rises by a small share of it. Half the tail current sets Gl near 80 nS (105 nS with two tails and the diffusors).} 0 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 -180 0 0 {name=M1 l=2u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -210 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=inp}
@@ -21,21 +21,10 @@ C {lab_pin.sym} 60 -180 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M2 l=2u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l5 lab=d2}
 C {lab_pin.sym} 580 -180 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 620 -150 0 1 {name=l7 lab=s2}
+C {lab_pin.sym} 620 -150 0 1 {name=l7 lab=s1}
 C {lab_pin.sym} 620 -180 0 1 {name=l8 lab=vss}
-T {DIFFUSORS} 360 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -180 0 0 {name=M3 l=2u w=21.2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -210 0 1 {name=l9 lab=s1}
-C {lab_pin.sym} 340 -180 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} 380 -150 0 1 {name=l11 lab=s2}
-C {lab_pin.sym} 380 -180 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=2u w=21.2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -210 0 1 {name=l13 lab=s2}
-C {lab_pin.sym} 460 -180 0 0 {name=l14 lab=inn}
-C {lab_pin.sym} 500 -150 0 1 {name=l15 lab=s1}
-C {lab_pin.sym} 500 -180 0 1 {name=l16 lab=vss}
-T {TAIL SINKS} 0 60 0 0 0.3 0.3 {}
-T {each sink is two W2/L8 in series, the unit's W/L at four times its area, since the two tails' mismatch sets most of the offset} 0 280 0 0 0.2 0.2 {}
+T {TAIL SINK} 0 60 0 0 0.3 0.3 {}
+T {two W2/L8 in series, as in one of gm_dd's tails at four times the area; a single tail is common to both sides, so its mismatch sets no offset} 0 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 140 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 110 0 1 {name=l17 lab=s1}
 C {lab_pin.sym} 20 140 0 0 {name=l18 lab=ncas}
@@ -51,21 +40,6 @@ C {lab_pin.sym} 180 210 0 1 {name=l25 lab=u1}
 C {lab_pin.sym} 140 240 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 180 270 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 180 240 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 110 0 1 {name=l29 lab=s2}
-C {lab_pin.sym} 580 140 0 0 {name=l30 lab=ncas}
-C {lab_pin.sym} 620 170 0 1 {name=l31 lab=t2}
-C {lab_pin.sym} 620 140 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=M8a l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 210 0 1 {name=l33 lab=t2}
-C {lab_pin.sym} 580 240 0 0 {name=l34 lab=nbias}
-C {lab_pin.sym} 620 270 0 1 {name=l35 lab=u2}
-C {lab_pin.sym} 620 240 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 240 0 0 {name=M8b l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 210 0 1 {name=l37 lab=u2}
-C {lab_pin.sym} 700 240 0 0 {name=l38 lab=nbias}
-C {lab_pin.sym} 740 270 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 740 240 0 1 {name=l40 lab=vss}
 T {MIRRORS} 0 -620 0 0 0.3 0.3 {}
 T {PMOS: each device two W8/L8 in series; NMOS: each of gm_dd's W0.5/L10 devices is two W1/L10 in series; W/L as in gm_dd at four times the area} 0 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -480 0 0 {name=M9a l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -204,6 +178,3 @@ C {lab_pin.sym} 1240 190 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1340 160 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1340 130 0 1 {name=l145 lab=s1}
 C {lab_pin.sym} 1340 190 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 160 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1440 130 0 1 {name=l147 lab=s2}
-C {lab_pin.sym} 1440 190 0 1 {name=l148 lab=vss}
