@@ -673,3 +673,43 @@ and Ca was set to 97.7 um, with G1 and Gq at two cells each. A scratch AC run pu
 typ. `signoff sim signoff/dorvox.toml dynamic_range --corner typ --samples 0` gave 49.7 dB (thd1_mv 48.9, noise
 113.4 uV), 0.3 dB short. `model_agreement` was not run, but the model's two cells in every Gm would put it off as
 in attempt 1. Not kept.
+
+## Envelope baseline over mismatch (attempt 2)
+
+An operating-point deck (Gl from vcm onto envc, both followers, the bias cell, 30 mismatch seeds at typ, one
+group of devices drawn at a time) splits the silent env - env_ref by group:
+
+| group | sigma (mV) |
+|---|---|
+| Gl, input pair and diffusors | 0.65 |
+| Gl, tails | 0.59 |
+| Gl, PMOS mirrors | 0.54 |
+| Gl, NMOS mirrors | 1.17 |
+| Gl, all | 1.30 |
+| followers, device | 0.58 |
+| followers, sinks | 0.64 |
+| followers, all | 0.89 |
+
+Most of Gl's offset is current mismatch, which reaches envc multiplied by Gl's linear range (tail current over
+Gl, near 95 mV). Gl is now a plain pair on one tail: the diffusors are gone, the sources are joined and one of
+the two tail sinks is left. The linear range drops to about 60 mV, the tail no longer sets any offset, and Gl
+falls from 105 to 81 nS, so Gr/Gl rises 1.3 times and the envelope rises with it. The compression is 11% at
+40 mV off vcm. In the same deck Gl's sigma drops to 1.01 mV.
+
+`signoff sim signoff/dorvox.toml channel --corner typ` gives baseline_ratio 0.026 to 0.170 over the ten
+samples (worst on sample 6, silent level 1.86 mV, rise 10.97 mV), track_db 19.53 to 20.24 dB and select_db
+17.5 to 19.0 dB. The nominal gives track_db 19.59 dB, select_db 17.95 dB, baseline_ratio 0.006 and a rise of
+11.5 mV at FS/2 (near 8 mV before). `wake --corner typ --samples 0` gives wake_ms 2.25 (2.0 before), because
+Cenv/Gl is now near 0.36 ms. That misses the 2 ms wake-up stretch at typ and meets wake_up (4 ms). The change is kept.
+
+## Envelope baseline over mismatch (attempt 3)
+
+With Gl's offset lowered, the followers set about half of the rest. Their sinks reach env one to one, because a
+sink's VT mismatch moves the follower's VGS by the same amount in weak inversion, and the eight W1/L8 units
+match no better than the W32/L2 device. We drew the sink units at W2/L16, which keeps the current and the
+cascode's headroom. In the operating-point deck above (30 seeds, with the plain-pair Gl) the followers' sigma
+drops from 0.89 to 0.69 mV and the total from 1.50 to 1.29 mV.
+
+`signoff sim signoff/dorvox.toml channel --corner typ` was started on this change and stopped before any sample
+finished, so the samples were not simulated and the change is not kept. A further cut can come only from
+matching inside the followers, or from chopping the two followers so that their offsets cancel in env - env_ref.
