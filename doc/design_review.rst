@@ -37,7 +37,8 @@ stands in ``signoff/pending``.
      - high
      - With vcm at 0.6 V the input pair's sources leave no room for a tail and its cascode at slow_cold.
      - vcm chosen from the slow_cold operating points; NMOS follower.
-     - ``margins`` at slow_cold (row saturation_margin, pending at 3.05 Vt). Run by hand at vcm of 0.55, 0.6,
+     - ``margins`` at slow_cold (row saturation_margin, met at 4.30 Vt since six PMOS units feed the ncas diode and
+       the follower is W32/L2, doc/design_failures.md attempt 3). Run by hand at vcm of 0.55, 0.6,
        0.65 and 0.7 V: the least margin, a unit sink's, moves only from 2.7 to 3.2 Vt, the follower's cascode
        falls under 4 Vt below 0.59 V, and the input pair's VDS at slow_cold shrinks as vcm rises, so vcm is 0.6 V.
    * - R5
@@ -45,7 +46,9 @@ stands in ``signoff/pending``.
      - The mirror and the split tails add to the pair's 2qIb, so the noise exceeds the first budget.
      - Noise from .noise with flicker, large mirror devices, THD search to 100 mV peak.
      - ``dynamic_range`` at three corners and on 10 mismatch samples; row thd_full_scale. The noise is
-       integrated from .noise with flicker; contributions by device are not printed yet.
+       integrated from .noise with flicker. A scratch .noise at typ with the contributions by device put 67% of the
+       output noise in the PMOS mirrors of gm_dd and 53% in G2 of bp2 (doc/design_failures.md, dynamic range
+       stretch).
    * - R6
      - medium
      - A mirror pole of a few pF adds lag in every integrator and lifts Q above 4.
@@ -56,7 +59,8 @@ stands in ``signoff/pending``.
      - medium
      - A model that returns the band-pass f0 starts 3% away from the in-to-bp peak.
      - The model computes the peak of the lp1 and bp2 product.
-     - Not built yet: the model and model_agreement are pending.
+     - ``model_agreement`` at three corners: the model's peak of the lp1 and bp2 product against the transistor
+       channel, within 1.1 to 1.3%.
    * - R8
      - medium
      - wake_ms on the absolute envelope lets a dead channel pass.
@@ -113,7 +117,8 @@ stands in ``signoff/pending``.
        sequencer is also power-gated behind a header in seq_power, and dig_buf holds its outputs low while en is
        low.
      - ``seq_flow`` simulates the routed netlist behind the header at three corners (rows sequencer_sleep_typ,
-       _slow_cold and _fast_hot). Its current with en high is not in active_uw yet (pending).
+       _slow_cold and _fast_hot). Its current with en high is added to active_uw by the post of ``wake``, from the
+       routed netlist with en high from the start; the release at transistor level is pending.
    * - S2
      - medium
      - A servo capacitor that keeps its value through power-down starts near 0 V at first power-up and
@@ -158,7 +163,7 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
        output sinks' VDS. ncas comes from a narrow long diode fed by PMOS units, so the sinks' VDS tracks Vt. The
        stacked NMOS mirror of gm_dd runs its lower pair at its diode's own VDS, so it is judged by its copy ratio.
      - Rows unit_current, sink_saturation, nmos_mirror, each also at the crossings; centre_frequency_crossings and
-       centre_frequency_mismatch_fast. saturation_margin (4 Vt at slow_cold) is still missed (pending).
+       centre_frequency_mismatch_fast. saturation_margin (4 Vt at slow_cold) is met (4.30 Vt).
    * - R18
      - medium
      - In power-down the host's vcm supplies 65 to 67 nA at ff, 70 C through the clamped state nodes.
@@ -170,7 +175,10 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
      - The silent env - env_ref reads -4.1 to +9.9 mV over ten samples at typ and 10.8 mV at fast_hot, against a rise
        of 8.9 mV at FS/2.
      - A replica cancels the leakage of rect's idle mirror into envc. Gl is a cell of its own (leak) at four times
-       gm_dd's old area with the same W/L, and the follower device is W16/L4. Gr/Gl is unchanged.
+       gm_dd's old area with the same W/L, and the follower device is W16/L4. Gl then became a plain pair on one
+       tail, so that the mismatch of a second tail and of the diffusors no longer reaches envc, with Gr/Gl 1.3
+       times its earlier value. The follower device is now W32/L2 for the saturation margin, with the same gate
+       area.
      - Rows envelope_baseline at every corner and envelope_baseline_mismatch on ten samples at typ.
    * - R20
      - medium
@@ -187,8 +195,10 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
    * - R22
      - high
      - The envelope falls 6 dB short at FS/64 at fast_hot and 24 dB short at FS/256 at the extreme corners.
-     - Not fixed. The servo balances the mirrored copies of the steering currents, which carry the idle mirrors'
-       leakage, so a standing current sits against the peak current at FS/128.
+     - Partly fixed. The servo balances mirrored copies of the steering currents, which carry the idle mirrors'
+       leakage, so a standing current sits against the peak current at FS/128. The servo copies now carry each
+       half wave in full, which brought the tracking error from 20.7 to 4.7 dB at slow_cold and from 11.3 to 2.1 dB
+       at fast_hot in ``levels``.
      - Row envelope_tracking on the ``levels`` bench, missed at slow_cold and fast_hot (pending).
    * - R23
      - medium
