@@ -7,39 +7,47 @@ calls `signoff sim`, and its results are kept here, failures too. Each section n
 
 `make crossings` runs dynamic_range and wake at both ends of supply (1.08 and 1.32 V) and temperature (0 and 70 C)
 at every process corner, and at slow process with best-case passives and fast process with worst-case passives
-(configuration signoff/crossings/dorvox.crossings.toml). It was run on the schematic on 2026-12-23, at the commit
-whose message is "make crossings runs both benches and fails if either misses a row", and its dynamic_range half
-failed, because the 1% THD input falls under FS at two cold, low-supply points.
+(configuration signoff/crossings/dorvox.crossings.toml). The record below was run on 2026-12-23 with the extracted
+gm_dd in every copy. Its dynamic_range half ran at the commit whose message is "Servo rows at the crossings;
+saturation margin and servo offset leave the pending list", and its wake half with the plain-pair leak of the
+commit after it ("Leak as a plain pair"). The target failed, because the 1% THD input falls under FS at six cold
+points.
 
-| corner | temp (C) | vdd (V) | noise (uV rms) | 1% THD input (mV) | DR (dB) | wake_ms | settled rise (mV) | active power (uW) |
-|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 1.08 | 122.1 | 39.2 (under FS) | 47.1 | 2.00 | 8.20 | 0.302 |
-| typ | 0 | 1.32 | 125.1 | 40.8 | 47.3 | 2.00 | 8.62 | 0.370 |
-| typ | 70 | 1.08 | 133.6 | 48.1 | 48.1 | 2.00 | 8.62 | 0.394 |
-| typ | 70 | 1.32 | 135.3 | 49.6 | 48.3 | 2.00 | 9.13 | 0.482 |
-| slow_cold | 0 | 1.08 | 140.0 | 45.3 | 47.2 | 1.75 | 6.10 | 0.297 |
-| slow_cold | 0 | 1.32 | 146.5 | 47.6 | 47.2 | 1.75 | 6.30 | 0.363 |
-| slow_cold | 70 | 1.08 | 141.4 | 51.9 | 48.3 | 2.00 | 7.32 | 0.387 |
-| slow_cold | 70 | 1.32 | 147.0 | 54.5 | 48.4 | 2.00 | 7.50 | 0.473 |
-| fast_hot | 0 | 1.08 | 130.2 | 40.6 | 46.9 | 1.75 | 9.04 | 0.308 |
-| fast_hot | 0 | 1.32 | 129.7 | 41.5 | 47.1 | 2.00 | 9.60 | 0.379 |
-| fast_hot | 70 | 1.08 | 152.1 | 52.5 | 47.7 | 1.75 | 8.27 | 0.405 |
-| fast_hot | 70 | 1.32 | 151.0 | 53.8 | 48.0 | 1.75 | 8.71 | 0.500 |
-| slow_best_passives | 0 | 1.08 | 126.7 | 39.1 (under FS) | 46.8 | 2.00 | 7.41 | 0.297 |
-| slow_best_passives | 0 | 1.32 | 127.2 | 40.2 | 47.0 | 2.00 | 7.94 | 0.363 |
-| slow_best_passives | 70 | 1.08 | 146.8 | 50.6 | 47.7 | 1.75 | 7.74 | 0.387 |
-| slow_best_passives | 70 | 1.32 | 145.9 | 51.6 | 48.0 | 1.75 | 8.28 | 0.474 |
-| fast_worst_passives | 0 | 1.08 | 127.2 | 42.0 | 47.4 | 2.00 | 8.41 | 0.308 |
-| fast_worst_passives | 0 | 1.32 | 132.5 | 44.2 | 47.5 | 2.00 | 8.57 | 0.378 |
-| fast_worst_passives | 70 | 1.08 | 133.9 | 49.5 | 48.3 | 2.25 | 8.56 | 0.405 |
-| fast_worst_passives | 70 | 1.32 | 138.6 | 52.2 | 48.5 | 2.25 | 8.66 | 0.500 |
+| corner | temp (C) | vdd (V) | noise (uV rms) | 1% THD input (mV) | DR (dB) | wake_ms | settled rise (mV) | analog power (uW) | sequencer (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 1.08 | 118.7 | 37.6 (under FS) | 47.0 | 2.25 | 11.39 | 0.308 | stopped |
+| typ | 0 | 1.32 | 121.4 | 39.4 (under FS) | 47.2 | 2.25 | 11.06 | 0.377 | 0.146 |
+| typ | 70 | 1.08 | 130.6 | 45.9 | 47.9 | 2.25 | 11.68 | 0.404 | 0.109 |
+| typ | 70 | 1.32 | 132.3 | 47.9 | 48.2 | 2.25 | 11.44 | 0.495 | 0.263 |
+| slow_cold | 0 | 1.08 | 130.4 | 42.7 | 47.3 | 2.00 | 8.81 | 0.303 | stopped |
+| slow_cold | 0 | 1.32 | 135.9 | 45.0 | 47.4 | 2.00 | 8.40 | 0.371 | 0.082 |
+| slow_cold | 70 | 1.08 | 134.5 | 49.3 | 48.3 | 2.00 | 10.19 | 0.399 | stopped |
+| slow_cold | 70 | 1.32 | 139.2 | 51.9 | 48.4 | 2.00 | 9.71 | 0.488 | 0.116 |
+| fast_hot | 0 | 1.08 | 126.1 | 37.7 (under FS) | 46.5 | 2.25 | 12.50 | 0.313 | 0.099 |
+| fast_hot | 0 | 1.32 | 126.0 | 39.2 (under FS) | 46.8 | 2.25 | 12.41 | 0.386 | 0.288 |
+| fast_hot | 70 | 1.08 | 145.8 | 48.3 | 47.4 | 2.00 | 11.47 | 0.415 | 0.441 |
+| fast_hot | 70 | 1.32 | 145.2 | 50.3 | 47.8 | 2.00 | 11.47 | 0.512 | 0.820 |
+| slow_best_passives | 0 | 1.08 | 123.4 | 36.8 (under FS) | 46.5 | 2.00 | 10.18 | 0.304 | stopped |
+| slow_best_passives | 0 | 1.32 | 124.2 | 38.2 (under FS) | 46.8 | 2.00 | 10.02 | 0.372 | stopped |
+| slow_best_passives | 70 | 1.08 | 142.0 | 46.4 | 47.3 | 1.75 | 10.51 | 0.399 | stopped |
+| slow_best_passives | 70 | 1.32 | 141.6 | 48.1 | 47.6 | 2.00 | 10.38 | 0.488 | 0.116 |
+| fast_worst_passives | 0 | 1.08 | 121.1 | 40.2 | 47.4 | 2.25 | 11.90 | 0.313 | 0.099 |
+| fast_worst_passives | 0 | 1.32 | 125.5 | 42.3 | 47.5 | 2.25 | 11.42 | 0.385 | 0.288 |
+| fast_worst_passives | 70 | 1.08 | 129.3 | 48.0 | 48.4 | 2.25 | 11.89 | 0.415 | 0.441 |
+| fast_worst_passives | 70 | 1.32 | 133.2 | 50.7 | 48.6 | 2.25 | 11.50 | 0.512 | 0.820 |
 
-- Every point wakes within 4 ms and runs, also at ss, 1.08 V, 0 C with best-case passives, where the wake bench
-  stopped at the en edge before the bias steering was made before break.
-- The dynamic range holds 44 dB everywhere (46.8 dB least). The 1% THD input falls to 39.2 mV at tt, 1.08 V, 0 C and
-  39.1 mV at ss, 1.08 V, 0 C with best-case passives, just under the 40 mV of FS. The CI row thd_full_scale runs at
-  the three corners only, where the least is 43.5 mV.
-- The wake-up stretch of 2 ms is missed at ff, 70 C with worst-case passives (2.25 ms).
+- Every point wakes within 2.25 ms, so ready at 2.52 ms stays one 250 us window after the slowest wake-up.
+- The dynamic range holds 44 dB everywhere (46.5 dB least). The 1% THD input falls under the 40 mV of FS at every
+  0 C point of typ and fast process and of slow process with best-case passives (36.8 mV least, at ss, 1.08 V,
+  0 C with best-case passives). The CI row thd_full_scale runs at the three corners only, where the least is
+  41.7 mV. It has the same cause as the miss over mismatch at slow_cold (signoff/pending): Q was set to 1.82 on the
+  extraction, and G1 sees lp - b, whose swing grows with Q.
+- The wake-up stretch of 2 ms is missed at every point that takes 2.25 ms, since the plain-pair leak made Cenv/Gl
+  longer.
+- The sequencer's run with en high stops with 'timestep too small' at six points: every 1.08 V point of slow
+  process, typ at 1.08 V and 0 C, and slow process with best-case passives at 1.32 V and 0 C. There the wake bench prints no active_uw. Where it runs, the sequencer adds 0.15 uW at typ,
+  1.32 V, 0 C and up to 0.82 uW at ff, 1.32 V, 70 C, so the active power reaches 1.33 uW there. The active_power
+  row of the specification is set at typical conditions only (ACTIVE uW in CI).
 
 ## Rectifier loop and servo at the crossings
 
