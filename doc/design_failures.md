@@ -673,3 +673,62 @@ and Ca was set to 97.7 um, with G1 and Gq at two cells each. A scratch AC run pu
 typ. `signoff sim signoff/dorvox.toml dynamic_range --corner typ --samples 0` gave 49.7 dB (thd1_mv 48.9, noise
 113.4 uV), 0.3 dB short. `model_agreement` was not run, but the model's two cells in every Gm would put it off as
 in attempt 1. Not kept.
+
+## Envelope tracking (attempt 1)
+
+A copy of the `levels` deck at slow_cold, with zero-volt sources in MP, MN, Gr's output and every branch at vs,
+showed where the FS/128 rise goes. In silence vs settles at 599.959 mV with MP carrying 5.78 pA, MN none and Gr
+sourcing 6.38 pA into x. At FS/128 the means are 10.17 pA in MP and 4.00 pA in MN, so the same standing current
+stays under the tone. Against a peak near 22 pA, a standing current of 0.29 of the peak cuts the rise by 4.7 dB,
+which is the whole of the 4.66 dB that `levels` gives. The balance at vs in silence is:
+
+| Branch at vs | Current |
+|---|---|
+| MPS2 and MPS2b, sourcing | 13.74 pA |
+| MNSC and MNSCb, sinking | 9.47 pA |
+| Gr's inn gate, sinking | 1.84 pA |
+| clamp MCS, sinking | 0.02 pA |
+
+It does not close by 2.4 pA, and MPS2 and MPS2b read 7.17 and 6.57 pA on the same bias, also with abstol at 1e-15 A,
+so the split is not trusted to better than about 1 pA. A DC deck of rect alone at slow_cold (vs held at vcm, a DC
+current into x, no Gr) gave a net current into vs of -0.23 pA at zero input and a slope near one, with 1.36 pA in
+each MPS2 unit and 1.47 pA in each MNSC unit. The idle copies of rect therefore balance well on the bench's bias,
+and the standing current in the channel comes from what the servo must carry at vs besides them.
+
+The servo copies were then set to twice the steering current (MPS2, MPS2b, MNS, MNSb, MNSC and MNSCb at m=2), so a
+fixed current at vs needs half the standing current in MP or MN. Cs went to 50 pF (CS1 to CS4 at m=2) to hold the
+servo time constant near 0.24 ms.
+
+| Bench, figure | Corner | Before | Attempt 1 | Limit |
+|---|---|---|---|---|
+| levels, track_error_db | slow_cold | 4.66 | 2.72 | -2 to 2 dB |
+| levels, track_error_db | fast_hot | 1.93 | 2.00 | -2 to 2 dB |
+| levels, track_error_db | typ | | 0.49 | -2 to 2 dB |
+| servo, offset_mv | fast_hot | -0.081 | -0.026 | +-0.15 mV |
+| servo, offset_mv | typ | 0.008 | 0.008 | +-0.15 mV |
+| servo, offset_mv | slow_cold | -0.002 | 0.001 | +-0.15 mV |
+| servo, overshoot_pct | slow_cold | 2.02 | 2.68 | 10% |
+| servo, tau_ms | fast_hot, typ, slow_cold | 0.24 (fast_hot) | 0.24, 0.25, 0.25 | |
+| rect_loop, phase_margin_deg | typ, slow_cold, fast_hot | | 57.8, 55.3, 65.2 | 45 deg |
+| channel, track_db | typ | 19.5 | 19.59 | 18 to 22 dB |
+| channel, select_db | typ | | 17.95 | 8 dB |
+
+The "before" column for `levels` at slow_cold and fast_hot comes from runs on this schematic. The servo figures and
+track_db before the change are those of attempt 2 of the servo offset, since `levels` at typ, `servo`, `rect_loop`
+and `channel` were not rerun without the change. The servo runs also covered the twelve crossings, which stay
+within 0.067 mV and 2.7%.
+
+The commands were:
+
+- `signoff sim signoff/dorvox.toml levels --corner slow_cold --samples 0`, the same at fast_hot and typ
+- `signoff sim signoff/dorvox.toml servo --corner fast_hot,typ,slow_cold --samples 0`
+- `signoff sim signoff/dorvox.toml rect_loop --corner typ,slow_cold,fast_hot --samples 0`
+- `signoff sim signoff/dorvox.toml channel --corner typ --samples 0`
+
+The change is not kept. slow_cold gained 1.9 dB but is still 0.72 dB over the limit, and fast_hot did not move
+(2.00 against 1.93 dB), although its servo offset fell to a third. At fast_hot the error therefore does not come
+from the current that the servo carries at vs. The same ammeter copy of the `levels` deck at fast_hot, without the
+change, put 6.32 pA in MN and 2.19 pA in MP at once in silence (Gr sinking 5.05 pA), and 13.37 and 8.38 pA on
+average at FS/128. The overlap of the two halves, which the servo cannot remove, sets the error there, and it needs a
+wider dead band at fast_hot, which the block bench of MN at minimum length showed costs tracking at typ. At slow_cold a further halving of the standing current would need
+the servo copies at four times the steering current, with Cs at 100 pF to hold the time constant.
