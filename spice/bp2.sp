@@ -7,9 +7,9 @@ Xgqa vcm bp bp nbias ncas vdd vss gm_dd
 Xgqb vcm bp bp nbias ncas vdd vss gm_dd
 Xg2a bp vcm b nbias ncas vdd vss gm_dd
 Xg2b bp vcm b nbias ncas vdd vss gm_dd
-* Ca/Cb near 3.4 for Q = 2, since the cells' output conductance damps the loop
-XCa bp vss cap_cmim w=119.3u l=119.3u
-XCb b vss cap_cmim w=74.7u l=74.7u
+* Ca near Cb puts bp_q near 1.15, which keeps the swing of lp - b at G1 inside its linear range over mismatch
+XCa bp vss cap_cmim w=91.1u l=91.1u
+XCb b vss cap_cmim w=91.5u l=91.5u
 
 * WAKE-UP CLAMPS
 XMclampbp bp clamp vcm vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1

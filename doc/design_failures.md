@@ -772,3 +772,21 @@ change, put 6.32 pA in MN and 2.19 pA in MP at once in silence (Gr sinking 5.05 
 average at FS/128. The overlap of the two halves, which the servo cannot remove, sets the error there, and it needs a
 wider dead band at fast_hot, which the block bench of MN at minimum length showed costs tracking at typ. At slow_cold a further halving of the standing current would need
 the servo copies at four times the steering current, with Cs at 100 pF to hold the time constant.
+
+## The 1% THD input over mismatch at slow_cold (attempt 4, kept)
+
+G1 sees lp - b, whose swing at f0 grows with Q, so Q was lowered by the capacitors alone. `signoff sim
+signoff/dorvox.toml dynamic_range --corner slow_cold` (nominal and ten samples) gave the least THD input over the
+samples and `channel_ac` the Q and f0 at typ:
+
+| Ca, Cb (um a side) | bp_q at typ | f0 at typ (Hz) | least 1% THD input, slow_cold samples (mV) | samples under 40 mV |
+|---|---|---|---|---|
+| 119.3, 74.7 (before) | 1.82 | 1952 | 36.5 (CI run) | 3 |
+| 103.5, 84.3 | 1.40 | 1942 | 38.2 | 1 |
+| 96.8, 88.3 | 1.27 | 1944 | 40.02 | 0 |
+| 91.8, 92.2 | 1.15 | 1926 | 41.5 | 0 |
+
+Ca and Cb are now 91.1 and 91.5 um a side, which brings f0 back to 1950 Hz at typ (bp_q 1.15). At 91.8 and 92.2 um,
+`channel` at slow_cold kept the selectivity at 12.0 dB (limit 8) and track_db at 19.5 dB, and the dynamic range
+over the slow_cold samples rose to 47.1 to 49.2 dB. The crossings of `make crossings` in doc/long_runs.md were run
+with the earlier Q of 1.82.
