@@ -182,6 +182,32 @@ def en_high(work, header, vdd, name="en_high"):
     return -values["idd"]
 
 
+def en_low(work, corner, cells):
+    vdd = CORNERS[corner][2]
+    stop = 0.6e-3
+    values = run(work, f"supply_{corner}_en_low", deck(corner, cells, "en low", "0", stop, EN_LOW.format(stop=stop)))
+    needed = ("idd", "idd_iso", "vddl_level", "pd_b_level", "ready_level")
+    if values is None or any(key not in values for key in needed):
+        sys.exit(f"seq_supply: ngspice failed at {corner}, en low")
+    if values["pd_b_level"] > vdd / 2 or values["ready_level"] > vdd / 2:
+        sys.exit(f"seq_supply: an output is high with en low at {corner}")
+    return values
+
+
+def wake(work, corner, cells):
+    vdd = CORNERS[corner][2]
+    stop = EN_EDGE + READY_LIMIT + 0.1e-3
+    measures = WAKE.format(high_start=EN_EDGE + 0.2e-3, high_stop=EN_EDGE + 3.5e-3, half_vdd=vdd / 2,
+                           edge=EN_EDGE, quiet=EN_EDGE + 0.8 * PERIOD)
+    en = f"pwl(0 0 {EN_EDGE} 0 {EN_EDGE + 100e-9} {vdd})"
+    values = run(work, f"supply_{corner}_wake", deck(corner, cells, "release after power-down", en, stop, measures))
+    needed = ("idd", "t_vddl", "t_en_core", "glitch", "glitch_boost", "glitch_ready",
+              "t_pd_b", "t_boost_on", "t_boost_off", "t_ready")
+    if values is None or any(key not in values for key in needed):
+        return None
+    return values
+
+
 def report(corner, low, high):
     vdd = CORNERS[corner][2]
     lines = [f"seq_idd_en_low_{corner}_na = {-low['idd'] * 1e9:.2f}",

@@ -41,7 +41,9 @@ points.
   0 C point of typ and fast process and of slow process with best-case passives (36.8 mV least, at ss, 1.08 V,
   0 C with best-case passives). The CI row thd_full_scale runs at the three corners only, where the least is
   41.7 mV. It has the same cause as the miss over mismatch at slow_cold (signoff/pending): Q was set to 1.82 on the
-  extraction, and G1 sees lp - b, whose swing grows with Q.
+  extraction, and G1 sees lp - b, whose swing grows with Q. Q has since been lowered to 1.15, which raised the
+  1% THD input by about a quarter at slow_cold (doc/design_failures.md); the crossings have not been run again
+  since.
 - The wake-up stretch of 2 ms is missed at every point that takes 2.25 ms, since the plain-pair leak made Cenv/Gl
   longer.
 - The sequencer's run with en high stops with 'timestep too small' at six points: every 1.08 V point of slow
