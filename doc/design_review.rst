@@ -86,8 +86,8 @@ stands in ``signoff/pending``.
      - ``gm_linear`` on the extracted core in gm_dd.toml (three corners) and in the channel (three corners, twelve
        crossings, ten samples at fast_hot); the core is drawn as 120 identical fingers in common-centroid rows.
        The post of ``gm_linear`` fits equation (4) to each gm curve and prints effective_m. On the extraction, in
-       the CI run of RUNCOMMIT, it is 0.448 at typ, 0.459 at slow_cold and 0.440 at fast_hot, 0.437 to 0.461 over
-       the twelve crossings (near 0.46 at 1.08 V and 0.44 at 1.32 V), and 0.431 to 0.453 over the ten samples at
+       the CI run of 07e6245, it is 0.448 at typ, 0.459 at slow_cold and 0.440 at fast_hot, 0.437 to 0.461 over
+       the twelve crossings (near 0.46 at 1.08 V and 0.44 at 1.32 V), and 0.438 to 0.474 over the ten samples at
        fast_hot, with a fitted kappa of 0.84 to 0.85.
    * - R12
      - low

@@ -45,7 +45,7 @@ bench.
 ## Results
 
 The figures below come from the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone of commit
-RUNCOMMIT on 2026-12-23 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
+07e6245 on 2026-12-23 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
 (capacitance only, parallel fingers merged), and the other blocks are their schematics. The logic rows come from
 the RTL in Icarus and from the routed netlist. signoff labels the analog rows "on the schematic", because bias,
 leak, rect, follower and the sequencer's cells are not drawn. The crossings column gives the range over both ends
@@ -54,29 +54,29 @@ the range over the fixed-seed samples, with their count and corner.
 
 | row | limit | typ | slow_cold | fast_hot | crossings | mismatch | status |
 |---|---|---|---|---|---|---|---|
-| linear_range (mV) | >= 35 | 64.0 | 55.2 | 75.3 | 55.1 to 76.7 | 50.2 to 79.1 (10, fast_hot) | met |
-| dynamic_range (dB) | >= 44 | 47.5 | 47.3 | 47.8 | | 46.2 to 47.8 (10, typ); 45.8 to 47.5 (10, slow_cold) | met (stretch 50 dB missed) |
-| centre_frequency (Hz) | 1500 to 2500 | 1952 | 1738 | 2208 | 1710 to 2244 | 1864 to 2039 (20, typ); 2124 to 2299 (20, fast_hot) | met |
-| wake_up (ms) | <= 4 | 2.0 | 1.75 | 1.75 | | | met (stretch 2 ms met) |
-| active_power (uW) | <= 1 | ACTIVE | | | | | met, with the routed sequencer's current |
+| linear_range (mV) | >= 35 | 64.0 | 55.2 | 75.3 | 55.1 to 76.7 | 35.1 to 76.3 (10, fast_hot) | met |
+| dynamic_range (dB) | >= 44 | 49.1 | 49.0 | 49.2 | | 47.2 to 49.4 (10, typ); 47.1 to 49.2 (10, slow_cold) | met (stretch 50 dB missed) |
+| centre_frequency (Hz) | 1500 to 2500 | 1950 | 1734 | 2207 | 1706 to 2244 | 1858 to 2021 (20, typ); 2117 to 2276 (20, fast_hot) | met |
+| wake_up (ms) | <= 4 | 2.0 | 2.0 | 1.75 | | | met (stretch 2 ms met) |
+| active_power (uW) | <= 1 | 0.48 | | | | | met, 0.10 uW of it the routed sequencer |
 | power_down_current (nA) | <= 15 | 0.05 | 0.04 | 1.3 | 0.04 to 1.3 | | met |
-| model_agreement (%) | <= 5 | 1.2 | 1.1 | 1.3 | | | met (model against the transistors) |
-| band_envelope, track_db (dB) | 18 to 22 | 19.9 | | | | 20.0 to 20.9 (10, typ) | met |
-| band_selectivity (dB) | >= 8 | 15.5 | 12.8 | 18.3 | | | met |
-| stability, bp_q | <= 4 | 1.82 | 1.80 | 1.85 | 1.80 to 1.86 | | met |
+| model_agreement (%) | <= 5 | 1.1 | 1.0 | 1.2 | | | met (model against the transistors) |
+| band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.5 to 20.2 (10, typ) | met |
+| band_selectivity (dB) | >= 8 | 14.5 | 12.2 | 16.5 | | | met |
+| stability, bp_q | <= 4 | 1.15 | 1.13 | 1.17 | 1.13 to 1.17 | | met |
 | rectifier_stability (deg) | >= 45 | 57.8 | 55.3 | 65.2 | | | met |
-| servo_loop_stability (%) | <= 10 | 0.0 | 0.4 | 0.0 | | | met |
-| startup (ms) | <= 1 | 0.33 | 0.44 | 0.25 | | | met |
+| servo_loop_stability (%) | <= 10 | 0.0 | 2.0 | 0.0 | 0.0 to 2.0 | | met |
+| startup (ms) | <= 1 | 0.33 | 0.45 | 0.25 | | | met |
 | logic rows (bench, reset, slack, route) | | pass | | | | | met (RTL and routed netlist) |
-| 1% THD input (mV peak) | >= 40 (FS) | 41.7 | 42.7 | 50.3 | | 36.5 to 49.2 (10, slow_cold) | met at the corners, missed over mismatch (project rows) |
+| 1% THD input (mV peak) | >= 40 (FS) | 53.4 | 51.8 | 61.1 | | 41.2 to 52.5 (10, slow_cold) | met (project rows over mismatch) |
 | unit current over iref/2 | 0.97 to 1.03 | 0.998 | 0.996 | 0.998 | 0.996 to 0.999 | | met (project rows) |
 | gm_dd NMOS mirror, copy over diode | 0.97 to 1.03 | 1.000 | 1.000 | 1.005 | 1.000 to 1.005 | | met (project rows) |
-| least sink margin, VDS - VDSsat (Vt) | >= 0 | 2.81 | 3.21 | 1.97 | 1.65 to 3.81 | | met (project rows) |
-| saturation margin at slow_cold (Vt) | >= 4 | | 3.21 | | | | open (project row) |
-| current from vcm in power-down (nA) | -1 to 1 | 1.6 | 0.19 | 22.3 | 0.19 to 22.3 | | open (project rows) |
-| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.006 | 0.026 | 0.066 | | 0.0001 to 0.250 (10, typ) | met at the corners, open over mismatch (project rows) |
-| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 1.0 | 20.7 | 11.3 | | | open (project row) |
-| DC servo offset (mV) | -0.15 to 0.15 | 0.003 | -0.001 | -0.22 | | | open (project row) |
+| least sink margin, VDS - VDSsat (Vt) | >= 0 | 3.95 | 4.30 | 1.99 | 1.98 to 4.47 | | met (project rows) |
+| saturation margin at slow_cold (Vt) | >= 4 | | 4.30 | | | | met (project row) |
+| current from vcm in power-down (nA) | -1 to 1 | 1.6 | 0.19 | 21.6 | 0.19 to 21.6 | | open (project rows) |
+| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.006 | 0.021 | 0.055 | | 0.028 to 0.181 (10, typ) | met (project rows) |
+| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.65 | 4.53 | 2.14 | | | open (project row) |
+| DC servo offset (mV) | -0.15 to 0.15 | 0.008 | -0.002 | -0.081 | -0.081 to 0.055 | | met (project rows) |
 | sequencer with en low (nA) | <= 10 | 0.05 | 0.03 | 0.49 | | | met (project rows, routed netlist) |
 
 signoff/gm_dd.toml signs the drawn core off alone (SIGNOFF PASS in the same CI run): zero DRC errors in the kit's
@@ -113,5 +113,5 @@ Long runs outside CI are make targets (`make long-runs`, which includes `make cr
 doc/long_runs.md. The model writes the parameter file of each corner to model_parameters.toml in that corner's run
 folder of model_agreement.
 
-CI time: `.ci/run` took 17.4 minutes on 8 cores in its last run (2026-12-23), and 16.9 to 18.5 minutes in the two
-runs before it on the same day.
+CI time: `.ci/run` took 26.8 minutes on 8 cores on a clean clone of commit 07e6245 (2026-12-23), with
+SIGNOFF OPEN for dorvox and SIGNOFF PASS for gm_dd.

@@ -49,7 +49,7 @@ points.
 - The sequencer's run with en high stops with 'timestep too small' at six points: every 1.08 V point of slow
   process, typ at 1.08 V and 0 C, and slow process with best-case passives at 1.32 V and 0 C. There the wake bench prints no active_uw. Where it runs, the sequencer adds 0.15 uW at typ,
   1.32 V, 0 C and up to 0.82 uW at ff, 1.32 V, 70 C, so the active power reaches 1.33 uW there. The active_power
-  row of the specification is set at typical conditions only (ACTIVE uW in CI).
+  row of the specification is set at typical conditions only (0.48 uW in CI).
 
 ## Rectifier loop and servo at the crossings
 
