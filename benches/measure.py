@@ -8,6 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.transconductor import double_diffusor_gm, nominal_gm  # noqa: E402
+import seq_supply  # noqa: E402
+
 
 class MeasureError(Exception):
     pass
@@ -193,8 +197,6 @@ def run_header(deck):
 def sequencer_current(folder, vdd):
     """Supply current of the routed sequencer with en high, at the corner of the run in folder (see
     benches/seq_supply.py, en_high); the channel benches run the sequencer as RTL, which draws nothing."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    import seq_supply
     try:
         return seq_supply.en_high(folder / "sequencer", run_header(folder / "run.sp"), vdd)
     except (RuntimeError, SystemExit) as error:
@@ -324,8 +326,6 @@ def startup(folder):
 
 def diffusor_gm_shape(vdm, kappa, m, vt):
     """Equation (4)'s gm over its zero-input value, from model/transconductor.py."""
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from model.transconductor import double_diffusor_gm, nominal_gm
     return double_diffusor_gm(vdm, 1.0, kappa, vt, m) / nominal_gm(1.0, kappa, vt, m)
 
 

@@ -168,11 +168,15 @@ def deck(corner, cells, case, en, stop, measures, header=None, vdd=None, header_
                        en=en, stop=stop, measures=measures)
 
 
+def prepare(work):
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((PDK / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+
+
 def en_high(work, header, vdd, name="en_high"):
     """Supply current of the routed sequencer and seq_power with en high from the start, while the counter
     counts; it stands in for the release transient, which stops at the en edge (run that with --release)."""
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((PDK / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    prepare(work)
     measures = EN_HIGH.format(start=EN_HIGH_START, stop=EN_HIGH_STOP)
     text = deck(None, instances(), "en high from the start", f"{vdd}", EN_HIGH_STOP, measures, header, vdd,
                 header_on=True)
@@ -253,12 +257,11 @@ def main(argv):
         if not (SCHEMATICS / f"{cell}.spice").exists():
             sys.exit(f"seq_supply: no netlist of {cell}, netlist the xschem cells first")
     cells = instances()
-    spiceinit = PDK / "libs.tech" / "ngspice" / ".spiceinit"
     given = os.environ.get("SIGNOFF_DIR")
     failures = []
     with nullcontext(given) if given else tempfile.TemporaryDirectory() as folder:
         work = Path(folder)
-        (work / ".spiceinit").write_text(spiceinit.read_text())
+        prepare(work)
 
         # Two ngspice runs at a time, the en-low and the release deck of one corner. The current with en high
         # is taken at each corner of the wake bench, by en_high.
