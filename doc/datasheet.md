@@ -107,7 +107,7 @@ attempts made on each. The long runs at the crossings (doc/long_runs.md) were ma
 
 ![wake-up at typ](plots/wake.png)
 
-The five plots are drawn by doc/plots.py from the run folders of the same sign-off run (`make plots`).
+The five plots are drawn by doc/plots.py (`make plots`) from the run folders of the clean-clone sign-off run of commit 539f0ff, whose figures match those above.
 
 ## Envelope baseline
 
