@@ -2,11 +2,24 @@ CELLS := gm_dd leak bias rect follower dig_buf seq_power
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-PYTHON ?= python3
 
-.PHONY: all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
+# Every Python step runs in a virtual environment under build/, because the system Python refuses pip installs.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlists layout rtl flow
+
+.PHONY: venv all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
+
+all: venv netlists layout rtl flow
+
+# PYTHON
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -29,7 +42,7 @@ build/layout/gm_dd.gds: layout/gm_dd.tcl
 
 # The channel simulates the extraction with the parallel fingers of each device merged, which runs about
 # ten times faster than 158 single fingers in every copy and keeps every wiring capacitor.
-build/extracted/gm_dd_merged.spice: build/layout/gm_dd.gds build/xschem/gm_dd.spice layout/merge_fingers.py
+build/extracted/gm_dd_merged.spice: build/layout/gm_dd.gds build/xschem/gm_dd.spice layout/merge_fingers.py | venv
 	signoff extract signoff/gm_dd.toml gm_dd
 	$(PYTHON) layout/merge_fingers.py build/extracted/gm_dd.spice $@
 
@@ -46,14 +59,15 @@ ROUTED := build/flow/results/ihp-sg13g2/wake_seq/base/6_final.v
 
 flow: $(ROUTED)
 
-$(ROUTED): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run_flow.py
+$(ROUTED): rtl/wake_seq.sv flow/config.mk flow/constraint.sdc flow/run_flow.py | venv
 	$(PYTHON) flow/run_flow.py --build
 
 # TESTS AND SIGN-OFF
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: all test
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -88,13 +102,14 @@ wake-long-sleep: all
 	signoff sim signoff/dorvox.toml wake --corner fast_hot --at enable_at=100m --at tone_stop=108m --at stop_at=112m --out build/signoff/wake_long_sleep
 
 # audio through the channel model on one core, with its speed against real time
-long-records:
+long-records: venv
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.long_records
 
 # the layout picture needs a Python with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-plots: layout
+plots: layout venv
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check 'matplotlib>=3.8'
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) doc/layout_plot.py
 

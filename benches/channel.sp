@@ -6,10 +6,11 @@ channel: envelope of the whole channel for tones in and out of its band
 .include $ROOT/spice/channel.sp
 .param enable_at = 0.1m
 .param first_end = 5m
-.param segment = 4m
+.param segment = 3m
+.param off_band = 1
 .csparam first_end = {first_end}
 .csparam segment = {segment}
-.csparam stop_at = {first_end + 4*segment}
+.csparam off_band = {off_band}
 
 * SUPPLY AND HOST
 Vdd vdd 0 {vdd}
@@ -22,6 +23,7 @@ Vrst rst_raw 0 {vdd}
 Rrst rst_raw rst_n 1k
 
 * TONES: silent, 2 kHz at FS/20 and FS/2, 500 Hz and 8 kHz at FS/2
+* The run stops after the 2 kHz tones when off_band is 0, for rows that read no selectivity.
 .param t1 = {first_end}
 .param t2 = {first_end + segment}
 .param t3 = {first_end + 2*segment}
@@ -44,6 +46,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(env) v(env_ref) v(vcm) v(xdut.bp) v(xdut.vs)
+let segment_count = 3 + 2*off_band
+let stop_at = first_end + (segment_count - 1)*segment
 tran 2u $&stop_at
 let silent_from = first_end - 1m
 meas tran bp_offset avg v(xdut.bp) from=$&silent_from to=$&first_end
@@ -57,5 +61,6 @@ echo "bp_offset_mv = $&bp_offset_mv"
 echo "bp_minus_vs_mv = $&bp_minus_vs_mv"
 echo "first_segment_end_s = $&first_end"
 echo "segment_s = $&segment"
+echo "segment_count = $&segment_count"
 .endc
 .end

@@ -39,12 +39,74 @@ echo "noise_in_uv = $&noise_in_uv"
 echo "tone_hz = $&tone"
 
 * THD AGAINST INPUT AMPLITUDE, up to 100 mV peak
-foreach amplitude 10m 20m 30m 40m 50m 60m 70m 85m 100m
-  alter @Vsrc[sin] = [ 0 $amplitude $&tone ]
-  tran 1u 6m 3m
-  let source = v(src) - v(vcm)
-  let bp = v(bp) - v(vcm)
-  wrdata thd_$amplitude source bp
+* The search starts at FS and steps up, or down from FS where FS already reaches 1%, and stops at the first
+* amplitude past 1%; the post interpolates between the last two. Each run settles for 1.5 ms (eight time
+* constants of the band-pass) and keeps four periods on a grid of 256 points a period, on which the THD below
+* is the post's own. The run keeps an eighth of a period before the window, because ngspice saves its first
+* point a little after the start of the saved span. Plots change with every run, so the search keeps its state in
+* shell variables.
+let step_s = 1/(256*tone)
+let saved_s = 1.5m - 32*step_s
+let stop_s = 1.5m + 4/tone
+set grid_step = "$&step_s"
+set saved = "$&saved_s"
+set stop = "$&stop_s"
+set frequency = "$&tone"
+set first_point = 32
+set last_point = 1055
+set going_down = 0
+set done = 0
+foreach amplitude 40m 50m 60m 70m 85m 100m 30m 20m 10m
+  let amplitude_v = $amplitude
+  let upward = amplitude_v >= 40m
+  set upward = "$&upward"
+  set wanted = 0
+  if $upward = 1
+    if $going_down = 0
+      set wanted = 1
+    end
+  else
+    if $going_down = 1
+      set wanted = 1
+    end
+  end
+  if $done = 0
+    if $wanted = 1
+      alter @Vsrc[sin] = [ 0 $amplitude $frequency ]
+      tran $grid_step $stop $saved 1u
+      let source = v(src) - v(vcm)
+      let bp = v(bp) - v(vcm)
+      wrdata thd_$amplitude source bp
+      linearize bp
+      let y = bp[$first_point,$last_point]
+      let t = time[$first_point,$last_point]
+      let fundamental = 2*sqrt(mean(y*sin(2*pi*$frequency*t))^2 + mean(y*cos(2*pi*$frequency*t))^2)
+      let distortion_power = 0
+      let k = 2
+      while k <= 9
+        let harmonic = 2*sqrt(mean(y*sin(2*pi*k*$frequency*t))^2 + mean(y*cos(2*pi*k*$frequency*t))^2)
+        let distortion_power = distortion_power + harmonic^2
+        let k = k + 1
+      end
+      let distortion = sqrt(distortion_power)/fundamental
+      let over = distortion >= 0.01
+      set over = "$&over"
+      echo "thd at $amplitude = $&distortion"
+      if $upward = 1
+        if $over = 1
+          if $amplitude = 40m
+            set going_down = 1
+          else
+            set done = 1
+          end
+        end
+      else
+        if $over = 0
+          set done = 1
+        end
+      end
+    end
+  end
 end
 .endc
 .end

@@ -247,16 +247,21 @@ def segment_means(folder, waveform, names):
 
 def channel(folder):
     names = ["silent", "twentieth", "half", "low", "high"]
+    count = figure(logged_figures(folder / "run.log"), "segment_count")
+    if count not in (3, 5):
+        raise MeasureError(f"the run has {count:g} segments, not 3 or 5")
+    names = names[:int(count)]
     means = segment_means(folder, "channel.txt", names)
     rises = {name: means[name] - means["silent"] for name in names[1:]}
     if rises["half"] < RISE_FLOOR or rises["twentieth"] < RISE_FLOOR:
         raise MeasureError(f"no envelope rise at 2 kHz: {rises['half'] * 1e3:.4g} and {rises['twentieth'] * 1e3:.4g} mV")
-    # An off-band rise under the floor is read at the floor, so select_db is then a lower bound.
-    off_band = max(rises["low"], rises["high"], RISE_FLOOR)
     result = {"track_db": 20 * math.log10(rises["half"] / rises["twentieth"]),
-              "select_db": 20 * math.log10(rises["half"] / off_band),
               "baseline_ratio": abs(means["silent"]) / rises["half"],
               "silent_mv": means["silent"] * 1e3}
+    if count == 5:
+        # An off-band rise under the floor is read at the floor, so select_db is then a lower bound.
+        off_band = max(rises["low"], rises["high"], RISE_FLOOR)
+        result["select_db"] = 20 * math.log10(rises["half"] / off_band)
     return result | {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
 
 

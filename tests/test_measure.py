@@ -194,7 +194,8 @@ def segment_folder(tmp_path, name, rises, silent):
     for index, rise in enumerate(rises):
         envelope[time > first_end + index * segment + 20e-6] = silent + rise
     write_wrdata(tmp_path / name, time, envelope=envelope)
-    (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n")
+    (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n"
+                                      f"segment_count = {len(rises) + 1}\n")
     return tmp_path
 
 
@@ -224,6 +225,17 @@ def test_channel_with_a_garbled_log_fails(tmp_path):
     (folder / "run.log").write_text("segment_s = 0.004\nfirst_segment_end_s = five\n")
     with pytest.raises(MeasureError):
         measure.channel(folder)
+
+
+def test_channel_without_off_band_segments_gives_no_selectivity(tmp_path):
+    figures = measure.channel(channel_folder(tmp_path, [1e-3, 10e-3]))
+    assert figures["track_db"] == pytest.approx(20.0, abs=0.01)
+    assert "select_db" not in figures
+
+
+def test_channel_with_an_unknown_segment_count_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.channel(channel_folder(tmp_path, [1e-3, 10e-3, 2e-3]))
 
 
 def test_channel_baseline_ratio_of_a_known_offset(tmp_path):
