@@ -1,10 +1,10 @@
-CELLS := gm_dd leak bias rect follower dig_buf seq_power
+CELLS := gm_dd leak bias rect follower dig_buf seq_power pin_switch
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
+.PHONY: all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep switched plots clean
 
 all: netlists layout rtl flow
 
@@ -86,6 +86,22 @@ wake-rails: all
 
 wake-long-sleep: all
 	signoff sim signoff/dorvox.toml wake --corner fast_hot --at enable_at=100m --at tone_stop=108m --at stop_at=112m --out build/signoff/wake_long_sleep
+
+# dynamic_range and channel_ac build lp1 and bp2 without the channel, so the pin switches are put in front of
+# copies of both decks, which signoff/switched/dorvox.switched.toml runs
+SWITCHED := build/benches/dynamic_range_switched.sp build/benches/channel_ac_switched.sp
+
+switched: netlists $(SWITCHED)
+	signoff sim signoff/switched/dorvox.switched.toml dynamic_range_switched,channel_ac_switched \
+		--corner typ,slow_cold,fast_hot -j 2 --out build/signoff/switched
+
+build/benches/%_switched.sp: benches/%.sp
+	@mkdir -p build/benches
+	sed -e 's/^Xlp in lp vcm /Xlp in_cut lp vcm_cut /' -e 's/^Xbp lp bp vcm /Xbp lp bp vcm_cut /' \
+		-e 's/^Rvs vs vcm /Rvs vs vcm_cut /' \
+		-e '/^Xlp /i Xin_switch in in_cut pd vdd 0 pin_switch\nXvcm_switch vcm vcm_cut pd vdd 0 pin_switch' $< > $@
+	@test $$(grep -c '^Xin_switch\|^Xvcm_switch\|^Xlp in_cut lp vcm_cut \|^Xbp lp bp vcm_cut \|^Rvs vs vcm_cut ' $@) -eq 5 \
+		|| (echo "$@: the switches could not be placed in $<"; rm -f $@; exit 1)
 
 # audio through the channel model on one core, with its speed against real time
 long-records:

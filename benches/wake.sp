@@ -43,6 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(env) v(env_ref) v(ready) i(vdd)
+save v(xdut.boost) v(xdut.vcm) v(xdut.lp) v(xdut.bp) v(xdut.xbp.b) v(xdut.envc) v(xdut.vs)
 tran 2u $&stop_at
 let active_from = tone_stop - 2m
 meas tran idd avg i(vdd) from=$&active_from to=$&tone_stop
@@ -56,5 +57,60 @@ echo "enable_s = $&enable_at"
 echo "tone_stop_s = $&tone_stop"
 echo "stop_s = $&stop_at"
 echo "vdd_v = $&supply"
+
+* CLAMPED NODES AT THE END OF BOOST, against the channel's own vcm behind its pin switch
+* Sampled where boost has fallen by a tenth of the supply: lower on the edge, the clamps' overlap kicks vcm
+* by several millivolts for some 100 ns.
+let boost_level = 0.9*supply
+let boost_end = -1
+meas tran boost_end when v(xdut.boost)=$&boost_level fall=1 from=$&enable_at
+if boost_end <= enable_at
+  echo "wake: boost never fell after the enable edge"
+  quit 1
+end
+let vcm_end = -1
+let lp_end = -1
+let bp_end = -1
+let b_end = -1
+let envc_end = -1
+let vs_end = -1
+meas tran vcm_end find v(xdut.vcm) at=$&boost_end
+meas tran lp_end find v(xdut.lp) at=$&boost_end
+meas tran bp_end find v(xdut.bp) at=$&boost_end
+meas tran b_end find v(xdut.xbp.b) at=$&boost_end
+meas tran envc_end find v(xdut.envc) at=$&boost_end
+meas tran vs_end find v(xdut.vs) at=$&boost_end
+if vcm_end < 0 or lp_end < 0 or bp_end < 0 or b_end < 0 or envc_end < 0 or vs_end < 0
+  echo "wake: a node could not be read at the end of boost"
+  quit 1
+end
+let boost_end_ms = (boost_end - enable_at)*1e3
+let vcm_internal_mv = vcm_end*1e3
+let clamp_error_lp_mv = (lp_end - vcm_end)*1e3
+let clamp_error_bp_mv = (bp_end - vcm_end)*1e3
+let clamp_error_b_mv = (b_end - vcm_end)*1e3
+let clamp_error_envc_mv = (envc_end - vcm_end)*1e3
+let clamp_error_vs_mv = (vs_end - vcm_end)*1e3
+let clamp_error_max_mv = abs(clamp_error_lp_mv)
+if abs(clamp_error_bp_mv) > clamp_error_max_mv
+  let clamp_error_max_mv = abs(clamp_error_bp_mv)
+end
+if abs(clamp_error_b_mv) > clamp_error_max_mv
+  let clamp_error_max_mv = abs(clamp_error_b_mv)
+end
+if abs(clamp_error_envc_mv) > clamp_error_max_mv
+  let clamp_error_max_mv = abs(clamp_error_envc_mv)
+end
+if abs(clamp_error_vs_mv) > clamp_error_max_mv
+  let clamp_error_max_mv = abs(clamp_error_vs_mv)
+end
+echo "boost_end_ms = $&boost_end_ms"
+echo "vcm_internal_mv = $&vcm_internal_mv"
+echo "clamp_error_lp_mv = $&clamp_error_lp_mv"
+echo "clamp_error_bp_mv = $&clamp_error_bp_mv"
+echo "clamp_error_b_mv = $&clamp_error_b_mv"
+echo "clamp_error_envc_mv = $&clamp_error_envc_mv"
+echo "clamp_error_vs_mv = $&clamp_error_vs_mv"
+echo "clamp_error_max_mv = $&clamp_error_max_mv"
 .endc
 .end
