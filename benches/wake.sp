@@ -59,27 +59,28 @@ echo "stop_s = $&stop_at"
 echo "vdd_v = $&supply"
 
 * CLAMPED NODES AT THE END OF BOOST, against the channel's own vcm behind its pin switch
-* Sampled where boost has fallen by a tenth of the supply: lower on the edge, the clamps' overlap kicks vcm
-* by several millivolts for some 100 ns.
-let boost_level = 0.9*supply
+* Sampled 1 us before boost falls through half the supply, because its edge kicks vcm by several millivolts
+* through the clamps' overlap for some 100 ns.
+let half = supply/2
 let boost_end = -1
-meas tran boost_end when v(xdut.boost)=$&boost_level fall=1 from=$&enable_at
+meas tran boost_end when v(xdut.boost)=$&half fall=1 from=$&enable_at
 if boost_end <= enable_at
   echo "wake: boost never fell after the enable edge"
   quit 1
 end
+let sample_at = boost_end - 1u
 let vcm_end = -1
 let lp_end = -1
 let bp_end = -1
 let b_end = -1
 let envc_end = -1
 let vs_end = -1
-meas tran vcm_end find v(xdut.vcm) at=$&boost_end
-meas tran lp_end find v(xdut.lp) at=$&boost_end
-meas tran bp_end find v(xdut.bp) at=$&boost_end
-meas tran b_end find v(xdut.xbp.b) at=$&boost_end
-meas tran envc_end find v(xdut.envc) at=$&boost_end
-meas tran vs_end find v(xdut.vs) at=$&boost_end
+meas tran vcm_end find v(xdut.vcm) at=$&sample_at
+meas tran lp_end find v(xdut.lp) at=$&sample_at
+meas tran bp_end find v(xdut.bp) at=$&sample_at
+meas tran b_end find v(xdut.xbp.b) at=$&sample_at
+meas tran envc_end find v(xdut.envc) at=$&sample_at
+meas tran vs_end find v(xdut.vs) at=$&sample_at
 if vcm_end < 0 or lp_end < 0 or bp_end < 0 or b_end < 0 or envc_end < 0 or vs_end < 0
   echo "wake: a node could not be read at the end of boost"
   quit 1

@@ -167,9 +167,10 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
    * - R18
      - medium
      - In power-down the host's vcm supplies 65 to 67 nA at ff, 70 C through the clamped state nodes.
-     - The clamps hold the state nodes at vcm during boost only. What is left is the gate current of the large input
-       devices into their unpowered channel, 19.6 nA at ff, 70 C.
-     - Rows host_current_power_down and its crossings, still missed (pending, three attempts recorded).
+     - The clamps hold the state nodes at vcm during boost only. The gate current of the large input devices into
+       their unpowered channel (21.6 nA at ff, 70 C) is removed by PMOS switches that cut the channel's own vcm
+       and in from the pins in power-down.
+     - Rows host_current_power_down, host_current_total and their crossings, met (-0.028 and 1.47 nA at worst).
    * - R19
      - high
      - The silent env - env_ref reads -4.1 to +9.9 mV over ten samples at typ and 10.8 mV at fast_hot, against a rise

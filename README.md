@@ -28,8 +28,8 @@ reference biases the channel. A wake sequencer on the 32.768 kHz clock powers it
 
 | port | direction | description |
 |---|---|---|
-| in | input | microphone signal, DC at vcm |
-| vcm | input | reference level from the host (0.6 V), present in power-down too |
+| in | input | microphone signal, DC at vcm; cut from lp1 in power-down |
+| vcm | input | reference level from the host (0.6 V), present in power-down too; cut from the channel's own vcm in power-down |
 | iref | input | 10 nA PTAT reference current, sunk by the channel |
 | en, rst_n, clk | input | enable, reset and the 32.768 kHz always-on clock |
 | env, env_ref | output | band envelope and its baseline, each driving a 1 pF sampling load; read env - env_ref |
@@ -59,7 +59,7 @@ the range over the fixed-seed samples, with their count and corner.
 | centre_frequency (Hz) | 1500 to 2500 | 1950 | 1734 | 2207 | 1706 to 2244 | 1858 to 2021 (20, typ); 2117 to 2276 (20, fast_hot) | met |
 | wake_up (ms) | <= 4 | 2.0 | 2.0 | 1.75 | | | met (stretch 2 ms met) |
 | active_power (uW) | <= 1 | 0.48 | | | | | met, 0.10 uW of it the routed sequencer |
-| power_down_current (nA) | <= 15 | 0.05 | 0.04 | 1.3 | 0.04 to 1.3 | | met |
+| power_down_current (nA) | <= 15 | 0.08 | 0.04 | 1.55 | 0.03 to 1.55 | | met |
 | model_agreement (%) | <= 5 | 1.1 | 1.0 | 1.2 | | | met (model against the transistors) |
 | band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.5 to 20.2 (10, typ) | met |
 | band_selectivity (dB) | >= 8 | 14.5 | 12.2 | 16.5 | | | met |
@@ -73,7 +73,8 @@ the range over the fixed-seed samples, with their count and corner.
 | gm_dd NMOS mirror, copy over diode | 0.97 to 1.03 | 1.000 | 1.000 | 1.005 | 1.000 to 1.005 | | met (project rows) |
 | least sink margin, VDS - VDSsat (Vt) | >= 0 | 3.95 | 4.30 | 1.99 | 1.98 to 4.47 | | met (project rows) |
 | saturation margin at slow_cold (Vt) | >= 4 | | 4.30 | | | | met (project row) |
-| current from vcm in power-down (nA) | -1 to 1 | 1.6 | 0.19 | 21.6 | 0.19 to 21.6 | | open (project rows) |
+| current from vcm in power-down (nA) | -1 to 1 | -0.002 | -0.0004 | -0.028 | -0.028 to -0.0004 | | met (project rows) |
+| whole host current in power-down (nA) | <= 15 | 0.07 | 0.04 | 1.47 | 0.03 to 1.47 | | met (project rows) |
 | silent env - env_ref over the FS/2 rise | <= 0.25 | 0.006 | 0.021 | 0.055 | | 0.028 to 0.181 (10, typ) | met (project rows) |
 | tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.65 | 4.53 | 2.14 | | | open (project row) |
 | DC servo offset (mV) | -0.15 to 0.15 | 0.008 | -0.002 | -0.081 | -0.081 to 0.055 | | met (project rows) |

@@ -26,8 +26,8 @@ at FS/2 at typ (9.0 and 11.2 mV at slow_cold and fast_hot). Full scale FS is 40 
 
 | pin | direction | description |
 |---|---|---|
-| in | input | microphone signal, DC at vcm |
-| vcm | input | 0.6 V reference from the host, present in power-down too |
+| in | input | microphone signal, DC at vcm; cut from lp1 in power-down |
+| vcm | input | 0.6 V reference from the host, present in power-down too; cut from the channel's own vcm in power-down |
 | iref | input | 10 nA PTAT at 27 C, sunk |
 | en | input | high to run |
 | rst_n | input | low clears the sequencer |
@@ -61,10 +61,12 @@ All rows are from the extracted gm_dd, except where the source column says other
 | ready after en | 2.52 | 2.52 | 2.52 | ms | RTL in the channel |
 | active power with a tone at FS/2 | 0.48 | | 1.33 | uW | analog part and routed sequencer |
 | analog part of the active power | 0.38 | 0.30 | 0.51 | uW | |
-| power-down supply current | 0.05 | 0.04 | 1.3 | nA | |
+| power-down supply current | 0.08 | 0.04 | 1.55 | nA | |
 | sequencer supply current with en low | 0.05 | 0.03 | 0.49 | nA | routed netlist |
 | reference current drawn in power-down | 10.0 | 9.1 | 11.4 | nA | |
-| current from vcm in power-down | 1.6 | 0.19 | 21.6 | nA | |
+| current from vcm in power-down | -0.002 | -0.0004 | -0.028 | nA | negative: out of the pin |
+| current from in in power-down | -0.002 | -0.0004 | -0.028 | nA | |
+| whole host current in power-down | 0.07 | 0.04 | 1.47 | nA | vdd, vcm, in, clk, en and rst_n |
 | bias settling after enable or supply ramp | 0.33 | 0.45 | 0.25 | ms | |
 | least VDS - VDSsat over every sink and cascode | 3.95 | 4.30 | 1.99 | Vt | |
 | phase margin of the rectifier's input loop, least state | 57.8 | 55.3 | 65.2 | deg | |
@@ -93,9 +95,8 @@ figures as follows.
 | envelope tracking, FS/2 over FS/20 | 10 | typ | 19.5 | 20.2 | dB |
 | silent env - env_ref | 10 | typ | -1.64 | 1.86 | mV |
 
-The tracking of small levels misses its 2 dB at slow_cold and fast_hot, and the host draws up to 22 nA from vcm in
-power-down. These rows are listed in signoff/pending with their causes, and doc/design_failures.md holds the
-attempts made on each. The long runs at the crossings (doc/long_runs.md) were made before Q was lowered to 1.15.
+The tracking of small levels misses its 2 dB at slow_cold and fast_hot. That row is listed in signoff/pending with
+its cause, and doc/design_failures.md holds the attempts made on it. The long runs at the crossings (doc/long_runs.md) were made before Q was lowered to 1.15.
 
 ![band-pass response at the three corners](plots/response.png)
 
@@ -165,5 +166,8 @@ The transconductor follows "Linearized transconductors for subthreshold cochlear
 - Power-down. A header cuts the analog supply, the bias lines are pulled to their rails and the reference is
   diverted to vss through switches that make before they break. Small-area NMOS clamps hold lp, bp, b, envc and
   the servo node at vcm while boost is high after each release, so every wake-up starts from the same state and
-  nothing joins vcm to the unpowered nodes in power-down. A second header cuts the sequencer's supply, because its
+  nothing joins vcm to the unpowered nodes in power-down. The channel's own vcm and in reach the pins through PMOS
+  switches (pin_switch) that are open while pd is high, so that no input gate over an unpowered channel draws from
+  the host. The vcm switch also carries the clamps' charge, and every clamped node is within 0.07 mV of the inner vcm
+  at the end of boost at the three corners. A second header cuts the sequencer's supply, because its
   standard cells alone leak far more than the 15 nA limit when hot.

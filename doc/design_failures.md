@@ -790,3 +790,28 @@ Ca and Cb are now 91.1 and 91.5 um a side, which brings f0 back to 1950 Hz at ty
 `channel` at slow_cold kept the selectivity at 12.0 dB (limit 8) and track_db at 19.5 dB, and the dynamic range
 over the slow_cold samples rose to 47.1 to 49.2 dB. The crossings of `make crossings` in doc/long_runs.md were run
 with the earlier Q of 1.82.
+
+## Host pins cut in power-down (attempt 4, kept)
+
+With the header off, the input gates on vcm and in (about 1,500 um2) sat at 0.6 V over channels near 0 V and drew
+21.6 nA from the host's vcm at fast_hot. The channel's own vcm and in now reach the pins through pin_switch, a
+single PMOS (W10/L0.13 in two fingers, well on vdd) whose gate is pd. In power-down it is off by 0.5 V or more and
+leaks a few picoamperes, and with pd low it is near 5 kohm at ss, 1.08 V, 0 C, so the boost charge of the clamps
+settles in microseconds. A transmission gate was not used, because its NMOS would sit at VGS = 0 against the
+discharged inner node.
+
+- `sleep` at fast_hot: vcm_na went from 21.6 to -0.028 nA, and idd_na from 1.33 to 1.55 nA, of which some 0.25 nA
+  is the switches' overlap and junction current from vdd into the floating inner nodes.
+- dynamic_range and channel_ac build lp1 and bp2 without the channel, so they do not see the switches. `make
+  switched` runs copies of both decks with the switches in front of lp1 and bp2. At typ and slow_cold dr_db,
+  thd1_mv and noise_in_uv agree with the plain decks to the fourth digit, and so do f0_hz and bp_q at the three
+  corners.
+
+Two measurement faults were met on the way.
+
+- The first wake deck read the clamped nodes where boost fell through half the supply, and printed errors of 4 to
+  7 mV. The boost edge couples into vcm through the clamps' overlap, which pulls it down by several millivolts for
+  about 100 ns, and the sample fell inside that kick. The deck now samples 1 us before the edge, where every
+  clamped node is within 0.07 mV of the inner vcm.
+- `meas avg` over a window that ends after the run returns zero and no error, so a shortened sleep run printed
+  zero currents. The sleep deck now fails when the run stops before its window ends, and a test covers it.
