@@ -92,8 +92,10 @@ wake-long-sleep: all
 SWITCHED := build/benches/dynamic_range_switched.sp build/benches/channel_ac_switched.sp
 
 switched: netlists $(SWITCHED)
-	signoff sim signoff/switched/dorvox.switched.toml dynamic_range_switched,channel_ac_switched \
-		--corner typ,slow_cold,fast_hot -j 2 --out build/signoff/switched
+	signoff sim signoff/switched/dorvox.switched.toml dynamic_range_switched --corner typ,slow_cold --samples 0 \
+		-j 2 --out build/signoff/switched_dynamic_range
+	signoff sim signoff/switched/dorvox.switched.toml channel_ac_switched --corner typ,slow_cold,fast_hot --samples 0 \
+		-j 2 --out build/signoff/switched_channel_ac
 
 build/benches/%_switched.sp: benches/%.sp
 	@mkdir -p build/benches

@@ -1,13 +1,10 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
 # ideal stand-ins for the bench models of benches/stimulus.inc, which need the kit
 HOST = """

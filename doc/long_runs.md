@@ -104,3 +104,28 @@ transconductors for subthreshold cochlear filter banks", then the servo high-pas
 envelope. Run on 2026-12-23 on one core while a CI run used the other seven, it took 0.40 s of CPU, 25 times faster
 than real time, against the 1000 times that we aim at. Most of the time goes into equation (4), evaluated six
 times a sample; a table of that term or a compiled kernel are the ways left.
+
+## Power-down with the pin switches
+
+`signoff sim signoff/crossings/dorvox.crossings.toml sleep --corner
+typ,slow_cold,fast_hot,slow_best_passives,fast_worst_passives --at temp=0,70 --at vdd=1.08,1.32` ran the sleep
+bench at the 20 crossings. Currents are into the channel, so a negative figure leaves it. clk and rst_n carry
+nothing, because they only reach the sequencer's input bridges.
+
+| corner | idd_na | vcm_na | in_na | en_na | host_na |
+|---|---|---|---|---|---|
+| typ, 0 C to 70 C | 0.032 to 0.46 | -0.015 to -0.0014 | -0.015 to -0.0014 | -0.0074 to -0.0022 | 0.027 to 0.42 |
+| slow_cold and slow_best_passives | 0.043 to 0.23 | -0.011 to -0.0004 | -0.011 to -0.0004 | -0.0024 to -0.0007 | 0.041 to 0.20 |
+| fast_hot and fast_worst_passives | 0.13 to 1.55 | -0.028 to -0.0052 | -0.028 to -0.0052 | -0.024 to -0.0074 | 0.11 to 1.47 |
+
+The worst point of every row is ff, 1.32 V, 70 C. The passives do not move any figure.
+
+`make switched` ran dynamic_range and channel_ac with the switches in front of lp1 and bp2:
+
+| corner | dr_db | thd1_mv | noise_in_uv | f0_hz | bp_q |
+|---|---|---|---|---|---|
+| typ | 49.09 | 53.40 | 132.5 | 1949.8 | 1.148 |
+| slow_cold | 49.03 | 51.79 | 129.5 | 1734.3 | 1.132 |
+| fast_hot | | | | 2207.2 | 1.170 |
+
+The plain decks give the same figures to the last digit shown, except thd1_mv at slow_cold (51.78).
