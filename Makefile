@@ -1,4 +1,4 @@
-CELLS := gm_dd leak bias rect follower dig_buf seq_power
+CELLS := gm_dd leak bias rect follower dig_buf seq_power pin_switch
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -7,7 +7,6 @@ CONFIGS := $(wildcard signoff/*.toml)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-
 
 .PHONY: venv all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
 

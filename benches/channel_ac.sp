@@ -6,16 +6,20 @@ channel_ac: band-pass centre frequency and pole quality
 * SUPPLY, CONTROLS AND BIAS
 Vdd vdd 0 {vdd}
 Xref iref vdd 0 ptat_ref
-Xvcm vcm 0 host_vcm
+Xvcm vcm_pin 0 host_vcm
 Rpdb pd_b vdd 10k
 Rpd pd 0 10k
 Rboost boost 0 10k
 Rboostb boost_b vdd 10k
 Xbias iref vdda nbias ncas pbias pcas pd_b pd boost boost_b vdd 0 bias
 
+* HOST PINS, through the channel's own pin switches
+Xvcm_switch vcm_pin vcm pd vdd 0 pin_switch
+Xin_switch in_pin in pd vdd 0 pin_switch
+
 * SIGNAL PATH, loaded by the rectifier's Gr
-Vsrc src vcm dc 0 ac 1
-Xmic src in 0 mic
+Vsrc src vcm_pin dc 0 ac 1
+Xmic src in_pin 0 mic
 Xlp in lp vcm pd nbias ncas vdda 0 lp1
 Xbp lp bp vcm pd nbias ncas vdda 0 bp2
 Xgr bp vs x nbias ncas vdda 0 gm_dd

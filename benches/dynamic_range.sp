@@ -7,16 +7,20 @@ dynamic_range: 1% THD input at 2 kHz over the input-referred noise
 * SUPPLY, CONTROLS AND BIAS
 Vdd vdd 0 {vdd}
 Xref iref vdd 0 ptat_ref
-Xvcm vcm 0 host_vcm
+Xvcm vcm_pin 0 host_vcm
 Rpdb pd_b vdd 10k
 Rpd pd 0 10k
 Rboost boost 0 10k
 Rboostb boost_b vdd 10k
 Xbias iref vdda nbias ncas pbias pcas pd_b pd boost boost_b vdd 0 bias
 
+* HOST PINS, through the channel's own pin switches
+Xvcm_switch vcm_pin vcm pd vdd 0 pin_switch
+Xin_switch in_pin in pd vdd 0 pin_switch
+
 * SIGNAL PATH, loaded by the rectifier's Gr
-Vsrc src vcm dc 0 ac 1 sin(0 10m {tone_hz})
-Xmic src in 0 mic
+Vsrc src vcm_pin dc 0 ac 1 sin(0 10m {tone_hz})
+Xmic src in_pin 0 mic
 Xlp in lp vcm pd nbias ncas vdda 0 lp1
 Xbp lp bp vcm pd nbias ncas vdda 0 bp2
 Xgr bp vs x nbias ncas vdda 0 gm_dd
@@ -74,7 +78,7 @@ foreach amplitude 40m 50m 60m 70m 85m 100m 30m 20m 10m
     if $wanted = 1
       alter @Vsrc[sin] = [ 0 $amplitude $frequency ]
       tran $grid_step $stop $saved 1u
-      let source = v(src) - v(vcm)
+      let source = v(src) - v(vcm_pin)
       let bp = v(bp) - v(vcm)
       wrdata thd_$amplitude source bp
       linearize bp
