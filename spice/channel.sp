@@ -15,6 +15,9 @@ Xgl vcm envc envc nbias ncas vdda vss leak
 Xrect x vs envc vcm pd_b boost nbias ncas pbias pcas vdda vss rect
 
 * OUTPUT AND ITS BASELINE
-Xfollower envc env nbias ncas vdda vss follower
-Xreference vcm env_ref nbias ncas vdda vss follower
+* The followers run from their own header and cascode line, so that the charge of a sample reaches
+* neither vdda nor ncas.
+Xfsupply vdd pd boost ncas vddf ncasf vss follower_supply
+Xfollower envc env nbias ncasf vddf vss follower
+Xreference vcm env_ref nbias ncasf vddf vss follower
 .ends

@@ -5,11 +5,13 @@ V {}
 S {}
 E {}
 T {FOLLOWER} 0 -140 0 0 0.3 0.3 {}
-T {W32/L2 stays in weak inversion at 40 nA. Four times the W/L of a W16/L4 lowers VGS by 0.8 to 0.9 Vt at ss, which keeps the cascode 4 Vt over VDSsat at ss, 70 C with the raised ncas. The gate area, which sets the offset between env and env_ref and the gate current from vcm, stays at 64 um2.} 0 -110 0 0 0.2 0.2 {}
+T {W32/L2 stays in weak inversion at 40 nA. Four times the W/L of a W16/L4 lowers VGS by 0.8 to 0.9 Vt at ss, which keeps the cascode 4 Vt over VDSsat at ss, 70 C with the raised ncas. The gate area, which sets the offset between env and env_ref and the gate current from vcm, stays at 64 um2. Its drain current runs through the diode Md of the slew boost.} 0 -110 0 0 0.2 0.2 {}
 T {SINK} 900 -140 0 0 0.3 0.3 {}
-T {eight cascoded unit sinks, 40 nA, recover a 1 pF kick within 10 us} 900 -110 0 0 0.2 0.2 {}
+T {eight cascoded unit sinks, 40 nA; ncas here is the followers' own filtered line} 900 -110 0 0 0.2 0.2 {}
 T {WIRE LOAD} 1800 -140 0 0 0.3 0.3 {}
 T {estimated routing} 1800 -110 0 0 0.2 0.2 {}
+T {SLEW BOOST} 0 560 0 0 0.3 0.3 {}
+T {Md copies the follower's current into Mm at half scale against one cascoded unit sink. While env sits above its settled level, Mf carries under a quarter of its 40 nA, k falls and Mp pulls env down. At rest k sits at vdd and Mp is off. A sampling capacitor reset to vdd then settles within a few us instead of the 25 us that the sinks alone need.} 0 590 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=envc}
 C {opin.sym} -260 -470 0 0 {name=p2 lab=env}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=nbias}
@@ -17,7 +19,7 @@ C {ipin.sym} -300 -410 0 0 {name=p4 lab=ncas}
 C {iopin.sym} -300 -380 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -350 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=Mf l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 60 -30 0 1 {name=l1 lab=d}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=envc}
 C {lab_pin.sym} 60 30 0 1 {name=l3 lab=env}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=vss}
@@ -104,3 +106,39 @@ C {lab_pin.sym} 1380 320 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1840 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 1 {name=l69 lab=env}
 C {lab_pin.sym} 1840 30 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 700 0 0 {name=Md1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 670 0 1 {name=l1001 lab=vdd}
+C {lab_pin.sym} 20 700 0 0 {name=l1002 lab=d}
+C {lab_pin.sym} 60 730 0 1 {name=l1003 lab=d}
+C {lab_pin.sym} 60 700 0 1 {name=l1004 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 700 0 0 {name=Md2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 200 670 0 1 {name=l1005 lab=vdd}
+C {lab_pin.sym} 160 700 0 0 {name=l1006 lab=d}
+C {lab_pin.sym} 200 730 0 1 {name=l1007 lab=d}
+C {lab_pin.sym} 200 700 0 1 {name=l1008 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 700 0 0 {name=Mm l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 670 0 1 {name=l1009 lab=vdd}
+C {lab_pin.sym} 300 700 0 0 {name=l1010 lab=d}
+C {lab_pin.sym} 340 730 0 1 {name=l1011 lab=k}
+C {lab_pin.sym} 340 700 0 1 {name=l1012 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=Mkc l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 670 0 1 {name=l1013 lab=k}
+C {lab_pin.sym} 440 700 0 0 {name=l1014 lab=ncas}
+C {lab_pin.sym} 480 730 0 1 {name=l1015 lab=tk}
+C {lab_pin.sym} 480 700 0 1 {name=l1016 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=Mks l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=l1017 lab=tk}
+C {lab_pin.sym} 580 700 0 0 {name=l1018 lab=nbias}
+C {lab_pin.sym} 620 730 0 1 {name=l1019 lab=vss}
+C {lab_pin.sym} 620 700 0 1 {name=l1020 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 700 0 0 {name=Mp l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 670 0 1 {name=l1021 lab=env}
+C {lab_pin.sym} 720 700 0 0 {name=l1022 lab=k}
+C {lab_pin.sym} 760 730 0 1 {name=l1023 lab=vss}
+C {lab_pin.sym} 760 700 0 1 {name=l1024 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1980 0 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1980 -30 0 1 {name=l1025 lab=d}
+C {lab_pin.sym} 1980 30 0 1 {name=l1026 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2120 0 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l1027 lab=k}
+C {lab_pin.sym} 2120 30 0 1 {name=l1028 lab=vss}
