@@ -11,7 +11,7 @@ T {eight cascoded unit sinks, 40 nA; ncas here is the followers' own filtered li
 T {WIRE LOAD} 1800 -140 0 0 0.3 0.3 {}
 T {estimated routing} 1800 -110 0 0 0.2 0.2 {}
 T {SLEW BOOST} 0 560 0 0 0.3 0.3 {}
-T {Md copies the follower's current into Mm at half scale against one cascoded unit sink. While env sits above its settled level, Mf carries under a quarter of its 40 nA, k falls and Mp pulls env down. At rest k sits at vdd and Mp is off. A sampling capacitor reset to vdd then settles within a few us instead of the 25 us that the sinks alone need.} 0 590 0 0 0.2 0.2 {}
+T {Md copies the follower's current into Mm at half scale against one cascoded unit sink. While env sits above its settled level, Mf carries under a quarter of its 40 nA, k falls and Mp pulls env down. At rest k sits at vdd and Mp is off. A sampling capacitor reset to vdd then settles within 3 us at typ instead of the 20 us that the sinks alone need.} 0 590 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=envc}
 C {opin.sym} -260 -470 0 0 {name=p2 lab=env}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=nbias}

@@ -790,3 +790,43 @@ Ca and Cb are now 91.1 and 91.5 um a side, which brings f0 back to 1950 Hz at ty
 `channel` at slow_cold kept the selectivity at 12.0 dB (limit 8) and track_db at 19.5 dB, and the dynamic range
 over the slow_cold samples rose to 47.1 to 49.2 dB. The crossings of `make crossings` in doc/long_runs.md were run
 with the earlier Q of 1.82.
+
+## Sampling kickback on vdda and ncas
+
+A sampler that resets its 1 pF to vss between samples drew the charge through the followers from vdda, and the
+followers' sixteen cascodes carried the env step onto ncas. The sampler deck below, run at typ on the followers as
+they were (both on vdda and ncas), put the dips at 84 mV on vdda and 16 mV on ncas, 20 ns into each window, and read
+the sampled rise 1.07% high. We moved the followers' drains to a header of their own (follower_supply, W10/L1 on pd
+like the analog header) and put their cascodes on a line fed from ncas through a W0.15/L10 PMOS onto 2 pF. A reset to
+vdd raises env to near vdd, and the 40 nA sinks alone left env 250 mV high at the end of a 10 us window (a block deck
+at typ, about 20 us to settle), so each follower got a slew boost: a diode in its drain copies its current at half
+scale against one unit sink, and the PMOS that this comparison drives pulls env down only while the follower carries
+under a quarter of its current. The same deck then settles within 3 us. With a 10 us window every 1 ms, `signoff sim
+signoff/dorvox.toml sampler --corner typ,slow_cold,fast_hot --at reset_high=0,1` gave:
+
+| corner | reset | sampled rise (mV) | continuous rise (mV) | error (%) | vdda dip (mV) | ncas dip (mV) | ncas largest excursion (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | vss | 10.718 | 10.707 | +0.10 | 0.25 | 0.043 | 0.043 |
+| typ | vdd | 10.720 | 10.707 | +0.12 | 0.004 | 0.019 | 0.40 (up) |
+| slow_cold | vss | 8.509 | 8.504 | +0.06 | 0.25 | 0.040 | 0.040 |
+| slow_cold | vdd | 8.517 | 8.504 | +0.15 | 0.004 | 0.17 | 0.30 |
+| fast_hot | vss | 11.505 | 11.504 | +0.00 | 0.25 | 0.044 | 0.044 |
+| fast_hot | vdd | 11.484 | 11.499 | -0.12 | 0.004 | 0.031 | 0.71 (up) |
+
+The followers' header adds its off leakage to power-down: `sleep` at ff, 1.32 V, 70 C gives 2.13 nA against 1.33 nA
+before (limit 15 nA), and 0.04 to 2.13 nA over the crossings of the three corners and of both passive corners. The
+saturation margins are unchanged over the same crossings (`margins`, least 1.98 Vt at ff, 1.08 V, 70 C, and 4.30 Vt at
+slow_cold). At typ `channel` gives track_db 19.54 dB, select_db 14.50 dB and a baseline ratio of 0.0037, and `wake`
+gives wake_ms 2.0, ready at 2.52 ms and 0.396 uW of analog power (0.495 uW active).
+
+Three smaller failures came up on the way:
+
+- An NMOS pass device for the cascode line, with its gate on the supply, is only 270 kohm (W0.15/L10) and draws
+  3.7 nA of gate current at fast_hot, which would shift the line. The PMOS with its gate on vss and its well on ncas
+  runs in weak inversion instead, at 18 to 46 Mohm over the three corners.
+- That PMOS passes only about 1 nA for a large step, so a line that starts at 0 V needed more than 1.3 ms to reach
+  ncas at slow_cold in a block deck. An NMOS bypass ties the line to ncas while boost is high.
+- A second channel in the sampler deck, as the continuous reference, got no ports from its sequencer ('mismatched
+  XSPICE/co-simulator input counts: 3/0'), and a second `tran` in the same ngspice session failed the same way,
+  because Icarus's libvvp holds one simulation in each process. The post now runs the same deck again in its own
+  ngspice with the switches held closed (benches/measure.py, continuous_run).
