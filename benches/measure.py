@@ -401,9 +401,11 @@ def sampler(folder, continuous=continuous_run):
 
     # The held level is read after the window closes, the continuous one at the instant it closes.
     held = np.interp(starts + window + HOLD_DELAY, time, columns["held"])
-    time_continuous, columns_continuous = read_wrdata(continuous(folder), ["direct"])
+    time_continuous, columns_continuous = read_wrdata(continuous(folder), ["direct", "ready"])
     if starts[-1] + window > time_continuous[-1]:
         raise MeasureError(f"the continuous run stops at {time_continuous[-1]:g} s, before the last sample")
+    if not np.interp(first, time_continuous, columns_continuous["ready"]) > vdd / 2:
+        raise MeasureError(f"ready is low at the first sample of the continuous run, {first * 1e3:g} ms")
     direct = np.interp(starts + window, time_continuous, columns_continuous["direct"])
     sampled_rise = float(np.mean(held[tone]) - np.mean(held[silent]))
     continuous_rise = float(np.mean(direct[tone]) - np.mean(direct[silent]))

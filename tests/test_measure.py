@@ -413,7 +413,8 @@ def test_active_power_is_left_out_when_the_sequencer_run_fails(tmp_path):
 SAMPLE_STARTS = [3e-3, 4e-3, 5e-3, 6e-3, 7e-3]
 
 
-def sampler_folder(tmp_path, silent=1e-3, rise=10e-3, held_rise=10e-3, offset=0.0, dips=None, ready_at=2.6e-3):
+def sampler_folder(tmp_path, silent=1e-3, rise=10e-3, held_rise=10e-3, offset=0.0, dips=None, ready_at=2.6e-3,
+                   continuous_ready_at=2.6e-3):
     """A sampled run and its continuous counterpart: samples at 3 to 7 ms, 10 us windows, the tone from
     4.1 ms, so 3 and 4 ms are silent and 6 and 7 ms count in the rise. dips maps a signal to its dip at
     each window."""
@@ -430,7 +431,7 @@ def sampler_folder(tmp_path, silent=1e-3, rise=10e-3, held_rise=10e-3, offset=0.
     (tmp_path / "run.log").write_text("first_sample_s = 0.003\nsample_period_s = 0.001\nsample_count = 5\n"
                                       "window_s = 1e-05\ntone_start_s = 0.0041\nvdd_v = 1.2\n")
     continuous = tmp_path / "continuous.txt"
-    write_wrdata(continuous, time, direct=direct)
+    write_wrdata(continuous, time, direct=direct, ready=np.where(time > continuous_ready_at, 1.2, 0.0))
     return tmp_path, lambda folder: continuous
 
 
@@ -471,6 +472,12 @@ def test_sampler_tells_a_rise_from_a_dip(tmp_path):
 
 def test_sampler_before_ready_fails(tmp_path):
     folder, continuous = sampler_folder(tmp_path, ready_at=3.5e-3)
+    with pytest.raises(MeasureError):
+        measure.sampler(folder, continuous=continuous)
+
+
+def test_sampler_with_a_continuous_run_never_ready_fails(tmp_path):
+    folder, continuous = sampler_folder(tmp_path, continuous_ready_at=8e-3)
     with pytest.raises(MeasureError):
         measure.sampler(folder, continuous=continuous)
 
