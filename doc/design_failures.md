@@ -830,3 +830,13 @@ Three smaller failures came up on the way:
   XSPICE/co-simulator input counts: 3/0'), and a second `tran` in the same ngspice session failed the same way,
   because Icarus's libvvp holds one simulation in each process. The post now runs the same deck again in its own
   ngspice with the switches held closed (benches/measure.py, continuous_run).
+
+The new instances also moved the fixed-seed mismatch draws of the followers, because the draws follow the order of
+the netlist. `signoff sim signoff/dorvox.toml channel --corner typ --samples 10` then gave track_db 19.48 to 20.23 dB
+(met) and a baseline ratio of 0.0033 to 0.327, where sample 6 misses the 0.25 of envelope_baseline_mismatch. A 5 ms
+copy of that sample's deck put its silent offset at 2.14 mV from the leak (envc - vcm) and 1.20 mV from the followers,
+both of one sign. The same copy on the followers as they were gave 2.17 mV from the leak and 0.31 mV of the other sign
+from the followers, which is the 0.18 that the row read before. The followers' own spread has not changed: the W32/L2
+pair has a sigma near 0.69 mV, and a drain diode 20 mV away moves env by about 0.5 mV, so the diode's own mismatch adds
+about 0.03 mV. The row is listed in signoff/pending, and the fix belongs to the baseline budget of Gl and the
+followers, since even a follower pair of four times the area would leave this sample at about 0.27.
