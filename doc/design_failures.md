@@ -837,6 +837,7 @@ the netlist. `signoff sim signoff/dorvox.toml channel --corner typ --samples 10`
 copy of that sample's deck put its silent offset at 2.14 mV from the leak (envc - vcm) and 1.20 mV from the followers,
 both of one sign. The same copy on the followers as they were gave 2.17 mV from the leak and 0.31 mV of the other sign
 from the followers, which is the 0.18 that the row read before. The followers' own spread has not changed: the W32/L2
-pair has a sigma near 0.69 mV, and a drain diode 20 mV away moves env by about 0.5 mV, so the diode's own mismatch adds
-about 0.03 mV. The row is listed in signoff/pending, and the fix belongs to the baseline budget of Gl and the
-followers, since even a follower pair of four times the area would leave this sample at about 0.27.
+pair has a sigma near 0.69 mV, and a block deck at typ moved env by 0.52 mV for a 20 mV shift of the drain diode, so
+the diode's own mismatch (1.1 mV sigma) adds about 0.03 mV. The row is listed in signoff/pending. The fix belongs to
+the baseline budget of Gl and the followers: with the same draw scaled to a follower pair of four times the area,
+this sample would still read about 0.27.
