@@ -815,3 +815,54 @@ Two measurement faults were met on the way.
   clamped node is within 0.07 mV of the inner vcm.
 - `meas avg` over a window that ends after the run returns zero and no error, so a shortened sleep run printed
   zero currents. The sleep deck now fails when the run stops before its window ends, and a test covers it.
+
+## Sampling kickback on vdda and ncas
+
+A sampler that resets its 1 pF to vss between samples drew the charge through the followers from vdda, and the
+followers' sixteen cascodes carried the env step onto ncas. The sampler deck below, run at typ on the followers as
+they were (both on vdda and ncas), put the dips at 84 mV on vdda and 16 mV on ncas, 20 ns into each window, and read
+the sampled rise 1.07% high. We moved the followers' drains to a header of their own (follower_supply, W10/L1 on pd
+like the analog header) and put their cascodes on a line fed from ncas through a W0.15/L10 PMOS onto 2 pF. A reset to
+vdd raises env to near vdd, and the 40 nA sinks alone left env 250 mV high at the end of a 10 us window (a block deck
+at typ, about 20 us to settle), so each follower got a slew boost: a diode in its drain copies its current at half
+scale against one unit sink, and the PMOS that this comparison drives pulls env down only while the follower carries
+under a quarter of its current. The same deck then settles within 3 us. With a 10 us window every 1 ms, `signoff sim
+signoff/dorvox.toml sampler --corner typ,slow_cold,fast_hot --at reset_high=0,1` gave:
+
+| corner | reset | sampled rise (mV) | continuous rise (mV) | error (%) | vdda dip (mV) | ncas dip (mV) | ncas largest excursion (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | vss | 10.718 | 10.707 | +0.10 | 0.25 | 0.043 | 0.043 |
+| typ | vdd | 10.720 | 10.707 | +0.12 | 0.004 | 0.019 | 0.40 (up) |
+| slow_cold | vss | 8.509 | 8.504 | +0.06 | 0.25 | 0.040 | 0.040 |
+| slow_cold | vdd | 8.517 | 8.504 | +0.15 | 0.004 | 0.17 | 0.30 |
+| fast_hot | vss | 11.505 | 11.504 | +0.00 | 0.25 | 0.044 | 0.044 |
+| fast_hot | vdd | 11.484 | 11.499 | -0.12 | 0.004 | 0.031 | 0.71 (up) |
+
+The followers' header adds its off leakage to power-down: `sleep` at ff, 1.32 V, 70 C gives 2.13 nA against 1.33 nA
+before (limit 15 nA), and 0.04 to 2.13 nA over the crossings of the three corners and of both passive corners. The
+saturation margins are unchanged over the same crossings (`margins`, least 1.98 Vt at ff, 1.08 V, 70 C, and 4.30 Vt at
+slow_cold). At typ `channel` gives track_db 19.54 dB, select_db 14.50 dB and a baseline ratio of 0.0037, and `wake`
+gives wake_ms 2.0, ready at 2.52 ms and 0.396 uW of analog power (0.495 uW active).
+
+Three smaller failures came up on the way:
+
+- An NMOS pass device for the cascode line, with its gate on the supply, is only 270 kohm (W0.15/L10) and draws
+  3.7 nA of gate current at fast_hot, which would shift the line. The PMOS with its gate on vss and its well on ncas
+  runs in weak inversion instead, at 18 to 46 Mohm over the three corners.
+- That PMOS passes only about 1 nA for a large step, so a line that starts at 0 V needed more than 1.3 ms to reach
+  ncas at slow_cold in a block deck. An NMOS bypass ties the line to ncas while boost is high.
+- A second channel in the sampler deck, as the continuous reference, got no ports from its sequencer ('mismatched
+  XSPICE/co-simulator input counts: 3/0'), and a second `tran` in the same ngspice session failed the same way,
+  because Icarus's libvvp holds one simulation in each process. The post now runs the same deck again in its own
+  ngspice with the switches held closed (benches/measure.py, continuous_run).
+
+The new instances also moved the fixed-seed mismatch draws of the followers, because the draws follow the order of
+the netlist. `signoff sim signoff/dorvox.toml channel --corner typ --samples 10` then gave track_db 19.48 to 20.23 dB
+(met) and a baseline ratio of 0.0033 to 0.327, where sample 6 misses the 0.25 of envelope_baseline_mismatch. A 5 ms
+copy of that sample's deck put its silent offset at 2.14 mV from the leak (envc - vcm) and 1.20 mV from the followers,
+both of one sign. The same copy on the followers as they were gave 2.17 mV from the leak and 0.31 mV of the other sign
+from the followers, which is the 0.18 that the row read before. The followers' own spread has not changed: the W32/L2
+pair has a sigma near 0.69 mV, and a block deck at typ moved env by 0.52 mV for a 20 mV shift of the drain diode, so
+the diode's own mismatch (1.1 mV sigma) adds about 0.03 mV. The row is listed in signoff/pending. The fix belongs to
+the baseline budget of Gl and the followers: with the same draw scaled to a follower pair of four times the area,
+this sample would still read about 0.27.
