@@ -1,4 +1,4 @@
-CELLS := gm_dd leak bias rect follower dig_buf seq_power
+CELLS := gm_dd leak bias rect follower dig_buf seq_power seq_hold
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)

@@ -195,10 +195,11 @@ def run_header(deck):
 
 
 def sequencer_current(folder, vdd):
-    """Supply current of the routed sequencer with en high, at the corner of the run in folder (see
-    benches/seq_supply.py, en_high); the channel benches run the sequencer as RTL, which draws nothing."""
+    """Supply current of the routed sequencer with seq_power, seq_hold and the buffers after ready, at the corner
+    of the run in folder (benches/seq_supply.py, after_ready); the channel benches run the sequencer as RTL,
+    which draws nothing."""
     try:
-        return seq_supply.en_high(folder / "sequencer", run_header(folder / "run.sp"), vdd)
+        return seq_supply.after_ready(folder / "sequencer", run_header(folder / "run.sp"), vdd)
     except (RuntimeError, SystemExit) as error:
         raise MeasureError(str(error)) from None
 
@@ -218,8 +219,8 @@ def wake(folder, sequencer=sequencer_current):
               "settled_rise_mv": window_mean(time, rise, tone_stop - 1e-3, tone_stop) * 1e3}
     analog_uw = figure(figures, "analog_uw")
 
-    # The routed sequencer's transient stops at some corners (signoff/pending, sequencer_release). There
-    # active_uw is left out, so that a row that reads it there fails as not measured.
+    # Where the run of the routed sequencer fails, active_uw is left out, so that a row that reads it fails as
+    # not measured while the wake-up figures still stand.
     vdd = figure(figures, "vdd_v")
     try:
         sequencer_uw = sequencer(folder, vdd) * vdd * 1e6
@@ -303,10 +304,64 @@ def dynamic_range(folder):
 CLOCK_PERIOD = 1 / 32768
 
 
+def first_high(time, value, level, start, stop):
+    """First time in [start, stop] at which the waveform is above level, interpolated on its rising crossing;
+    start itself if it is already above."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) == 0:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    if np.interp(start, time, value) > level:
+        return float(start)
+    above = inside[value[inside] > level]
+    if len(above) == 0:
+        raise MeasureError(f"the waveform stays under {level:g} from {start:g} to {stop:g} s")
+    index = int(above[0])
+    before = index - 1
+    return float(time[before] + (level - value[before]) * (time[index] - time[before]) / (value[index] - value[before]))
+
+
+def final_rise(time, value, level, start, stop):
+    """Time from which the waveform stays above level until stop, interpolated on that rising crossing, and the
+    time that it spent above level before it; start if it is above all along."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    if np.interp(stop, time, value) <= level:
+        raise MeasureError(f"the waveform is not above {level:g} at {stop:g} s")
+    low = inside[value[inside] <= level]
+    if len(low) == 0:
+        return float(start), 0.0
+    index = int(low[-1])
+    rise = float(time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index]))
+    before = inside[inside < index]
+    steps = np.diff(time[before]) if len(before) > 1 else np.array([])
+    early = float(np.sum(steps[value[before][:-1] > level])) if len(steps) else 0.0
+    return rise, early
+
+
+def first_pulse(time, value, level, start, stop):
+    """Width of the first pulse above level that starts after start and ends before stop."""
+    if np.interp(start, time, value) > level:
+        raise MeasureError(f"the waveform is already above {level:g} at {start:g} s")
+    rise = first_high(time, value, level, start, stop)
+    after = time[time > rise]
+    if len(after) == 0:
+        raise MeasureError(f"the run ends at the rise at {rise:g} s")
+    # the fall is sought from the first sample after the rise, where the waveform is above level
+    fall = first_high(time, -value, -level, after[0], stop)
+    if not fall > rise:
+        raise MeasureError(f"the pulse from {rise:g} s does not end before {stop:g} s")
+    return fall - rise
+
+
 def startup(folder):
     figures = logged_figures(folder / "run.log")
-    time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply"])
+    time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply", "ready", "boost"])
     sleep_start, enable, stop = (figure(figures, name) for name in ("sleep_start_s", "enable_s", "stop_s"))
+    if not 0 < sleep_start < enable < stop:
+        raise MeasureError(f"sleep at {sleep_start:g} s, enable at {enable:g} s and stop at {stop:g} s are out of order")
+    level = figure(figures, "vdd_v") / 2
+
     # A line within (Vt/kappa) ln(1.05) of its final level sets its unit current within 5%.
     band = thermal_voltage() / KAPPA * math.log(1.05)
     worst = 0.0
@@ -319,7 +374,26 @@ def startup(folder):
         supply = running_mean(time, columns["supply"], CLOCK_PERIOD)
         final = window_mean(time, supply, final_start, final_stop)
         worst = max(worst, settle_time(time, supply, start, final_start, final_stop, 0.05 * abs(final))[0])
-    return {"settle_ms": worst * 1e3}
+    values = {"settle_ms": worst * 1e3}
+
+    # READY AND BOOST, after the ramp and after enable from power-down
+    # Each is left out on its own when its edge is missing, so that a latch that came up set still gives
+    # ready_ms_from_ramp (near zero) and fails its row rather than the whole post.
+    # ready is read where it rises for good; a high stretch before that, which a latch left set at the start
+    # gives until its power-on clear, is reported apart as early_ready_us.
+    events = {
+        "ready_ms_from_ramp": lambda: final_rise(time, columns["ready"], level, 0.0, sleep_start)[0] * 1e3,
+        "early_ready_us": lambda: final_rise(time, columns["ready"], level, 0.0, sleep_start)[1] * 1e6,
+        "ramp_boost_cycles": lambda: first_pulse(time, columns["boost"], level, 0.0, sleep_start) / CLOCK_PERIOD,
+        "ready_ms_from_enable": lambda: (final_rise(time, columns["ready"], level, enable, stop)[0] - enable) * 1e3,
+        "enable_boost_cycles": lambda: first_pulse(time, columns["boost"], level, enable, stop) / CLOCK_PERIOD,
+    }
+    for name, event in events.items():
+        try:
+            values[name] = event()
+        except MeasureError as error:
+            print(f"startup: no {name}: {error}")
+    return values
 
 
 # EFFECTIVE m OF gm_dd
