@@ -396,6 +396,19 @@ def startup(folder):
     return values
 
 
+def seq_start(folder):
+    figures = logged_figures(folder / "run.log")
+    time, columns = read_wrdata(folder / "seq_start.txt", ["ready", "boost"])
+    stop, level = figure(figures, "stop_s"), figure(figures, "vdd_v") / 2
+    rise, early = final_rise(time, columns["ready"], level, 0.0, stop)
+    values = {"ready_ms_from_start": rise * 1e3, "early_ready_us": early * 1e6}
+    try:
+        values["boost_cycles"] = first_pulse(time, columns["boost"], level, 0.0, stop) / CLOCK_PERIOD
+    except MeasureError as error:
+        print(f"seq_start: no boost_cycles: {error}")
+    return values
+
+
 # EFFECTIVE m OF gm_dd
 
 def diffusor_gm_shape(vdm, kappa, m, vt):
@@ -427,7 +440,8 @@ def gm_linear(folder):
     return fit_effective_m(time, columns["sweep_gm"], thermal_voltage())
 
 
-BENCHES = {"gm_linear": gm_linear, "wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range, "startup": startup}
+BENCHES = {"gm_linear": gm_linear, "wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range, "startup": startup,
+           "seq_start": seq_start}
 
 
 def main(argv):

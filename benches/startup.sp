@@ -8,20 +8,17 @@ startup: bias settling and ready after a supply ramp with en high, and after ena
 .param sleep_at = 3m
 .param enable_at = 4m
 .param stop_at = 7m
-.param latch_set = 0
 .csparam sleep_at = {sleep_at}
 .csparam enable_at = {enable_at}
 .csparam stop_at = {stop_at}
 .csparam vdd_level = {vdd}
 
 * SUPPLY RAMP AND HOST; en follows the supply, drops at sleep_at and returns at enable_at
-* latch_set = 1 starts with the supply already up, seq_hold set and its power-on clear's capacitor empty, as
-* after a step of the supply that left the latch set.
-Vdd vdd 0 pwl(0 {latch_set*vdd} {ramp} {vdd})
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Xref iref vdd 0 ptat_ref
 Xvcm vcm 0 host_vcm
 Xclk clk 0 clock
-Ven en_raw 0 pwl(0 {latch_set*vdd} {ramp} {vdd} {sleep_at} {vdd} {sleep_at + 100n} 0 {enable_at} 0
+Ven en_raw 0 pwl(0 0 {ramp} {vdd} {sleep_at} {vdd} {sleep_at + 100n} 0 {enable_at} 0
 + {enable_at + 100n} {vdd})
 Ren en_raw en 1k
 Rrst vdd rst_n 1k
@@ -31,9 +28,6 @@ Xmic vcm in 0 mic
 Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
 Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
-
-* STATE OF seq_hold AT THE START
-.ic v(xdut.xctl.xhold.q)={latch_set*vdd} v(xdut.xctl.xhold.q_b)=0 v(xdut.xctl.xhold.por)=0
 
 * charge tolerance of 0.1 fC, because the default 10 fC is the whole charge of a small node here, and the
 * step control then failed at the en edge

@@ -522,3 +522,40 @@ def test_startup_with_a_garbled_log_fails(tmp_path, monkeypatch):
     (folder / "run.log").write_text((folder / "run.log").read_text().replace("vdd_v = 1.2", "vdd_v = x"))
     with pytest.raises(MeasureError):
         measure.startup(folder)
+
+
+def seq_start_folder(tmp_path, ready_at=2.52e-3, early=0.0):
+    time = np.linspace(0, 3e-3, 30001)
+    ready = np.where((time < early) | (time > ready_at), 1.2, 0.0)
+    boost = np.where((time > 0.1e-3) & (time < 0.1e-3 + 2 * PERIOD), 1.2, 0.0)
+    write_wrdata(tmp_path / "seq_start.txt", time, ready=ready, boost=boost)
+    (tmp_path / "run.log").write_text("stop_s = 0.003\nvdd_v = 1.2\n")
+    return tmp_path
+
+
+def test_seq_start_reads_ready_after_the_power_on_clear(tmp_path):
+    values = measure.seq_start(seq_start_folder(tmp_path, early=2e-6))
+    assert values["ready_ms_from_start"] == pytest.approx(2.52, abs=1e-3)
+    assert values["early_ready_us"] == pytest.approx(2.0, abs=0.2)
+    assert values["boost_cycles"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_seq_start_with_a_latch_that_stays_set(tmp_path):
+    values = measure.seq_start(seq_start_folder(tmp_path, ready_at=-1.0))
+    assert values["ready_ms_from_start"] == 0.0
+
+
+def test_seq_start_without_a_waveform_fails(tmp_path):
+    folder = seq_start_folder(tmp_path)
+    (folder / "seq_start.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.seq_start(folder)
+
+
+def test_seq_start_with_a_garbled_waveform_fails(tmp_path):
+    folder = seq_start_folder(tmp_path)
+    lines = (folder / "seq_start.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (folder / "seq_start.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.seq_start(folder)

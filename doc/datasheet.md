@@ -72,9 +72,17 @@ All rows are from the extracted gm_dd, except where the source column says other
 | DC servo residual at the rectifier | 0.008 | -0.002 | -0.081 | mV | |
 | gm_dd area | 13045 | | | um2 | drawn layout (signoff/gm_dd.toml) |
 
-The routed sequencer's run with en high stops at slow_cold, so no active power is given there. At fast_hot the
-sequencer's standard cells draw 0.82 uW with en high, and the active power is above 1 uW. The specification sets
-the active power at typical conditions only.
+The active power and sequencer rows above come from the CI run before seq_hold, when the routed cells stayed
+powered after ready and drew 0.82 uW at fast_hot. With seq_hold, `signoff sim signoff/dorvox.toml wake --corner
+typ,slow_cold,fast_hot` gives:
+
+| figure | typ | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| active power with a tone at FS/2 | 0.385 | 0.304 | 0.525 | uW |
+| sequencer after ready (routed cells, seq_power, seq_hold, dig_buf) | 0.0012 | 0.0003 | 0.0099 | uW |
+
+The specification sets the active power at typical conditions only. The project holds it at every corner, and the
+sequencer's share at 0.05 uW at fast_hot.
 
 At both ends of supply and temperature at every process corner, the centre frequency spans 1706 to 2244 Hz, the
 linear range 55.1 to 76.7 mV, the effective m 0.437 to 0.461, the band-pass Q 1.13 to 1.17, the least sink margin
@@ -121,13 +129,19 @@ every later reading.
 
 ## Power
 
-The analog blocks run from vdda, which a PMOS header in bias switches off in power-down. The sequencer runs from
-its own header (seq_power) and is unpowered while en is low, and dig_buf holds its outputs low in that state. The
-active power is the analog supply power of the wake bench with a tone at FS/2, plus the current of the routed
-sequencer netlist with en high, simulated on the kit's cell SPICE at the same corner (0.10 uW at typ, 0.82 uW at
-fast_hot). That
-netlist is simulated with en high from the start, because a transient through the en edge stops in ngspice. The
-release at transistor level is listed in signoff/pending.
+The analog blocks run from vdda, which a PMOS header in bias switches off in power-down. The sequencer's counter
+runs from its own header (seq_power) and is powered only from the en edge until ready. When ready is set, seq_hold
+(an always-on latch of stacked minimum devices) cuts that header and holds pd_b and ready high and boost low until en
+or rst_n falls. It drives the three dig_buf buffers itself, passing the counter's outputs only while en_core is
+high, so the floating outputs of the unpowered counter meet an open stack in every gate. The latch is set only by
+the counter's ready while en_core is high, and it is cleared by a low en, a low rst_n or its own power-on clear on
+vdd, which holds it clear until vdd passes about 0.55 V on a 100 us ramp. A new en edge therefore restarts a full
+wake-up with boost.
+
+The active power is the analog supply power of the wake bench with a tone at FS/2, plus the supply current of the
+routed sequencer netlist with seq_power, seq_hold and the buffers in the state after ready (latch set, counter
+unpowered, clock running), simulated on the kit's cell SPICE at the same corner. The release transient of the
+routed cells at transistor level is listed in signoff/pending.
 
 ## Layout
 
@@ -166,4 +180,5 @@ The transconductor follows "Linearized transconductors for subthreshold cochlear
   diverted to vss through switches that make before they break. Small-area NMOS clamps hold lp, bp, b, envc and
   the servo node at vcm while boost is high after each release, so every wake-up starts from the same state and
   nothing joins vcm to the unpowered nodes in power-down. A second header cuts the sequencer's supply, because its
-  standard cells alone leak far more than the 15 nA limit when hot.
+  standard cells alone leak far more than the 15 nA limit when hot, and it stays cut after ready, when an
+  always-on latch holds the outputs.
