@@ -790,3 +790,48 @@ Ca and Cb are now 91.1 and 91.5 um a side, which brings f0 back to 1950 Hz at ty
 `channel` at slow_cold kept the selectivity at 12.0 dB (limit 8) and track_db at 19.5 dB, and the dynamic range
 over the slow_cold samples rose to 47.1 to 49.2 dB. The crossings of `make crossings` in doc/long_runs.md were run
 with the earlier Q of 1.82.
+
+## The sequencer held by an always-on latch after ready
+
+After ready the routed sequencer only holds pd_b and ready high and boost low, yet its cells leaked 0.82 uW at
+fast_hot with en high, which put the active power at 1.33 uW there. seq_hold (xschem/seq_hold.sch) now cuts the
+counter's header once ready is set: its reset-dominant latch of stacked minimum devices is set only by ready_seq
+while en_core is high, and cleared by a low en, a low rst_n or its own power-on clear on vdd. It drives seq_power's
+en (power_on = en and not set) and the three dig_buf buffers. The wake post simulates the routed cells behind the
+cut header with seq_power, seq_hold and the buffers in the state after ready (`benches/seq_supply.py`, after_ready).
+`signoff sim signoff/dorvox.toml wake --corner typ,slow_cold,fast_hot` gives:
+
+| corner | sequencer after ready (uW) | active power (uW) |
+|---|---|---|
+| typ | 0.0012 | 0.385 |
+| slow_cold | 0.0003 | 0.304 |
+| fast_hot | 0.0099 | 0.525 |
+
+Three failures were met on the way:
+
+- The post first read ready_ms_from_ramp at ready's first high sample. A latch forced set at the start shows ready
+  high for under 1 ns before its power-on clear acts, which read as 0 ms. ready is now read where it rises for good,
+  and the time that it spends high before that is printed apart (early_ready_us).
+- A latch-set run of the whole startup deck did not start at slow_cold or fast_hot ('Too many iterations without
+  convergence' or 'timestep too small' at the first point), with the supply up or at half its level at the start,
+  and with the latch's nodes set against or with the power-on clear. The set latch is therefore shown by its own
+  short bench, seq_start (wake_ctl alone), with the cut vddl domain set to 0 V at the start and rshunt at 1 Tohm,
+  as in seq_supply. It runs in about 20 s at every corner.
+- The supply current of the routed sequencer with en low (`seq_flow`) rose from 0.05 to 0.98 nA at typ. seq_hold
+  alone draws 0.86 nA there, nearly all of it gate tunnelling from the channels of the power-on clear's eight
+  W0.15/L10 PMOS (12 um2 of gate at -1.2 V) into their grounded gates, which leaves por 2 mV under vdd. It stays
+  far inside the 10 nA row, and it was kept.
+- `.csparam supply` in the startup deck took the name of the deck's own `let supply`, and ngspice then wrote no
+  waveform. It is vdd_level now.
+
+## Release of the routed sequencer on the cut supply
+
+The release transient of the routed cells on the header's vddl stops with 'timestep too small' at the first edge
+(signoff/pending, sequencer_release). With seq_hold in place it was tried again at typ with
+`python3 benches/seq_supply.py --release=VARIANT typ`:
+
+| attempt | change | figure |
+|---|---|---|
+| 1 | seq_hold and the cut in the deck, as built (plain) | stops at 0.2103 ms, 0.5 us after the en edge, on node _09_ |
+| 2 | 2 pF more on vddl (decoupled) | past the en edge, pd_b at 28.9 us and boost for 1.0 clock period (2 in the RTL), then stops at 0.529 ms on node _09_ |
+| 3 | charge tolerance 0.001 fC and trtol 1 (chgtol) | past the en edge with no stop, but at 0.636 ms after 19 min of CPU when it was stopped by hand, so a whole release would take about 2 h |
