@@ -817,10 +817,18 @@ Three failures were met on the way:
   and with the latch's nodes set against or with the power-on clear. The set latch is therefore shown by its own
   short bench, seq_start (wake_ctl alone), with the cut vddl domain set to 0 V at the start and rshunt at 1 Tohm,
   as in seq_supply. It runs in about 20 s at every corner.
-- The supply current of the routed sequencer with en low (`seq_flow`) rose from 0.05 to 0.98 nA at typ. seq_hold
-  alone draws 0.86 nA there, nearly all of it gate tunnelling from the channels of the power-on clear's eight
-  W0.15/L10 PMOS (12 um2 of gate at -1.2 V) into their grounded gates, which leaves por 2 mV under vdd. It stays
-  far inside the 10 nA row, and it was kept.
+- The power-on clear was first charged through eight W0.15/L10 PMOS in series into 14 um of cap_cmim. `startup` at
+  the crossings (`signoff sim signoff/dorvox.toml startup --corner typ,slow_cold,fast_hot --at temp=0,70 --at
+  vdd=1.08,1.32`) then stopped with 'timestep too small' at 8 of the 12 points, 43 to 60 us into the ramp, where
+  vdd passes 0.57 to 0.65 V and the chain starts to conduct. The same deck without that chain ran to its end, 1 fF
+  or 5 fF of wire load on each node inside the chain did not help, and rshunt = 1 Tohm helped only with the 1 fF
+  loads. Two W0.15/L10 in series into 24 um of cap_cmim run, release the clear at 0.50 to 0.71 V on the ramp and
+  hold it 1.3 to 2.6 us after a step, and were kept.
+- The eight-device chain also raised the supply current of the routed sequencer with en low (`python3
+  benches/seq_supply.py`) from 0.05, 0.03 and 0.49 nA to 0.98, 0.26 and 5.74 nA at typ, slow_cold and fast_hot,
+  through gate tunnelling from the chain's channels into its grounded gates (12 um2 of gate at full VGS, which left
+  por 2 to 8 mV under vdd). With two devices seq_hold alone draws 0.25 nA at typ and 2.8 nA at fast_hot in
+  power-down (an operating point of the cell alone), against 0.86 and 5.2 nA with eight.
 - `.csparam supply` in the startup deck took the name of the deck's own `let supply`, and ngspice then wrote no
   waveform. It is vdd_level now.
 
