@@ -85,7 +85,9 @@ typ,slow_cold,fast_hot` gives:
 The specification sets the active power at typical conditions only. The project holds it at every corner, and the
 sequencer's share at 0.05 uW at fast_hot. These figures and the current with en low were taken with an earlier
 power-on clear of eight long PMOS, whose gate tunnelling added 0.86 nA at typ and 3.2 nA at fast_hot. The present
-clear of two such devices draws a quarter of that.
+clear of two such devices draws a quarter of that. With it, the run after ready alone (after_ready in
+benches/seq_supply.py, at the corner models of the table) gives 0.0004, 0.0001 and 0.0068 uW for the sequencer at
+typ, slow_cold and fast_hot.
 
 At both ends of supply and temperature at every process corner, the centre frequency spans 1706 to 2244 Hz, the
 linear range 55.1 to 76.7 mV, the effective m 0.437 to 0.461, the band-pass Q 1.13 to 1.17, the least sink margin
