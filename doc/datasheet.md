@@ -83,11 +83,8 @@ typ,slow_cold,fast_hot` gives:
 | sequencer supply current with en low (`benches/seq_supply.py`) | 0.98 | 0.26 | 5.74 | nA |
 
 The specification sets the active power at typical conditions only. The project holds it at every corner, and the
-sequencer's share at 0.05 uW at fast_hot. These figures and the current with en low were taken with an earlier
-power-on clear of eight long PMOS, whose gate tunnelling added 0.86 nA at typ and 3.2 nA at fast_hot. The present
-clear of two such devices draws a quarter of that. With it, the run after ready alone (after_ready in
-benches/seq_supply.py, at the corner models of the table) gives 0.0004, 0.0001 and 0.0068 uW for the sequencer at
-typ, slow_cold and fast_hot.
+sequencer's share at 0.05 uW at fast_hot. seq_hold adds to the current with en low, mostly through gate tunnelling
+in its power-on clear's eight long PMOS (0.86 nA at typ, 3.2 nA at fast_hot).
 
 At both ends of supply and temperature at every process corner, the centre frequency spans 1706 to 2244 Hz, the
 linear range 55.1 to 76.7 mV, the effective m 0.437 to 0.461, the band-pass Q 1.13 to 1.17, the least sink margin
@@ -140,7 +137,7 @@ runs from its own header (seq_power) and is powered only from the en edge until 
 or rst_n falls. It drives the three dig_buf buffers itself, passing the counter's outputs only while en_core is
 high, so the floating outputs of the unpowered counter meet an open stack in every gate. The latch is set only by
 the counter's ready while en_core is high, and it is cleared by a low en, a low rst_n or its own power-on clear on
-vdd, which holds it clear until vdd passes 0.5 to 0.7 V on a 100 us ramp. A new en edge therefore restarts a full
+vdd, which holds it clear until vdd passes 0.55 to 0.76 V on a 100 us ramp. A new en edge therefore restarts a full
 wake-up with boost.
 
 The active power is the analog supply power of the wake bench with a tone at FS/2, plus the supply current of the

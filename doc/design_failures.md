@@ -822,16 +822,14 @@ Three failures were met on the way:
   vdd=1.08,1.32`) then stopped with 'timestep too small' at 8 of the 12 points, 43 to 60 us into the ramp, where
   vdd passes 0.57 to 0.65 V and the chain starts to conduct. The same deck without that chain ran to its end, 1 fF
   or 5 fF of wire load on each node inside the chain did not help, and rshunt = 1 Tohm helped only with the 1 fF
-  loads. Two W0.15/L10 in series into 24 um of cap_cmim release the clear at 0.50 to 0.71 V on the ramp and hold it
-  1.3 to 2.6 us after a step, and were kept. They did not cure it: the same crossings then stopped at 6 of the 12
-  points, 38 to 64 us into the ramp (typ at 70 C and 1.32 V, slow_cold at 70 C, fast_hot but at 0 C and 1.08 V),
-  and two points that ran before stop now. The stop still follows the power-on clear and is listed in
-  signoff/pending (startup_crossings). The three corners of the startup rows run.
-- The eight-device chain also raised the supply current of the routed sequencer with en low (`python3
+  loads. Two W0.15/L10 in series into 24 um of cap_cmim (release at 0.50 to 0.71 V on the ramp, 1.3 to 2.6 us
+  after a step) stopped at 6 of the 12 points, and also at the nominal typ and fast_hot corners of the locked
+  startup row, so the eight-device chain was put back. The stop is listed in signoff/pending (startup_crossings).
+- The eight-device chain raises the supply current of the routed sequencer with en low (`python3
   benches/seq_supply.py`) from 0.05, 0.03 and 0.49 nA to 0.98, 0.26 and 5.74 nA at typ, slow_cold and fast_hot,
   through gate tunnelling from the chain's channels into its grounded gates (12 um2 of gate at full VGS, which left
-  por 2 to 8 mV under vdd). With two devices seq_hold alone draws 0.25 nA at typ and 2.8 nA at fast_hot in
-  power-down (an operating point of the cell alone), against 0.86 and 5.2 nA with eight.
+  por 2 to 8 mV under vdd). seq_hold alone draws 0.86 nA at typ and 5.2 nA at fast_hot in power-down (an operating
+  point of the cell alone), and would draw 0.25 and 2.8 nA with two devices. It stays inside the 10 nA rows.
 - `.csparam supply` in the startup deck took the name of the deck's own `let supply`, and ngspice then wrote no
   waveform. It is vdd_level now.
 
