@@ -824,7 +824,10 @@ Three failures were met on the way:
   or 5 fF of wire load on each node inside the chain did not help, and rshunt = 1 Tohm helped only with the 1 fF
   loads. Two W0.15/L10 in series into 24 um of cap_cmim (release at 0.50 to 0.71 V on the ramp, 1.3 to 2.6 us
   after a step) stopped at 6 of the 12 points, and also at the nominal typ and fast_hot corners of the locked
-  startup row, so the eight-device chain was put back. The stop is listed in signoff/pending (startup_crossings).
+  startup row, so the eight-device chain was put back. The deck had lost its .ic of seq_hold's nodes with the move
+  of the latch-set run to seq_start, and then stopped at typ as well (55 us in). With q, q_b and por set to 0 V at
+  the start, as the supply is, typ, slow_cold and fast_hot run again. The crossings were not rerun with it and are
+  listed in signoff/pending (startup_crossings).
 - The eight-device chain raises the supply current of the routed sequencer with en low (`python3
   benches/seq_supply.py`) from 0.05, 0.03 and 0.49 nA to 0.98, 0.26 and 5.74 nA at typ, slow_cold and fast_hot,
   through gate tunnelling from the chain's channels into its grounded gates (12 um2 of gate at full VGS, which left
