@@ -28,8 +28,9 @@ Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
 Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
 
-* charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge
-.options method=gear reltol=1e-4 chgtol=1e-16
+* charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge; 1 fF on every
+* node, because the operating point with seq_hold in place failed at cold crossings of ss and tt without it
+.options method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
 .control
 set num_threads=1
 save i(vdd) i(viref) i(vvcm) i(vin) i(vclk) i(ven) i(vrst_n)
