@@ -12,7 +12,7 @@ Ren vdd en 1k
 Rrst vdd rst_n 1k
 
 * SEQUENCER AND ITS LOADS, the gates of bias, lp1, bp2 and rect on pd_b, pd, boost and boost_b
-Xctl en rst_n clk pd_b pd boost boost_b ready vdd 0 wake_ctl vhigh={vdd}
+Xctl en rst_n clk pd_b pd boost boost_b ready ready_b vdd 0 wake_ctl vhigh={vdd}
 Cpd_b pd_b 0 100f
 Cpd pd 0 100f
 Cboost boost 0 300f

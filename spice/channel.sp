@@ -2,7 +2,7 @@
 * vdda is the switched analog supply from the header in bias. The state nodes are clamped to vcm during
 * boost only: clamped through power-down, they would feed the host's vcm into the dead supply.
 .subckt channel in_pin vcm_pin iref en rst_n clk env env_ref ready vdd vss
-Xctl en rst_n clk pd_b pd boost boost_b ready vdd vss wake_ctl vhigh={vdd}
+Xctl en rst_n clk pd_b pd boost boost_b ready ready_b vdd vss wake_ctl vhigh={vdd}
 Xbias iref vdda nbias ncas pbias pcas pd_b pd boost boost_b vdd vss bias
 
 * HOST PINS
@@ -22,8 +22,8 @@ Xrect x vs envc vcm pd_b boost nbias ncas pbias pcas vdda vss rect
 
 * OUTPUT AND ITS BASELINE
 * The followers run from their own header and cascode line, so that the charge of a sample reaches
-* neither vdda nor ncas.
-Xfsupply vdd pd boost ncas vddf ncasf vss follower_supply
+* neither vdda nor ncas. The line is tied to ncas until ready, so that it settles with the bias.
+Xfsupply vdd pd ready_b ncas vddf ncasf vss follower_supply
 Xfollower envc env nbias ncasf vddf vss follower
 Xreference vcm env_ref nbias ncasf vddf vss follower
 .ends

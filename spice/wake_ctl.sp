@@ -1,6 +1,6 @@
 * wake_ctl: wake_seq as RTL in Icarus on its gated supply, held after ready by seq_hold, driving the channel through dig_buf
 
-.subckt wake_ctl en rst_n clk pd_b pd boost boost_b ready vdd vss vhigh=1.2
+.subckt wake_ctl en rst_n clk pd_b pd boost boost_b ready ready_b vdd vss vhigh=1.2
 
 * POWER GATE AND HOLD
 * seq_hold cuts the counter's supply once ready is set and drives the buffers itself from then on.

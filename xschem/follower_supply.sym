@@ -15,8 +15,8 @@ L 4 -80 -10 -100 -10 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=pd dir=in}
 T {pd} -75 -16 0 0 0.15 0.15 {}
 L 4 -80 10 -100 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=boost dir=in}
-T {boost} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=bypass dir=in}
+T {bypass} -75 4 0 0 0.15 0.15 {}
 L 4 -80 30 -100 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=ncas dir=in}
 T {ncas} -75 24 0 0 0.15 0.15 {}
