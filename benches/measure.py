@@ -445,7 +445,8 @@ def sample_disturbance(time, value, starts):
 
 
 CONTINUOUS_OFF = ".param continuous = 0"
-SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error")
+SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error"
+                         r"|mismatched XSPICE/co-simulator|unable to open input file")
 
 
 def continuous_run(folder):
@@ -457,12 +458,21 @@ def continuous_run(folder):
     text = deck.read_text()
     if text.count(CONTINUOUS_OFF) != 1:
         raise MeasureError(f"{deck}: no single line '{CONTINUOUS_OFF}'")
-    here = folder.resolve()
     text = text.replace(CONTINUOUS_OFF, ".param continuous = 1")
-    text = re.sub(r"(?m)^\.include cells\.spice$", f".include {here / 'cells.spice'}", text)
-    text = text.replace('sim_args=["./', f'sim_args=["{here}/')
     work = folder / "continuous"
     work.mkdir(exist_ok=True)
+
+    # The included cells and the sequencer's compiled module are linked in beside the deck, which keeps their
+    # relative names: ngspice lowercases the path in a d_cosim model, so an absolute one fails in any folder
+    # whose name holds a capital.
+    linked = {"cells.spice"} | set(re.findall(r'sim_args=\["\./([^"/]+)"', text))
+    for name in linked:
+        source, link = (folder / name).resolve(), work / name
+        if not source.is_file():
+            raise MeasureError(f"{folder / name}: no such file")
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(source)
     (work / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr

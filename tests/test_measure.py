@@ -684,3 +684,17 @@ def test_seq_start_with_a_garbled_waveform_fails(tmp_path):
     (folder / "seq_start.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         measure.seq_start(folder)
+
+
+def test_continuous_run_without_the_sequencer_module_fails(tmp_path):
+    (tmp_path / "run.sp").write_text('sampler\n.param continuous = 0\n'
+                                     '.model sequencer d_cosim simulation="ivlng" sim_args=["./cosim1"]\n.end\n')
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(MeasureError):
+        measure.continuous_run(tmp_path)
+
+
+def test_spice_error_takes_a_sequencer_that_did_not_load():
+    assert measure.SPICE_ERROR.search("Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.")
+    assert measure.SPICE_ERROR.search("/work/ci/cosim1: Unable to open input file.")
+    assert not measure.SPICE_ERROR.search("Note: Dynamic gmin stepping completed\nsampled_rise_mv = 10.7\n")

@@ -923,3 +923,29 @@ The release transient of the routed cells on the header's vddl stops with 'times
 | 1 | seq_hold and the cut in the deck, as built (plain) | stops at 0.2103 ms, 0.5 us after the en edge, on node _09_ |
 | 2 | 2 pF more on vddl (decoupled) | past the en edge, pd_b at 28.9 us and boost for 1.0 clock period (2 in the RTL), then stops at 0.529 ms on node _09_ |
 | 3 | charge tolerance 0.001 fC and trtol 1 (chgtol) | past the en edge with no stop, but at 0.636 ms after 19 min of CPU when it was stopped by hand, so a whole release would take about 2 h |
+
+## The three changes together
+
+The pin switches, the followers' own supply and seq_hold were first run together in one `make check`.
+
+- `sleep` found no operating point at tt, 1.08 V, 0 C and at ss, 1.32 V, 0 C (every node NaN after gmin and source
+  stepping and the transient fallback). A nodeset of seq_hold's latch and power-on clear, a single device in place
+  of the clear's chain, a smaller gmin, trapezoidal integration, KLU and more iterations did not help at ss,
+  1.32 V, 0 C, a ramped supply stopped 58 us into the ramp, and 0.1 fF on every node (cshunt) mended that point but
+  broke ss, 1.08 V, 0 C. With 1 fF on every node the deck runs at the three corners, the twelve crossings and both
+  passives corners (`sleep`, and `signoff sim signoff/crossings/dorvox.crossings.toml sleep` at
+  slow_best_passives and fast_worst_passives). The worst power-down current is now 7.60 nA at ff, 1.32 V, 70 C,
+  of which some 5.7 nA is the gate current of seq_hold's power-on clear and 0.8 nA the followers' header.
+- `startup` settled in 1.06 ms at slow_cold, over the 1 ms of the locked row. After the supply ramp the followers'
+  cascode line charged from ncas through its W0.15/L10 PMOS, which conducts far less at ss and 0 C than the
+  18 to 46 Mohm of its settled state, and the boost bypass had closed before ncas itself had settled. The bypass is
+  now driven by ready_b, a new port of wake_ctl, so the line is tied to ncas from power-down until ready and opens
+  only when the host starts to sample. settle_ms is 0.33, 0.56 and 0.25 ms at typ, slow_cold and fast_hot.
+- With 1 fF on every node in `startup` too, the ramp stops at 4 of the 12 crossings (ss 1.32 V 0 C, ss 1.08 V 70 C,
+  ff 1.32 V 0 C, ff 1.08 V 70 C), from 6 of 12 with the nodes of seq_hold set alone. Where it runs, settle_ms is
+  0.25 to 0.56 ms (signoff/pending, startup_crossings).
+- The new instances change the order in which the fixed-seed mismatch draws reach the devices, so every sample
+  draws new offsets for the leak and the followers. Over the ten samples at typ the silent env - env_ref over the
+  FS/2 rise now spans 0.007 to 0.286, with samples 5 and 7 over 0.25 (0.028 to 0.181 before, on other draws of
+  the same spread). The fix lies in the baseline budget of Gl and the followers, with the envelope work that follows
+  (signoff/pending, envelope_baseline_mismatch).
