@@ -208,6 +208,12 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
        60 fF from g to vss and a second tail unit for slew.
      - Row rectifier_stability from ``rect_loop`` (quiescent, FS, FS/16 and FS/256 either way);
        servo_loop_stability.
+   * - R24
+     - low
+     - A model that takes HD3 from the exact third harmonic of tanh finds 1% at 25.8 mV peak (kappa 0.7, Vt
+       25.7 mV), not the 25.4 mV that the specification asks of it, which is the series estimate x^2/12.
+     - The model returns the series estimate and prints the exact harmonic beside it.
+     - ``tests/test_model.py`` holds 25.4 mV for the estimate and 25.8 mV for the exact harmonic.
    * - V1
      - low
      - The port table had no env_ref, so the baseline budget read as a voltage the host never samples.
@@ -229,3 +235,126 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
        mirror. The built gm_dd has both drains on matched diodes, so both followed it.
      - Does not apply to the built design.
      - None needed.
+
+The channel with every copy of gm_dd extracted was then loaded by a switched sampler, run at nine further
+crossings, with 30 mismatch samples where CI runs 10 or 20, and through level sweeps. That gave R25 to R33. One
+more reading of the revised plan gave V5 to V9. R27, R28, R30, R32 and R33 are built in later work, so their
+rows below name the run that will cover them and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - high
+     - In power-down the host's vcm supplies 21.6 nA at fast_hot and at ff, 1.08 V, 70 C, through some 1,500 um2
+       of input gates at 0.6 V over channels near 0 V, so the host supplies 22.9 nA to a powered-down channel.
+     - pin_switch, one PMOS (W10/L0.13, well on vdd, gate on pd), cuts the channel's own vcm from the vcm pin and
+       in from lp1 while pd is high.
+     - ``sleep`` prints the current of every host pin and host_na, their sum with vdd; rows host_current_power_down
+       (vcm, 1 nA) and host_current_total (15 nA), each also at the crossings. dynamic_range and channel_ac carry
+       the switches too.
+   * - R26
+     - high
+     - A sampler that resets its 1 pF to vss draws each sample's charge through the follower from vdda: vdda dips
+       130 mV and ncas 20 mV at typ, and ngspice stops at the next sample at typ and slow_cold.
+     - The followers' drains run from follower_supply, a header of their own on pd, and a slew boost pulls env
+       down while it sits above its settled level, so a capacitor reset to vdd settles within the window.
+     - ``sampler`` (whole channel, a transmission gate into 1 pF on env and env_ref, a 10 us window every 1 ms,
+       reset to vss and to vdd, against a continuous run of the same deck): rows sampled_rise (2%),
+       sample_vdda_dip and sample_vdda_excursion (10 mV), sample_ncas_dip and sample_ncas_excursion (2 mV), at
+       every corner.
+   * - R27
+     - medium
+     - Over 30 mismatch samples at fast_hot the linear range of gm_dd spans 35.1 to 80.6 mV, the low samples
+       those with 1.8 to 3.8 mV of input offset.
+     - Halves matched by area, starting with the W0.5/L10 NMOS mirror units; effective m at most 0.46 to 0.47.
+       Built in later work, with the compact gm_dd layout.
+     - Not built yet: rows on the linear range over ten samples at fast_hot and at slow_cold at both supplies
+       (45 mV), and ``make mismatch`` with 30 samples (``signoff/pending``).
+   * - R28
+     - medium
+     - FS/128 against FS/2 misses 2 dB at most crossings (5.6 dB at ff, 1.08 V, 70 C; 4.53 dB at slow_cold), from
+       6 to 10 pA of standing steering current against a 23 pA peak.
+     - Steering currents held near zero in silence (leak replica on every copy path, stacked idle units), Gr at
+       most 1.5 times with Gl, Cenv and the servo capacitor. Built in later work.
+     - Row envelope_tracking (pending); a block row on the standing current is not built yet.
+   * - R29
+     - medium
+     - With en high the sequencer's cells draw 0.82 uW at fast_hot, so the active power is 1.33 uW there.
+     - seq_hold cuts the counter's header once ready is set and holds pd_b, boost and ready in an always-on latch
+       of stacked minimum devices.
+     - Rows active_power_corners (``wake.active_uw`` at most 1 uW at every corner) and sequencer_power
+       (``wake.sequencer_uw`` at most 0.05 uW at fast_hot); the post of ``wake`` simulates the routed cells behind
+       the cut header with seq_power, seq_hold and the buffers in the state after ready.
+   * - R30
+     - low
+     - At FS/2 env carries 1.7 to 2.0 mV peak to peak of 4 kHz ripple on a rise of 9 to 11 mV.
+     - The datasheet gives the ripple and the averaging that the host needs. Built in later work.
+     - Not built yet: the channel bench does not print the ripple.
+   * - R31
+     - low
+     - A clean-clone ``.ci/run`` took 30.3 min; it failed where the system Python refuses pip installs, ``make
+       plots`` needed matplotlib that nothing installed, and CI did not print the pending rows without a colon.
+     - The Python packages go into build/venv (``make venv``). ``make plots`` installs matplotlib there. ``make
+       check`` prints signoff/pending in full. The THD search of ``dynamic_range`` starts at FS and stops past
+       1%, with runs of 3.5 ms (from nine runs of 6 ms), and the channel bench runs 3 ms segments, its mismatch
+       samples without the off-band tones.
+     - ``.ci/run`` took 21.4 min on a clean clone of caefd56 with an empty HOME and a plain PATH (README). At typ the
+       shorter search gave thd1_mv 53.392 against 53.396 mV, and the shorter channel run track_db 19.548 against
+       19.546 dB and select_db 14.37 against 14.50 dB, whose 500 Hz segment is 1% short of settled after 3 ms.
+   * - R32
+     - low
+     - ``make crossings`` was recorded before Q moved to 1.15, and rect_loop and servo at the crossings were run
+       once by hand.
+     - Both rerun as make targets on the final channel. Built in later work.
+     - Not built yet: doc/long_runs.md keeps the older record.
+   * - R33
+     - low
+     - doc/design_failures.md holds 56 kB of narrative, so a failure's cause and fix are hard to find.
+     - A note of a few lines a failure. Built in later work.
+     - None needed.
+   * - V5
+     - high
+     - A latch cleared only by a low en or rst_n can come up set when the supply ramps with both high, so ready
+       comes 2.5 ms early with no boost; set from the counter's own ready, it can catch a floating output of the
+       unpowered domain.
+     - The latch is reset-dominant, cleared by a low en or rst_n and by its own power-on clear on vdd (a chain of
+       long PMOS into a capacitor), set only by ready_seq while en_core is high, and drives the three buffers.
+     - ``startup`` holds en and rst_n high through the ramp (rows ready_after_ramp, ready_low_through_ramp) and
+       restarts after a low en (restart_boost, restart_ready); ``seq_start`` starts with the latch set (row
+       ready_after_latch_set), and the planted fault latch_without_power_on_clear must fail it. ``startup`` stops
+       during the ramp at some crossings (``signoff/pending``, startup_crossings).
+   * - V6
+     - high
+     - At an effective m of 0.5 the 0 C linear range falls to 45 to 50 mV, the 1% THD input by about 10% and Gm
+       rises 4.5%, which moves f0.
+     - Effective m at most 0.46 to 0.47, capacitors resized if m moves. Built in later work, with R27.
+     - The R27 rows, not built yet.
+   * - V7
+     - high
+     - Twice Gr still leaves 2.5 to 3 dB of tracking error at ff, 1.08 V, 70 C, and three times Gr with the same
+       servo capacitor puts the servo's corner at 1.9 kHz.
+     - Attack the standing current; Gr at most 1.5 times, with Cs, Gl and Cenv scaled. Built in later work, with
+       R28.
+     - The R28 rows; rect_loop and servo rows at every corner.
+   * - V8
+     - medium
+     - The followers' sixteen cascodes couple the env step onto ncas (about 7 mV by overlap alone), and holding
+       vdda within 10 mV by decoupling alone needs 60 to 120 pF.
+     - The followers' cascodes sit on ncasf, fed from ncas through a W0.15/L10 PMOS onto 2 pF, and tied to ncas
+       during boost so that the line is settled at wake-up.
+     - ``sampler`` prints the dips and excursions of vdda and ncas at each sample (rows above).
+   * - V9
+     - medium
+     - The vcm switch also carries the boost clamps' charge, about 55 pC into 92 pF; at 0.5 to 1 Mohm the state
+       nodes leave boost 14 to 80 mV from vcm at slow_cold.
+     - A PMOS of about 5 kohm at ss, 1.08 V, 0 C, off by 0.5 V or more in power-down; no NMOS, which would sit
+       at VGS = 0 against the discharged inner node.
+     - ``wake`` prints vcm_internal_mv and clamp_error_max_mv 1 us before boost falls (0.07 mV at most over the
+       three corners); row wake_up.

@@ -97,8 +97,11 @@ def wake():
     data = columns(RUNS / "wake" / "typ" / "wake.txt")
     figure, axes = plt.subplots(figsize=(5.5, 3.5))
     axes.plot(data["time"] * 1e3, data["envelope"] * 1e3, label="env - env_ref")
-    axes.plot(data["time"] * 1e3, data["ready"] / data["ready"].max() * data["envelope"].max() * 1e3, label="ready (scaled)")
-    axes.set(xlabel="time (ms)", ylabel="mV")
+    # The swing while the followers' supply comes up at the release runs off this scale; ready is low then.
+    settled = data["envelope"][data["time"] > 2e-3].max() * 1e3
+    top = 1.3 * settled
+    axes.plot(data["time"] * 1e3, data["ready"] / data["ready"].max() * settled, label="ready (scaled)")
+    axes.set(xlabel="time (ms)", ylabel="mV", ylim=(-0.5 * top, top))
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
