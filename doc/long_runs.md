@@ -109,7 +109,7 @@ times a sample; a table of that term or a compiled kernel are the ways left.
 
 `signoff sim signoff/crossings/dorvox.crossings.toml sleep --corner
 typ,slow_cold,fast_hot,slow_best_passives,fast_worst_passives --at temp=0,70 --at vdd=1.08,1.32` ran the sleep
-bench at the 20 crossings. Currents are into the channel, so a negative figure leaves it. clk and rst_n carry
+bench at the 20 crossings on the commit that added the pin switches, before the followers' header and seq_hold. Currents are into the channel, so a negative figure leaves it. clk and rst_n carry
 nothing, because they only reach the sequencer's input bridges.
 
 | corner | idd_na | vcm_na | in_na | en_na | host_na |
@@ -119,6 +119,13 @@ nothing, because they only reach the sequencer's input bridges.
 | fast_hot and fast_worst_passives | 0.13 to 1.55 | -0.028 to -0.0052 | -0.028 to -0.0052 | -0.024 to -0.0074 | 0.11 to 1.47 |
 
 The worst point of every row is ff, 1.32 V, 70 C. The passives do not move any figure.
+
+With the followers' header and seq_hold added, the CI run of caefd56 gives idd_na of 0.29 to 7.6 nA and host_na of
+0.29 to 7.6 nA over the three corners and twelve crossings, vcm_na unchanged (-0.028 nA at worst), and the same
+bench at slow_best_passives and fast_worst_passives on 2026-12-24 (`signoff sim
+signoff/crossings/dorvox.crossings.toml sleep --corner slow_best_passives,fast_worst_passives --at temp=0,70 --at
+vdd=1.08,1.32`, at commit a2a0154) gave idd_na of 0.28 to 7.60 nA and host_na of 0.29 to 7.51 nA. Most of the rise
+at ff, 70 C is the gate current of seq_hold's power-on clear.
 
 Copies of dynamic_range and channel_ac with the switches in front of lp1 and bp2, run before both decks took
 the switches in themselves, gave:
