@@ -149,7 +149,6 @@ def instances(supply="vddl"):
     return "\n".join(lines)
 
 
-
 def run(work, name, deck):
     (work / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
