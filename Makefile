@@ -72,23 +72,30 @@ check: all test
 		signoff run $$config || exit 1; \
 	done
 
+# one run of the channel at typical, without the mismatch samples of its rows
 channel-typ: all
-	signoff sim signoff/dorvox.toml channel --corner typ
+	signoff sim signoff/dorvox.toml channel --corner typ --samples 0
 
 # LONG RUNS, outside CI; their results are recorded in doc/long_runs.md
 long-runs: crossings wake-rails wake-long-sleep
 
-# every corner at both ends of supply and temperature, and the process corners against the other end of the passives
+# every process corner at both ends of supply and temperature, and the process corners against the other end
+# of the passives; each bench writes its own folder under build/crossings
 CROSSINGS := signoff/crossings/dorvox.crossings.toml
-CROSSING_CORNERS := typ,slow_cold,fast_hot,slow_best_passives,fast_worst_passives
+CROSSING_CORNERS := typ,slow_cold,fast_hot,fs,sf,slow_best_passives,fast_worst_passives
+CROSSING_AT := --at temp=0,70 --at vdd=1.08,1.32 --samples 0
 
-# both benches run even when a row misses in the first; the target fails if either does
+# every bench runs even when a row misses in an earlier one; the target fails if any does
 crossings: all
 	@status=0; \
-	for bench in dynamic_range wake; do \
-		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --at temp=0,70 --at vdd=1.08,1.32 --samples 0 \
-			|| status=1; \
+	for bench in sleep wake levels dynamic_range; do \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) $(CROSSING_AT) \
+			--out build/crossings/$$bench || status=1; \
 	done; \
+	signoff sim $(CROSSINGS) sampler --corner $(CROSSING_CORNERS) $(CROSSING_AT) --at reset_high=0,1 \
+		--out build/crossings/sampler || status=1; \
+	signoff sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) $(CROSSING_AT) --at stop_at=3m \
+		--out build/crossings/startup || status=1; \
 	exit $$status
 
 wake-rails: all

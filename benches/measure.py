@@ -364,14 +364,17 @@ def startup(folder):
     figures = logged_figures(folder / "run.log")
     time, columns = read_wrdata(folder / "startup.txt", ["nbias", "pbias", "supply", "ready", "boost"])
     sleep_start, enable, stop = (figure(figures, name) for name in ("sleep_start_s", "enable_s", "stop_s"))
-    if not 0 < sleep_start < enable < stop:
+    if not 0 < sleep_start < enable or not (0.5e-3 < stop <= sleep_start or enable < stop):
         raise MeasureError(f"sleep at {sleep_start:g} s, enable at {enable:g} s and stop at {stop:g} s are out of order")
     level = figure(figures, "vdd_v") / 2
+
+    # A run that stops before sleep_at holds the ramp alone, as at the crossings.
+    phases = [(0.0, min(sleep_start, stop))] + ([(enable, stop)] if stop > enable else [])
 
     # A line within (Vt/kappa) ln(1.05) of its final level sets its unit current within 5%.
     band = thermal_voltage() / KAPPA * math.log(1.05)
     worst = 0.0
-    for start, final_stop in ((0.0, sleep_start), (enable, stop)):
+    for start, final_stop in phases:
         final_start = final_stop - 0.3e-3
         for name in ("nbias", "pbias"):
             worst = max(worst, settle_time(time, columns[name], start, final_start, final_stop, band)[0])
@@ -387,13 +390,16 @@ def startup(folder):
     # ready_ms_from_ramp (near zero) and fails its row rather than the whole post.
     # ready is read where it rises for good; a high stretch before that, which a latch left set at the start
     # gives until its power-on clear, is reported apart as early_ready_us.
+    ramp_stop = phases[0][1]
     events = {
-        "ready_ms_from_ramp": lambda: final_rise(time, columns["ready"], level, 0.0, sleep_start)[0] * 1e3,
-        "early_ready_us": lambda: final_rise(time, columns["ready"], level, 0.0, sleep_start)[1] * 1e6,
-        "ramp_boost_cycles": lambda: first_pulse(time, columns["boost"], level, 0.0, sleep_start) / CLOCK_PERIOD,
-        "ready_ms_from_enable": lambda: (final_rise(time, columns["ready"], level, enable, stop)[0] - enable) * 1e3,
-        "enable_boost_cycles": lambda: first_pulse(time, columns["boost"], level, enable, stop) / CLOCK_PERIOD,
+        "ready_ms_from_ramp": lambda: final_rise(time, columns["ready"], level, 0.0, ramp_stop)[0] * 1e3,
+        "early_ready_us": lambda: final_rise(time, columns["ready"], level, 0.0, ramp_stop)[1] * 1e6,
+        "ramp_boost_cycles": lambda: first_pulse(time, columns["boost"], level, 0.0, ramp_stop) / CLOCK_PERIOD,
     }
+    if len(phases) > 1:
+        events["ready_ms_from_enable"] = lambda: (final_rise(time, columns["ready"], level, enable, stop)[0]
+                                                  - enable) * 1e3
+        events["enable_boost_cycles"] = lambda: first_pulse(time, columns["boost"], level, enable, stop) / CLOCK_PERIOD
     for name, event in events.items():
         try:
             values[name] = event()

@@ -25,15 +25,15 @@ Cready ready 0 100f
 .ic v(xctl.xhold.q)={vdd} v(xctl.xhold.q_b)=0 v(xctl.xhold.por)=0 v(xctl.xhold.por_b)=0 v(xctl.xhold.por_ok)={vdd}
 + v(xctl.vddl)=0 v(xctl.en_core)=0 v(xctl.xpower.delay)=0 v(xctl.xpower.delay_b)=0
 
-* rshunt, as in benches/seq_supply.py: the cut vddl and the nodes behind it hang on leakage alone, and without
-* it the operating point failed at slow_cold and the first step at fast_hot.
-.options method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e12
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(boost) v(pd_b)
-tran 1u $&stop_at
+* The first step is 0.1 ns, so that the clear's race after the step (its first inverter against the keeper,
+* a few ns) is resolved; steps of 0.1 us settled it on either side from corner to corner.
+tran 1n $&stop_at 0 1u
 let ready = v(ready)
 let boost = v(boost)
 wrdata seq_start.txt ready boost

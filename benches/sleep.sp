@@ -29,7 +29,8 @@ Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
 
 * charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge; 1 fF on every
-* node, because the operating point with seq_hold in place failed at cold crossings of ss and tt without it
+* node, because without it the operating point still fails at tt, 1.32 V, 0 C (the other eleven crossings find
+* theirs by gmin or source stepping since the cut supplies have their pull-downs)
 .options method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
 .control
 set num_threads=1

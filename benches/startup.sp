@@ -34,8 +34,8 @@ Xload_ref env_ref 0 sample_load
 .ic v(xdut.xctl.xhold.q)=0 v(xdut.xctl.xhold.q_b)=0 v(xdut.xctl.xhold.por)=0
 
 * charge tolerance of 0.1 fC, because the default 10 fC is the whole charge of a small node here, and the
-* step control then failed at the en edge; 1 fF on every node, as in sleep
-.options method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
+* step control then failed at the en edge
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 set wr_singlescale

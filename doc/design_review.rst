@@ -358,3 +358,107 @@ rows below name the run that will cover them and stand in ``signoff/pending`` un
        at VGS = 0 against the discharged inner node.
      - ``wake`` prints vcm_internal_mv and clamp_error_max_mv 1 us before boost falls (0.07 mV at most over the
        three corners); row wake_up.
+
+Fourth round: the channel at its pins, at skewed crossings and read once a frame
+--------------------------------------------------------------------------------
+
+The landed channel was run outside CI with samplers of its own, at the skewed-process and passives crossings, and
+with wake, sleep and start-up there. That gave R34 to R40, and one more reading of the revised plan, with the
+bank, gave V10 to V17. R36 and R37 are built in the envelope work that reads env - env_ref once a frame, and R39,
+R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R34
+     - high
+     - The whole channel finds no operating point at several 0 C crossings, and the supply-ramp start-up stops
+       at 4 of 12 crossings, since the pin switches, the followers' header and seq_hold went in together.
+     - The cut supplies vdda, vddf and vddl are held at vss by an NMOS that is on whenever their header is off;
+       the clear is a PMOS diode with a keeper, with single-device inverters. Cause and attempts are in
+       doc/design_failures.md.
+     - sleep at every corner and crossing; rows ready_after_ramp_crossings and ready_low_through_ramp_crossings;
+       ``make crossings`` (sleep, wake, levels, dynamic_range, sampler with both resets, startup). The ramp still
+       stops at 3 of 12 crossings and wake and sampler at some 0 C points (``signoff/pending``).
+   * - R35
+     - medium
+     - Power-down reaches 7.6 nA at fast_hot, 5.7 nA of it in the sequencer's domain, mostly gate current of the
+       clear's eight W0.15/L10 PMOS at full bias.
+     - Clear without a long gate at full bias; PMOS that are off in power-down one device 1 um long, NMOS two
+       minimum devices in series, since a long NMOS leaks more (V13).
+     - Row sequencer_domain_sleep (1 nA at fast_hot); sleep prints host_na at every corner and crossing.
+   * - R36
+     - medium
+     - One sample of env - env_ref carries about 112 uV rms against an FS/2 rise of 8 to 12 mV, so one sample's
+       dynamic range is an estimated 45.6 to 47.6 dB.
+     - A wider envelope swing before the followers, Cenv with Gl. Built in the envelope work.
+     - Not built yet: a row on one sample's envelope dynamic range.
+   * - R37
+     - medium
+     - The baseline row over mismatch misses on 2 of 10 typ samples once new instances moved the draws.
+     - More area in Gl's pair and mirror. Built in the envelope work.
+     - envelope_baseline_mismatch (``signoff/pending``).
+   * - R38
+     - low
+     - A powered-down channel still sinks its 10 nA reference, which no document stated.
+     - The datasheet states it and why.
+     - sleep prints iref_na.
+   * - R39
+     - medium
+     - With the bench reference's fixed 1 Gohm shunt, neighbouring f0 ratios of a scaled reference reach 1.50.
+     - Cascoded ladder outputs of far more than 1 Gohm. Built with the bank.
+     - Not built yet: bank_ac ratio rows.
+   * - R40
+     - medium
+     - At half current with Cenv unchanged the 1 kHz channel wakes in 4.0 ms at typ on 500 us windows.
+     - Cenv sized a channel; 500 us windows for the 1 kHz channel. Built with the bank.
+     - Not built yet: bank_wake.
+   * - V10
+     - high
+     - A 1 kHz tone leaves 2 kHz ripple on env, half a period in a 250 us window, so the 3% wake-up test fails at
+       most phases.
+     - The 1 kHz channel's wake-up read on 500 us windows. Built with the bank.
+     - Not built yet: bank_wake.
+   * - V11
+     - high
+     - Neighbouring f0 ratios spread about 2% sigma, so the 5% row sits near 2.4 sigma.
+     - Unit counts within 0.2% of 1.414 and one channel's f0 sigma held at 1%. Built with the bank.
+     - Not built yet: bank_ac ratio rows over 20 samples.
+   * - V12
+     - high
+     - With every leak on the 2 kHz current the 1 kHz channel's envelope is 6 dB low.
+     - Gl keeps its channel's current and Cenv is sized a channel. Built with the bank.
+     - Not built yet: one-sample range and baseline rows in the lowest channel.
+   * - V13
+     - medium
+     - Single off devices of seq_hold with the supply across them leave about 2.5 nA even without the clear's
+       chain.
+     - Every such device stacked or 1 um long; the measured leakage of each choice decided which (PMOS 1 um,
+       NMOS two in series).
+     - Row sequencer_domain_sleep; sleep at every corner and crossing.
+   * - V14
+     - medium
+     - The 1 kHz channel wakes in 2.5 to 3.5 ms, and the unboosted ladder recharges each pF in about 55 us.
+     - 3.5 ms budget; the ladder boosted with the channels. Built with the bank.
+     - Not built yet: bank_wake at every corner and crossing.
+   * - V15
+     - medium
+     - Adding the sampler's 2kT/C to the .noise of the loaded followers counts the held noise twice.
+     - The one-sample figure is the .noise of env - env_ref with both loads. Built in the envelope work.
+     - Not built yet: the one-sample range row.
+   * - V16
+     - medium
+     - A wider leak raises its mirror's share of the offset as much as the swing.
+     - The baseline is mended by Gl's area. Built in the envelope work.
+     - envelope_baseline_mismatch (``signoff/pending``).
+   * - V17
+     - high
+     - R34 blamed the latch, but the pin switches and the followers' header leave nets floating too.
+     - The cause was found on the failing decks with sources one group at a time: the cut supplies vdda and vddl.
+     - As R34.

@@ -586,8 +586,8 @@ def test_first_pulse_that_does_not_end_fails():
 
 
 def startup_folder(tmp_path, ready_at=(2.6e-3, 6.55e-3), boost_at=(0.12e-3, 4.07e-3), latch_set=False,
-                   nbias_tau=0.1e-3, pbias_tau=0.1e-3):
-    time = np.linspace(0, 7e-3, 70001)
+                   nbias_tau=0.1e-3, pbias_tau=0.1e-3, stop=7e-3):
+    time = np.linspace(0, stop, round(stop * 1e7) + 1)
     sleep, enable = 3e-3, 4e-3
     awake = (time <= sleep) | (time >= enable)
     since = np.where(time <= sleep, time, time - enable)
@@ -601,7 +601,7 @@ def startup_folder(tmp_path, ready_at=(2.6e-3, 6.55e-3), boost_at=(0.12e-3, 4.07
     for start in boost_at:
         boost = np.where((time > start) & (time < start + 2 * PERIOD), 1.2, boost)
     write_wrdata(tmp_path / "startup.txt", time, nbias=nbias, pbias=pbias, supply=supply, ready=ready, boost=boost)
-    (tmp_path / "run.log").write_text(f"sleep_start_s = {sleep}\nenable_s = {enable}\nstop_s = 0.007\nvdd_v = 1.2\n")
+    (tmp_path / "run.log").write_text(f"sleep_start_s = {sleep}\nenable_s = {enable}\nstop_s = {stop}\nvdd_v = 1.2\n")
     return tmp_path
 
 
@@ -613,6 +613,20 @@ def test_startup_ready_and_boost_after_the_ramp_and_after_enable(tmp_path, monke
     assert values["ready_ms_from_enable"] == pytest.approx(2.55, abs=1e-3)
     assert values["ramp_boost_cycles"] == pytest.approx(2.0, abs=0.01)
     assert values["enable_boost_cycles"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_startup_that_stops_at_sleep_reads_the_ramp_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    values = measure.startup(startup_folder(tmp_path, ready_at=(2.7e-3, 6.55e-3), stop=3e-3))
+    assert values["ready_ms_from_ramp"] == pytest.approx(2.7, abs=1e-3)
+    assert values["ramp_boost_cycles"] == pytest.approx(2.0, abs=0.01)
+    assert "ready_ms_from_enable" not in values and "enable_boost_cycles" not in values
+
+
+def test_startup_that_stops_while_asleep_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(MeasureError):
+        measure.startup(startup_folder(tmp_path, stop=3.5e-3))
 
 
 def test_startup_with_the_latch_set_reads_ready_at_once(tmp_path, monkeypatch, capsys):

@@ -17,7 +17,7 @@ T {one tail unit feeds stacked PMOS unit diodes; Mst pulls pcas down and lifts n
 T {CASCODE LINE} 1800 560 0 0 0.3 0.3 {}
 T {six PMOS units into a narrow 20 um long diode leave every sink 4.3 Vt or more over VDSsat at ss, 1.08 V, 0 C, since that diode's VGS exceeds the unit cascode's by a near-constant multiple of Vt} 1800 590 0 0 0.2 0.2 {}
 T {POWER-DOWN} 0 1260 0 0 0.3 0.3 {}
-T {lines to their rails while pd is high} 0 1290 0 0 0.2 0.2 {}
+T {lines and vdda to their rails while pd is high, so that no node behind the header floats} 0 1290 0 0 0.2 0.2 {}
 T {BOOST} 900 1260 0 0 0.3 0.3 {}
 T {three extra units on the PMOS diodes and on ncas while boost is high} 900 1290 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1800 1260 0 0 0.3 0.3 {}
@@ -274,3 +274,8 @@ C {lab_pin.sym} 1980 1590 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2120 1560 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2120 1530 0 1 {name=l171 lab=vdda}
 C {lab_pin.sym} 2120 1590 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=Mdis l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 1 {name=ldisa lab=vdda}
+C {lab_pin.sym} 180 1400 0 0 {name=ldisb lab=pd}
+C {lab_pin.sym} 220 1430 0 1 {name=ldisc lab=vss}
+C {lab_pin.sym} 220 1400 0 1 {name=ldisd lab=vss}

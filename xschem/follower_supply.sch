@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {HEADER} 0 -140 0 0 0.3 0.3 {}
-T {the followers' own supply, so that a sample's charge never comes from vdda; the size of the analog header, which leaks under 1 nA at fast_hot} 0 -110 0 0 0.2 0.2 {}
+T {the followers' own supply, so that a sample's charge never comes from vdda; the size of the analog header, which leaks under 1 nA at fast_hot. Mdis holds vddf at vss in power-down, so that no node behind the header floats.} 0 -110 0 0 0.2 0.2 {}
 T {CASCODE LINE} 900 -140 0 0 0.3 0.3 {}
 T {The followers' cascodes couple each env step onto their gate line, so the line is fed from ncas through one W0.15/L10 PMOS in weak inversion (18 to 46 Mohm over the corners) onto 2 pF, which returns the kick to ncas over some 100 us. That PMOS passes only about 1 nA for a large step, and far less at ss and 0 C, so the NMOS bypass ties the line to ncas until ready (bypass is ready_b).} 900 -110 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1800 -140 0 0 0.3 0.3 {}
@@ -41,3 +41,8 @@ C {lab_pin.sym} 1840 30 0 1 {name=l1016 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1980 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1980 -30 0 1 {name=l1017 lab=ncasf}
 C {lab_pin.sym} 1980 30 0 1 {name=l1018 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mdis l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=ldisa lab=vddf}
+C {lab_pin.sym} 180 0 0 0 {name=ldisb lab=pd}
+C {lab_pin.sym} 220 30 0 1 {name=ldisc lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=ldisd lab=vss}

@@ -17,48 +17,34 @@ C {opin.sym} -260 -630 0 0 {name=p10 lab=ready_out}
 C {iopin.sym} -300 -600 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 -570 0 0 {name=p12 lab=vss}
 T {POWER-ON CLEAR} 0 -620 0 0 0.3 0.3 {}
-T {8 W0.15/L10 in series charge por, so por_ok stays low until vdd passes about 0.55 V on a 100 us ramp,} 0 -600 0 0 0.2 0.2 {}
-T {and for 2 to 4 us after a step. The PMOS with its gate on vdd empties por when vdd falls.} 0 -585 0 0 0.2 0.2 {}
+T {A PMOS diode charges por, so por_ok stays low until vdd is about two thresholds up, on a ramp or a step;} 0 -600 0 0 0.2 0.2 {}
+T {the keeper then holds por at vdd, so only minimum gates of the clear see the supply in standby. M9 empties por when vdd falls.} 0 -585 0 0 0.2 0.2 {}
+T {Both inverters are single devices, because a stack's inner node in the keeper's snap stopped supply ramps at 0 C; M10, off in standby, is 1 um long. The keeper is 4 um long, so that after a supply step the first inverter turns it off before it fills por.} 0 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -320 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} 20 -290 0 1 {name=l3 lab=c1}
-C {lab_pin.sym} 20 -320 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=M2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -250 0 1 {name=l5 lab=c1}
-C {lab_pin.sym} -20 -220 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 20 -190 0 1 {name=l7 lab=c2}
-C {lab_pin.sym} 20 -220 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -150 0 1 {name=l9 lab=c2}
-C {lab_pin.sym} -20 -120 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 20 -90 0 1 {name=l11 lab=c3}
-C {lab_pin.sym} 20 -120 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -20 0 0 {name=M4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -50 0 1 {name=l13 lab=c3}
-C {lab_pin.sym} -20 -20 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 20 10 0 1 {name=l15 lab=c4}
-C {lab_pin.sym} 20 -20 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 50 0 1 {name=l17 lab=c4}
-C {lab_pin.sym} -20 80 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 20 110 0 1 {name=l19 lab=c5}
-C {lab_pin.sym} 20 80 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M6 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l21 lab=c5}
-C {lab_pin.sym} -20 180 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 20 210 0 1 {name=l23 lab=c6}
-C {lab_pin.sym} 20 180 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=M7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l25 lab=c6}
-C {lab_pin.sym} -20 280 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 20 310 0 1 {name=l27 lab=c7}
-C {lab_pin.sym} 20 280 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 380 0 0 {name=M8 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 350 0 1 {name=l29 lab=c7}
-C {lab_pin.sym} -20 380 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 20 410 0 1 {name=l31 lab=por}
-C {lab_pin.sym} 20 380 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 20 -350 0 1 {name=lc1a lab=vdd}
+C {lab_pin.sym} -20 -320 0 0 {name=lc1b lab=por}
+C {lab_pin.sym} 20 -290 0 1 {name=lc1c lab=por}
+C {lab_pin.sym} 20 -320 0 1 {name=lc1d lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=M2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -250 0 1 {name=lc2a lab=vdd}
+C {lab_pin.sym} -20 -220 0 0 {name=lc2b lab=por_b}
+C {lab_pin.sym} 20 -190 0 1 {name=lc2c lab=por}
+C {lab_pin.sym} 20 -220 0 1 {name=lc2d lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -320 0 0 {name=M10 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -350 0 1 {name=lc10a lab=vdd}
+C {lab_pin.sym} 380 -320 0 0 {name=lc10b lab=por}
+C {lab_pin.sym} 420 -290 0 1 {name=lc10c lab=por_b}
+C {lab_pin.sym} 420 -320 0 1 {name=lc10d lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -220 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -250 0 1 {name=lc12a lab=por_b}
+C {lab_pin.sym} 380 -220 0 0 {name=lc12b lab=por}
+C {lab_pin.sym} 420 -190 0 1 {name=lc12c lab=vss}
+C {lab_pin.sym} 420 -220 0 1 {name=lc12d lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -320 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -350 0 1 {name=lc14a lab=vdd}
+C {lab_pin.sym} 540 -320 0 0 {name=lc14b lab=por_b}
+C {lab_pin.sym} 580 -290 0 1 {name=lc14c lab=por_ok}
+C {lab_pin.sym} 580 -320 0 1 {name=lc14d lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -320 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -350 0 1 {name=l33 lab=por}
 C {lab_pin.sym} 140 -320 0 0 {name=l34 lab=vdd}
@@ -67,49 +53,9 @@ C {lab_pin.sym} 180 -320 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 300 -290 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -320 0 1 {name=l37 lab=por}
 C {lab_pin.sym} 300 -260 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -320 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -350 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 380 -320 0 0 {name=l40 lab=por}
-C {lab_pin.sym} 420 -290 0 1 {name=l41 lab=r0}
-C {lab_pin.sym} 420 -320 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -220 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -250 0 1 {name=l43 lab=r0}
-C {lab_pin.sym} 380 -220 0 0 {name=l44 lab=por}
-C {lab_pin.sym} 420 -190 0 1 {name=l45 lab=por_b}
-C {lab_pin.sym} 420 -220 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -150 0 1 {name=l47 lab=por_b}
-C {lab_pin.sym} 380 -120 0 0 {name=l48 lab=por}
-C {lab_pin.sym} 420 -90 0 1 {name=l49 lab=r1}
-C {lab_pin.sym} 420 -120 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -20 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -50 0 1 {name=l51 lab=r1}
-C {lab_pin.sym} 380 -20 0 0 {name=l52 lab=por}
-C {lab_pin.sym} 420 10 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 420 -20 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -320 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -350 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 540 -320 0 0 {name=l56 lab=por_b}
-C {lab_pin.sym} 580 -290 0 1 {name=l57 lab=r2}
-C {lab_pin.sym} 580 -320 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -220 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -250 0 1 {name=l59 lab=r2}
-C {lab_pin.sym} 540 -220 0 0 {name=l60 lab=por_b}
-C {lab_pin.sym} 580 -190 0 1 {name=l61 lab=por_ok}
-C {lab_pin.sym} 580 -220 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -120 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -150 0 1 {name=l63 lab=por_ok}
-C {lab_pin.sym} 540 -120 0 0 {name=l64 lab=por_b}
-C {lab_pin.sym} 580 -90 0 1 {name=l65 lab=r3}
-C {lab_pin.sym} 580 -120 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -50 0 1 {name=l67 lab=r3}
-C {lab_pin.sym} 540 -20 0 0 {name=l68 lab=por_b}
-C {lab_pin.sym} 580 10 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 580 -20 0 1 {name=l70 lab=vss}
 T {RESET-DOMINANT LATCH (q_b low when set)} 800 -620 0 0 0.3 0.3 {}
 T {q_b falls only while en, rst_n and por_ok are all high and either q or ready_seq with en_core pulls it;} 800 -600 0 0 0.2 0.2 {}
-T {minimum devices; every network that is off after ready has two in series, for its leakage} 800 -585 0 0 0.2 0.2 {}
+T {minimum devices; every NMOS network that is off after ready or in power-down has two in series, and every such PMOS is one device 1 um long, which leak least of each kind} 800 -585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -320 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -350 0 1 {name=l71 lab=q_b}
 C {lab_pin.sym} 780 -320 0 0 {name=l72 lab=en}
@@ -195,7 +141,7 @@ C {lab_pin.sym} 1300 -50 0 1 {name=l135 lab=u5}
 C {lab_pin.sym} 1260 -20 0 0 {name=l136 lab=q}
 C {lab_pin.sym} 1300 10 0 1 {name=l137 lab=q_b}
 C {lab_pin.sym} 1300 -20 0 1 {name=l138 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -320 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -320 0 0 {name=M35 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -350 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1420 -320 0 0 {name=l140 lab=q_b}
 C {lab_pin.sym} 1460 -290 0 1 {name=l141 lab=q}
@@ -241,13 +187,8 @@ C {lab_pin.sym} 1770 150 0 1 {name=l171 lab=k8}
 C {lab_pin.sym} 1730 180 0 0 {name=l172 lab=q_b}
 C {lab_pin.sym} 1770 210 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 1770 180 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1910 -320 0 0 {name=M44 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1930 -350 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 1890 -320 0 0 {name=l176 lab=power_b}
-C {lab_pin.sym} 1930 -290 0 1 {name=l177 lab=u6}
-C {lab_pin.sym} 1930 -320 0 1 {name=l178 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1910 -220 0 0 {name=M45 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1930 -250 0 1 {name=l179 lab=u6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1910 -220 0 0 {name=M45 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1930 -250 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1890 -220 0 0 {name=l180 lab=power_b}
 C {lab_pin.sym} 1930 -190 0 1 {name=l181 lab=power_on}
 C {lab_pin.sym} 1930 -220 0 1 {name=l182 lab=vdd}
@@ -299,7 +240,7 @@ C {lab_pin.sym} 2220 350 0 1 {name=l215 lab=k9}
 C {lab_pin.sym} 2180 380 0 0 {name=l216 lab=en_core}
 C {lab_pin.sym} 2220 410 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 2220 380 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -320 0 0 {name=M55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -320 0 0 {name=M55 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -350 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 2340 -320 0 0 {name=l220 lab=pd_x}
 C {lab_pin.sym} 2380 -290 0 1 {name=l221 lab=pd_b_out}
@@ -349,13 +290,8 @@ C {lab_pin.sym} 2540 250 0 1 {name=l255 lab=k13}
 C {lab_pin.sym} 2500 280 0 0 {name=l256 lab=q_b}
 C {lab_pin.sym} 2540 310 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 2540 280 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -320 0 0 {name=M65 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2700 -350 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 2660 -320 0 0 {name=l260 lab=boost_x}
-C {lab_pin.sym} 2700 -290 0 1 {name=l261 lab=u9}
-C {lab_pin.sym} 2700 -320 0 1 {name=l262 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -220 0 0 {name=M66 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2700 -250 0 1 {name=l263 lab=u9}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -220 0 0 {name=M66 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2700 -250 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 2660 -220 0 0 {name=l264 lab=boost_x}
 C {lab_pin.sym} 2700 -190 0 1 {name=l265 lab=boost_out}
 C {lab_pin.sym} 2700 -220 0 1 {name=l266 lab=vdd}
@@ -364,13 +300,8 @@ C {lab_pin.sym} 2700 -150 0 1 {name=l267 lab=boost_out}
 C {lab_pin.sym} 2660 -120 0 0 {name=l268 lab=boost_x}
 C {lab_pin.sym} 2700 -90 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 2700 -120 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -320 0 0 {name=M68 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2860 -350 0 1 {name=l271 lab=vdd}
-C {lab_pin.sym} 2820 -320 0 0 {name=l272 lab=q_b}
-C {lab_pin.sym} 2860 -290 0 1 {name=l273 lab=u10}
-C {lab_pin.sym} 2860 -320 0 1 {name=l274 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -220 0 0 {name=M69 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2860 -250 0 1 {name=l275 lab=u10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -220 0 0 {name=M69 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 -250 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 2820 -220 0 0 {name=l276 lab=q_b}
 C {lab_pin.sym} 2860 -190 0 1 {name=l277 lab=ready_out}
 C {lab_pin.sym} 2860 -220 0 1 {name=l278 lab=vdd}
@@ -406,3 +337,11 @@ C {lab_pin.sym} 3700 -260 0 1 {name=l298 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3820 -290 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3820 -320 0 1 {name=l299 lab=ready_out}
 C {lab_pin.sym} 3820 -260 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -120 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -150 0 1 {name=lc16a lab=por_ok}
+C {lab_pin.sym} 540 -120 0 0 {name=lc16b lab=por_b}
+C {lab_pin.sym} 580 -90 0 1 {name=lc16c lab=vss}
+C {lab_pin.sym} 580 -120 0 1 {name=lc16d lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3940 -290 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3940 -320 0 1 {name=l301 lab=por_b}
+C {lab_pin.sym} 3940 -260 0 1 {name=l302 lab=vss}

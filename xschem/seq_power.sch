@@ -9,7 +9,7 @@ T {HEADER} 400 -520 0 0 0.3 0.3 {}
 T {POWER-ON CLEAR} 800 -520 0 0 0.3 0.3 {}
 T {DECOUPLING AND WIRE LOADS} 1400 -520 0 0 0.3 0.3 {}
 T {always on: five minimum NMOS in series cut the leakage while en_b is high in power-down} 0 -500 0 0 0.2 0.2 {}
-T {PMOS only, because NMOS leak badly when hot; L = 1 um keeps the off leakage near 0.2 nA at ff 70 C with vddl collapsed} 400 -500 0 0 0.2 0.2 {}
+T {PMOS only, because NMOS leak badly when hot; L = 1 um keeps the off leakage near 0.2 nA at ff 70 C. Mdis holds vddl at vss while the header is off, so that the cut counter never floats.} 400 -500 0 0 0.2 0.2 {}
 T {powered from vddl, so en_core cannot rise before vddl; two W0.15/L10 in series charge the delay node slowly, the NMOS clears it at once when en falls} 800 -500 0 0 0.2 0.2 {}
 T {holds vddl up through the clock edges of the sequencer} 1400 -500 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -700 0 0 {name=p1 lab=en}
@@ -102,3 +102,8 @@ C {lab_pin.sym} 1680 -170 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 -200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l65 lab=en_core}
 C {lab_pin.sym} 1800 -170 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=Mdis l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=ldisa lab=vddl}
+C {lab_pin.sym} 580 -300 0 0 {name=ldisb lab=en_b}
+C {lab_pin.sym} 620 -270 0 1 {name=ldisc lab=vss}
+C {lab_pin.sym} 620 -300 0 1 {name=ldisd lab=vss}

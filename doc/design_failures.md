@@ -949,3 +949,58 @@ The pin switches, the followers' own supply and seq_hold were first run together
   FS/2 rise now spans 0.007 to 0.286, with samples 5 and 7 over 0.25 (0.028 to 0.181 before, on other draws of
   the same spread). The fix lies in the baseline budget of Gl and the followers, with the envelope work that follows
   (signoff/pending, envelope_baseline_mismatch).
+
+## Operating points and supply ramps with seq_hold (R34, R35)
+
+The sleep deck at ss, 1.32 V, 0 C was taken apart with ideal sources on suspect nets, one group at a time, and
+the transient fallback alone (`optran 1 1 1 100n 10u 0`, about 20 s a try). With the channel's own vcm and in,
+vddf, vdda, vddl and the filter's state nodes all held, the plain .op converged without stepping. Leaving out any
+one group but vdda still converged, and vdda and vddl together were enough, while 1 pS from every node to vss
+did not help. So the cause is the two supply domains cut by an off header, vdda and vddl, which float in
+power-down. The kit's PSP model (psp103.va) adds only 1e-15 S across each channel and limits no junction voltage,
+so at 0 C such a domain hangs on femtosiemens and Newton's steps on it run into the junction exponentials.
+Replacing the whole of seq_hold with sources also cured that deck, and holding por_ok with a source, or replacing
+the clear's inverters with a smooth source, let the four failing supply ramps run.
+
+Fix, as built:
+
+- An NMOS on each cut supply (vdda in bias and vddf in follower_supply on pd, vddl in seq_power on en_b) holds it
+  at vss whenever its header is off. sleep then finds a true operating point (gmin or source stepping, no
+  transient fallback) at 11 of the 12 crossings without cshunt, but not at tt, 1.32 V, 0 C, so sleep keeps its
+  1 fF on every node, with which all 12 run. startup has lost its cshunt.
+- seq_hold's power-on clear is a PMOS diode (W0.15/L10) into the 14 um cap_cmim, with a keeper that takes por to
+  vdd once the first inverter has switched. No gate of the clear but the keeper's (W0.15/L4) and two minimum
+  devices' sees the supply in standby, against 12 um2 before.
+- Off leakage at ff, 1.32 V, 70 C of a W0.15 device with the supply across it (one .op, `sg13_lv`): NMOS 0.29,
+  1.45, 3.3, 3.7 and 3.0 nA at L = 0.13, 0.25, 0.5, 1 and 2 um, two minimum NMOS in series 0.089 nA and three
+  0.054 nA; PMOS 0.40, 0.18, 0.069, 0.031 and 0.016 nA at the same lengths, two minimum PMOS in series 0.114 nA.
+  A minimum gate at full bias passes 9 pA (NMOS) and 5.6 pA (PMOS). The NMOS leaks more when longer (reverse
+  short-channel effect), so a W0.15/L1 NMOS in the clear's second inverter first carried 3.7 of seq_hold's
+  4.95 nA. Every seq_hold PMOS that is off in power-down with the supply across it is now one device 1 um long,
+  and every such NMOS network two minimum devices in series, but for the clear's inverters (below).
+
+The supply ramp of `startup` stops with 'timestep too small' where the clear's keeper snaps (por_b falling, vdd
+0.75 to 0.9 V). Each attempt was run with `signoff sim ... startup --at temp=0,70 --at vdd=1.08,1.32`:
+
+| attempt | change | figure |
+|---|---|---|
+| 1 | diode and keeper clear, inverters of two devices in series, pull-downs on vdda, vddf and vddl | 10 of 12 ramp through (300 us runs); stops at tt and ss, 1.08 V, 0 C |
+| 2 | single-device inverters | 10 of 12; stops at ss, 1.32 V, 0 C and ss, 1.08 V, 70 C |
+| 3 | 2 fF of estimated wire load on por_b (kept) | 24 of 28 over the seven corners of the crossings file (300 us runs) |
+| 4 | trapezoidal integration in startup (not kept) | 24 of 28, stops at ss, fs and sf at 1.08 V |
+| 5 | keeper 4 um long, so that a supply step clears a set latch (kept, see seq_start below) | 9 of 12 run to the ready count (3 ms runs); stops at tt, 1.08 and 1.32 V, 70 C and at ff, 1.32 V, 0 C |
+
+Where the ramp runs, ready rises 2.574 ms after it with no early high and two periods of boost. The same stop
+moves between crossings with any change of the clear, so it is listed as open (signoff/pending) rather than
+mended by a deck option.
+
+seq_start sets the latch and empties the clear's capacitor at a supply step. With a keeper of 0.13 or 1 um the
+keeper filled por before the first inverter turned it off at typ, and with 4 um at fast_hot, when the first step
+was 0.1 us, so the race of a few ns was settled on either side from corner to corner. The bench now starts with a
+0.1 ns step (`tran 1n ... 0 1u`), and the latch is cleared at every corner (ready 2.51 ms after the step).
+seq_start also lost its rshunt, because vddl now has its own pull-down.
+
+The wake and sampler decks still find no operating point at some 0 C points (wake at ss, 1.32 V, 0 C with
+best-case passives; sampler at ss, 1.32 V, 0 C with its capacitor reset to vdd, and its continuous rerun with the
+reset to vss; sampler at tt, 1.08 V, 0 C reset to vdd). Holding the sampler's held nodes or env and env_ref with
+sources did not change that, so its cause is not found yet (signoff/pending, operating_point_crossings).
