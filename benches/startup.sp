@@ -35,7 +35,7 @@ Xload_ref env_ref 0 sample_load
 
 * charge tolerance of 0.1 fC, because the default 10 fC is the whole charge of a small node here, and the
 * step control then failed at the en edge
-.options method=gear reltol=1e-4 chgtol=1e-16
+.options method=gear reltol=1e-4 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

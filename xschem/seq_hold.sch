@@ -19,18 +19,18 @@ C {iopin.sym} -300 -570 0 0 {name=p12 lab=vss}
 T {POWER-ON CLEAR} 0 -620 0 0 0.3 0.3 {}
 T {A PMOS diode charges por, so por_ok stays low until vdd is about two thresholds up, on a ramp or a step;} 0 -600 0 0 0.2 0.2 {}
 T {the keeper then holds por at vdd, so only minimum gates of the clear see the supply in standby. M9 empties por when vdd falls.} 0 -585 0 0 0.2 0.2 {}
-T {Both inverters are single devices, because a stack's inner node in the keeper's snap stopped supply ramps at 0 C; M10, off in standby, is 1 um long. The keeper is 4 um long, so that after a supply step the first inverter turns it off before it fills por.} 0 -570 0 0 0.2 0.2 {}
+T {M10, off in standby, is 1 um long, and M16 and M17, off in standby, are two in series. The keeper is two minimum PMOS in series and M10 is 0.3 um wide, so that after a supply step the first inverter turns the keeper off long before it fills por.} 0 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=lc1a lab=vdd}
 C {lab_pin.sym} -20 -320 0 0 {name=lc1b lab=por}
 C {lab_pin.sym} 20 -290 0 1 {name=lc1c lab=por}
 C {lab_pin.sym} 20 -320 0 1 {name=lc1d lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=M2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -250 0 1 {name=lc2a lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -250 0 1 {name=lc2a lab=k21}
 C {lab_pin.sym} -20 -220 0 0 {name=lc2b lab=por_b}
 C {lab_pin.sym} 20 -190 0 1 {name=lc2c lab=por}
 C {lab_pin.sym} 20 -220 0 1 {name=lc2d lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -320 0 0 {name=M10 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -320 0 0 {name=M10 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -350 0 1 {name=lc10a lab=vdd}
 C {lab_pin.sym} 380 -320 0 0 {name=lc10b lab=por}
 C {lab_pin.sym} 420 -290 0 1 {name=lc10c lab=por_b}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 300 -320 0 1 {name=l37 lab=por}
 C {lab_pin.sym} 300 -260 0 1 {name=l38 lab=vss}
 T {RESET-DOMINANT LATCH (q_b low when set)} 800 -620 0 0 0.3 0.3 {}
 T {q_b falls only while en, rst_n and por_ok are all high and either q or ready_seq with en_core pulls it;} 800 -600 0 0 0.2 0.2 {}
-T {minimum devices; every NMOS network that is off after ready or in power-down has two in series, and every such PMOS is one device 1 um long, which leak least of each kind} 800 -585 0 0 0.2 0.2 {}
+T {minimum devices; every NMOS network that is off after ready or in power-down has two or three in series, and every such PMOS is one device 1 um long, which leak least of each kind} 800 -585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -320 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -350 0 1 {name=l71 lab=q_b}
 C {lab_pin.sym} 780 -320 0 0 {name=l72 lab=en}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1770 -120 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -20 0 0 {name=M41 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -50 0 1 {name=l163 lab=k15}
 C {lab_pin.sym} 1730 -20 0 0 {name=l164 lab=en}
-C {lab_pin.sym} 1770 10 0 1 {name=l165 lab=k7}
+C {lab_pin.sym} 1770 10 0 1 {name=l165 lab=k17}
 C {lab_pin.sym} 1770 -20 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 80 0 0 {name=M42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 50 0 1 {name=l167 lab=k7}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 2220 80 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 180 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 150 0 1 {name=l207 lab=k16}
 C {lab_pin.sym} 2180 180 0 0 {name=l208 lab=q}
-C {lab_pin.sym} 2220 210 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2220 210 0 1 {name=l209 lab=k18}
 C {lab_pin.sym} 2220 180 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 280 0 0 {name=M53 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 250 0 1 {name=l211 lab=pd_x}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 2220 280 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 380 0 0 {name=M54 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 350 0 1 {name=l215 lab=k9}
 C {lab_pin.sym} 2180 380 0 0 {name=l216 lab=en_core}
-C {lab_pin.sym} 2220 410 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 2220 410 0 1 {name=l217 lab=k19}
 C {lab_pin.sym} 2220 380 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -320 0 0 {name=M55 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -350 0 1 {name=l219 lab=vdd}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 2540 -20 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 80 0 0 {name=M62 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 50 0 1 {name=l247 lab=k11}
 C {lab_pin.sym} 2500 80 0 0 {name=l248 lab=en_core}
-C {lab_pin.sym} 2540 110 0 1 {name=l249 lab=k12}
+C {lab_pin.sym} 2540 110 0 1 {name=l249 lab=k20}
 C {lab_pin.sym} 2540 80 0 1 {name=l250 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 180 0 0 {name=M63 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 150 0 1 {name=l251 lab=k12}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 3100 -260 0 1 {name=l288 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3220 -290 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 3220 -320 0 1 {name=l289 lab=q_b}
 C {lab_pin.sym} 3220 -260 0 1 {name=l290 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3340 -290 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3340 -290 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3340 -320 0 1 {name=l291 lab=por_ok}
 C {lab_pin.sym} 3340 -260 0 1 {name=l292 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3460 -290 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
@@ -340,8 +340,38 @@ C {lab_pin.sym} 3820 -260 0 1 {name=l300 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -120 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 1 {name=lc16a lab=por_ok}
 C {lab_pin.sym} 540 -120 0 0 {name=lc16b lab=por_b}
-C {lab_pin.sym} 580 -90 0 1 {name=lc16c lab=vss}
+C {lab_pin.sym} 580 -90 0 1 {name=lc16c lab=r3}
 C {lab_pin.sym} 580 -120 0 1 {name=lc16d lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3940 -290 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3940 -290 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3940 -320 0 1 {name=l301 lab=por_b}
 C {lab_pin.sym} 3940 -260 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=M41b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 570 0 1 {name=lsM41a lab=k17}
+C {lab_pin.sym} 3080 600 0 0 {name=lsM41b lab=en}
+C {lab_pin.sym} 3120 630 0 1 {name=lsM41c lab=k7}
+C {lab_pin.sym} 3120 600 0 1 {name=lsM41d lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 600 0 0 {name=M52b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 570 0 1 {name=lsM52a lab=k18}
+C {lab_pin.sym} 3280 600 0 0 {name=lsM52b lab=q}
+C {lab_pin.sym} 3320 630 0 1 {name=lsM52c lab=vss}
+C {lab_pin.sym} 3320 600 0 1 {name=lsM52d lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 600 0 0 {name=M54b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 570 0 1 {name=lsM54a lab=k19}
+C {lab_pin.sym} 3480 600 0 0 {name=lsM54b lab=en_core}
+C {lab_pin.sym} 3520 630 0 1 {name=lsM54c lab=vss}
+C {lab_pin.sym} 3520 600 0 1 {name=lsM54d lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 600 0 0 {name=M62b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 570 0 1 {name=lsM62a lab=k20}
+C {lab_pin.sym} 3680 600 0 0 {name=lsM62b lab=en_core}
+C {lab_pin.sym} 3720 630 0 1 {name=lsM62c lab=k12}
+C {lab_pin.sym} 3720 600 0 1 {name=lsM62d lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 570 0 1 {name=lsM17a lab=r3}
+C {lab_pin.sym} 3880 600 0 0 {name=lsM17b lab=por_b}
+C {lab_pin.sym} 3920 630 0 1 {name=lsM17c lab=vss}
+C {lab_pin.sym} 3920 600 0 1 {name=lsM17d lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 600 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4120 570 0 1 {name=lsM3a lab=vdd}
+C {lab_pin.sym} 4080 600 0 0 {name=lsM3b lab=por_b}
+C {lab_pin.sym} 4120 630 0 1 {name=lsM3c lab=k21}
+C {lab_pin.sym} 4120 600 0 1 {name=lsM3d lab=vdd}

@@ -9,7 +9,7 @@ T {HEADER} 400 -520 0 0 0.3 0.3 {}
 T {POWER-ON CLEAR} 800 -520 0 0 0.3 0.3 {}
 T {DECOUPLING AND WIRE LOADS} 1400 -520 0 0 0.3 0.3 {}
 T {always on: five minimum NMOS in series cut the leakage while en_b is high in power-down} 0 -500 0 0 0.2 0.2 {}
-T {PMOS only, because NMOS leak badly when hot; L = 1 um keeps the off leakage near 0.2 nA at ff 70 C. Mdis holds vddl at vss while the header is off, so that the cut counter never floats.} 400 -500 0 0 0.2 0.2 {}
+T {PMOS only, because NMOS leak badly when hot; L = 2 um keeps the off leakage near 0.1 nA at ff 70 C. Mdis holds vddl at vss while the header is off, so that the cut counter never floats.} 400 -500 0 0 0.2 0.2 {}
 T {powered from vddl, so en_core cannot rise before vddl; two W0.15/L10 in series charge the delay node slowly, the NMOS clears it at once when en falls} 800 -500 0 0 0.2 0.2 {}
 T {holds vddl up through the clock edges of the sequencer} 1400 -500 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -700 0 0 {name=p1 lab=en}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 60 170 0 1 {name=l21 lab=n4}
 C {lab_pin.sym} 20 200 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 60 230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 60 200 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -320 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -320 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -350 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 420 -320 0 0 {name=l26 lab=en_b}
 C {lab_pin.sym} 460 -290 0 1 {name=l27 lab=vddl}

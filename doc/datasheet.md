@@ -79,8 +79,7 @@ All rows are from the extracted gm_dd, except where the source column says other
 | gm_dd area | 13045 | | | um2 | drawn layout (signoff/gm_dd.toml) |
 
 The specification sets the active power at typical conditions only. The project holds it at every corner, and the
-sequencer's share after ready at 0.05 uW at fast_hot. seq_hold adds to the current in power-down, mostly through
-gate tunnelling in its power-on clear's eight long PMOS, which is most of the 7.6 nA at fast_hot.
+sequencer's share after ready at 0.05 uW at fast_hot.
 
 At both ends of supply and temperature at every process corner, the centre frequency spans 1706 to 2244 Hz, the
 linear range 55.1 to 76.7 mV, the effective m 0.437 to 0.461, the band-pass Q 1.13 to 1.17, the least sink margin
@@ -156,8 +155,14 @@ runs from its own header (seq_power) and is powered only from the en edge until 
 or rst_n falls. It drives the three dig_buf buffers itself, passing the counter's outputs only while en_core is
 high, so the floating outputs of the unpowered counter meet an open stack in every gate. The latch is set only by
 the counter's ready while en_core is high, and it is cleared by a low en, a low rst_n or its own power-on clear on
-vdd, which holds it clear until vdd passes 0.55 to 0.76 V on a 100 us ramp. A new en edge therefore restarts a full
-wake-up with boost.
+vdd. The clear charges its capacitor through a PMOS diode, so it holds the latch clear until vdd is about two
+thresholds up, on a ramp or after a step, and a keeper then holds its node at vdd, so that no long gate of the
+clear sees the supply in standby. A new en edge restarts a full wake-up with boost.
+
+Every supply that a header cuts (vdda, the followers' vddf and the counter's vddl) is held at vss by an NMOS while
+its header is off, so no node behind a header floats in power-down. The channel still sinks its 10 nA reference
+in power-down: bias diverts iref to vss, so that the reference line is settled when the channel is released (the
+sleep bench prints iref_na). In a bank of channels the one reference flows once, into the bias ladder.
 
 The active power is the analog supply power of the wake bench with a tone at FS/2, plus the supply current of the
 routed sequencer netlist with seq_power, seq_hold and the buffers in the state after ready (latch set, counter

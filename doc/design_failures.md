@@ -979,20 +979,25 @@ Fix, as built:
   4.95 nA. Every seq_hold PMOS that is off in power-down with the supply across it is now one device 1 um long,
   and every such NMOS network two minimum devices in series, but for the clear's inverters (below).
 
-The supply ramp of `startup` stops with 'timestep too small' where the clear's keeper snaps (por_b falling, vdd
-0.75 to 0.9 V). Each attempt was run with `signoff sim ... startup --at temp=0,70 --at vdd=1.08,1.32`:
+The supply ramp of `startup` stopped with 'timestep too small' where the clear switches (por_b falling, vdd 0.6
+to 0.9 V), and the points where it stopped moved with every change of the clear. Each attempt was run with
+`signoff sim ... startup --at temp=0,70 --at vdd=1.08,1.32`, at the three corners (12 points) or at the seven
+corners of signoff/crossings/dorvox.crossings.toml (28 points):
 
 | attempt | change | figure |
 |---|---|---|
-| 1 | diode and keeper clear, inverters of two devices in series, pull-downs on vdda, vddf and vddl | 10 of 12 ramp through (300 us runs); stops at tt and ss, 1.08 V, 0 C |
-| 2 | single-device inverters | 10 of 12; stops at ss, 1.32 V, 0 C and ss, 1.08 V, 70 C |
-| 3 | 2 fF of estimated wire load on por_b (kept) | 24 of 28 over the seven corners of the crossings file (300 us runs) |
-| 4 | trapezoidal integration in startup (not kept) | 24 of 28, stops at ss, fs and sf at 1.08 V |
-| 5 | keeper 4 um long, so that a supply step clears a set latch (kept, see seq_start below) | 9 of 12 run to the ready count (3 ms runs); stops at tt, 1.08 and 1.32 V, 70 C and at ff, 1.32 V, 0 C |
+| 1 | diode and keeper clear, inverters of two devices in series, pull-downs on vdda, vddf and vddl | 10 of 12 ramp through (300 us runs) |
+| 2 | single-device inverters | 10 of 12 |
+| 3 | 2 fF of estimated wire load on por_b | 24 of 28 (300 us runs) |
+| 4 | trapezoidal integration (not kept) | 24 of 28, other points |
+| 5 | keeper 4 um long, for seq_start (below) | 9 of 12 (3 ms runs) |
+| 6 | KLU in place of Sparse 1.3, 10 fF of estimated wire load on por_b and por_ok | 28 of 28 (200 us runs) |
+| 7 | as 6, with the leakage changes of R35 (second inverter's NMOS two in series, keeper two minimum PMOS in series, M10 0.3 um wide) | see the pending list and the record in doc/long_runs.md |
 
-Where the ramp runs, ready rises 2.574 ms after it with no early high and two periods of boost. The same stop
-moves between crossings with any change of the clear, so it is listed as open (signoff/pending) rather than
-mended by a deck option.
+KLU alone (attempt 6 with 2 fF) still stopped at 6 of 28, at the same instants as Sparse, and the wire loads
+alone at 3 of 28; together they ramp through everywhere. A few more iterations of Newton (itl4 = 100) and a
+smaller pivot tolerance changed nothing. The estimated loads stand for the routing of por_b and por_ok across the
+latch, which the schematic did not count before.
 
 seq_start sets the latch and empties the clear's capacitor at a supply step. With a keeper of 0.13 or 1 um the
 keeper filled por before the first inverter turned it off at typ, and with 4 um at fast_hot, when the first step
