@@ -62,7 +62,8 @@ Xsample env hold track track_b reset reset_b level vdd 0 sampler
 Xsample_ref env_ref hold_ref track track_b reset reset_b level vdd 0 sampler
 
 * charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge; 1 fF on every
-* node, as in sleep, because the power-down operating point fails without it at ss, 1.32 V, 0 C and at tt, 1.08 V, 0 C
+* node, as in sleep, because the power-down operating point fails without it at ss, 1.32 V, 0 C and at
+* tt, 1.08 V, 0 C
 .options method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
 .control
 set num_threads=1

@@ -29,12 +29,12 @@ Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
 Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
 
-* seq_hold starts discharged with the supply. The ramp stopped with 'timestep too small' at typ, 55 us in, where
-* the power-on clear starts to conduct, when these nodes were left to the operating point.
+* seq_hold starts discharged, as the supply does
 .ic v(xdut.xctl.xhold.q)=0 v(xdut.xctl.xhold.q_b)=0 v(xdut.xctl.xhold.por)=0
 
 * charge tolerance of 0.1 fC, because the default 10 fC is the whole charge of a small node here, and the
-* step control then failed at the en edge
+* step control then failed at the en edge. KLU, because Sparse 1.3 stopped the ramp with 'timestep too small'
+* where the power-on clear switches at some crossings; the deck has no .noise, which KLU breaks.
 .options method=gear reltol=1e-4 chgtol=1e-16 klu
 .control
 set num_threads=1

@@ -37,7 +37,8 @@ Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
 
 * charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge; 1 fF on every
-* node, as in sleep, because the power-down operating point fails without it at ss, 1.32 V, 0 C with best-case passives
+* node, as in sleep, because the power-down operating point fails without it at ss, 1.32 V, 0 C with
+* best-case passives
 .options method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
 .control
 set num_threads=1

@@ -992,7 +992,7 @@ corners of signoff/crossings/dorvox.crossings.toml (28 points):
 | 4 | trapezoidal integration (not kept) | 24 of 28, other points |
 | 5 | keeper 4 um long, for seq_start (below) | 9 of 12 (3 ms runs) |
 | 6 | KLU in place of Sparse 1.3, 10 fF of estimated wire load on por_b and por_ok | 28 of 28 (200 us runs) |
-| 7 | as 6, with the leakage changes of R35 (second inverter's NMOS two in series, keeper two minimum PMOS in series, M10 0.3 um wide) | see the pending list and the record in doc/long_runs.md |
+| 7 | as 6, with the leakage changes of R35 (second inverter's NMOS two in series, keeper two minimum PMOS in series, M10 0.3 um wide; kept) | 28 of 28 run to the ready count (3 ms runs): ready 2.574 ms after the ramp, never early, two periods of boost, settle_ms 0.24 to 0.56 |
 
 KLU alone (attempt 6 with 2 fF) still stopped at 6 of 28, at the same instants as Sparse, and the wire loads
 alone at 3 of 28; together they ramp through everywhere. A few more iterations of Newton (itl4 = 100) and a
@@ -1009,3 +1009,24 @@ The wake and sampler decks still find no operating point at some 0 C points (wak
 best-case passives; sampler at ss, 1.32 V, 0 C with its capacitor reset to vdd, and its continuous rerun with the
 reset to vss; sampler at tt, 1.08 V, 0 C reset to vdd). Holding the sampler's held nodes or env and env_ref with
 sources did not change that, so its cause is not found yet (signoff/pending, operating_point_crossings).
+
+### The sequencer's domain in power-down (R35, open)
+
+`seq_flow` prints the supply current of the routed cells, seq_power, seq_hold and the three buffers with en low
+(`benches/seq_supply.py`). At ff, 1.32 V, 70 C:
+
+| attempt | change | figure |
+|---|---|---|
+| 1 | clear without the chain (diode and keeper), off PMOS and NMOS two in series, one W0.15/L1 NMOS in the second inverter | 4.95 nA in seq_hold alone (.op of the cell), 3.7 nA of it the long NMOS |
+| 2 | off PMOS one device 1 um long, off NMOS two minimum devices in series | 1.74 nA (.op of the domain) |
+| 3 | second inverter's NMOS two in series, four networks three deep, keeper two minimum PMOS, header 2 um long | 1.28 nA in CI, 0.25 nA of it the buffers |
+
+The rest is spread thinly: about forty minimum gates at full bias pass 5 to 9 pA each, and each NMOS network that
+is off with the supply across it passes 0.05 to 0.09 nA. A 4 um header saved 0.04 nA more and the delay PMOS on a
+well at vdd nothing. The 1 nA budget would need fewer gates in the always-on domain, not longer devices.
+
+### Baseline over mismatch after the pull-downs
+
+The pull-downs on the cut supplies and the new devices of seq_hold move the fixed-seed draws again, and the silent
+env - env_ref over the FS/2 rise now spans 0.040 to 0.203 over the ten typ samples, inside 0.25 (CI on 03b8db8).
+The spread of the leak's and followers' offsets is unchanged, so the margin of R37 is still to be built.
