@@ -380,19 +380,21 @@ R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not b
      - high
      - The whole channel finds no operating point at several 0 C crossings, and the supply-ramp start-up stops
        at 4 of 12 crossings, since the pin switches, the followers' header and seq_hold went in together.
-     - The cut supplies vdda, vddf and vddl are held at vss by an NMOS that is on whenever their header is off;
-       the clear is a PMOS diode with a keeper, with single-device inverters. Cause and attempts are in
+     - The cut supplies vdda, vddf and vddl are held at vss by an NMOS that is on whenever their header is off.
+       The clear is a PMOS diode with a keeper. startup solves with KLU, and por_b and por_ok carry estimated
+       wire loads. sleep, wake and sampler keep 1 fF on every node. Cause and attempts are in
        doc/design_failures.md.
-     - sleep at every corner and crossing; rows ready_after_ramp_crossings and ready_low_through_ramp_crossings;
-       ``make crossings`` (sleep, wake, levels, dynamic_range, sampler with both resets, startup). The ramp still
-       stops at 3 of 12 crossings and wake and sampler at some 0 C points (``signoff/pending``).
+     - sleep rows at every corner and crossing; rows ready_after_ramp_crossings and
+       ready_low_through_ramp_crossings; ``make crossings`` (sleep, wake, levels, dynamic_range, sampler with both
+       resets, startup at seven corners), recorded in doc/long_runs.md.
    * - R35
      - medium
      - Power-down reaches 7.6 nA at fast_hot, 5.7 nA of it in the sequencer's domain, mostly gate current of the
        clear's eight W0.15/L10 PMOS at full bias.
      - Clear without a long gate at full bias; PMOS that are off in power-down one device 1 um long, NMOS two
        minimum devices in series, since a long NMOS leaks more (V13).
-     - Row sequencer_domain_sleep (1 nA at fast_hot); sleep prints host_na at every corner and crossing.
+     - Row sequencer_domain_sleep (1 nA at fast_hot, 1.28 nA, ``signoff/pending``); sleep prints host_na at every
+       corner and crossing (3.10 nA at most).
    * - R36
      - medium
      - One sample of env - env_ref carries about 112 uV rms against an FS/2 rise of 8 to 12 mV, so one sample's
@@ -403,7 +405,8 @@ R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not b
      - medium
      - The baseline row over mismatch misses on 2 of 10 typ samples once new instances moved the draws.
      - More area in Gl's pair and mirror. Built in the envelope work.
-     - envelope_baseline_mismatch (``signoff/pending``).
+     - envelope_baseline_mismatch, met on the present draws (0.203 at most over ten typ samples); 30 samples
+       not run yet.
    * - R38
      - low
      - A powered-down channel still sinks its 10 nA reference, which no document stated.
@@ -456,7 +459,8 @@ R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not b
      - medium
      - A wider leak raises its mirror's share of the offset as much as the swing.
      - The baseline is mended by Gl's area. Built in the envelope work.
-     - envelope_baseline_mismatch (``signoff/pending``).
+     - envelope_baseline_mismatch, met on the present draws (0.203 at most over ten typ samples); 30 samples
+       not run yet.
    * - V17
      - high
      - R34 blamed the latch, but the pin switches and the followers' header leave nets floating too.

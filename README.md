@@ -63,42 +63,44 @@ the range over the fixed-seed samples, with their count and corner.
 
 | row | limit | typ | slow_cold | fast_hot | crossings | mismatch | status |
 |---|---|---|---|---|---|---|---|
-| linear_range (mV) | >= 35 | 64.0 | 55.2 | 75.3 | 55.1 to 76.7 | 35.1 to 76.3 (10, fast_hot) | met |
-| dynamic_range (dB) | >= 44 | 49.1 | 49.0 | 49.2 | | 48.4 to 49.3 (10, typ); 48.2 to 49.1 (10, slow_cold) | met (stretch 50 dB missed) |
-| centre_frequency (Hz) | 1500 to 2500 | 1950 | 1734 | 2207 | 1706 to 2244 | 1907 to 2019 (20, typ); 2171 to 2280 (20, fast_hot) | met |
+| linear_range (mV) | >= 35 | 64.0 | 55.2 | 75.3 | 55.1 to 76.7 | 40.8 to 77.9 (10, fast_hot) | met |
+| dynamic_range (dB) | >= 44 | 49.1 | 49.0 | 49.2 | | 47.9 to 49.4 (10, typ); 47.7 to 49.2 (10, slow_cold) | met (stretch 50 dB missed) |
+| centre_frequency (Hz) | 1500 to 2500 | 1950 | 1734 | 2207 | 1706 to 2244 | 1852 to 2024 (20, typ); 2112 to 2286 (20, fast_hot) | met |
 | wake_up (ms) | <= 4 | 2.0 | 2.0 | 1.75 | | | met (stretch 2 ms met) |
-| active_power (uW) | <= 1 | 0.40 | 0.31 | 0.55 | | | met at every corner, the sequencer after ready 0.010 uW at fast_hot |
-| power_down_current (nA) | <= 15 | 0.98 | 0.29 | 7.6 | 0.29 to 7.6 | | met |
+| active_power (uW) | <= 1 | 0.40 | 0.31 | 0.54 | | | met at every corner, the sequencer after ready 0.005 uW at fast_hot |
+| power_down_current (nA) | <= 15 | 0.15 | 0.10 | 3.19 | 0.04 to 3.19 | | met |
 | model_agreement (%) | <= 5 | 1.1 | 1.0 | 1.2 | | | met (model against the transistors) |
-| band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.5 to 20.1 (10, typ) | met |
+| band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.6 to 20.7 (10, typ) | met |
 | band_selectivity (dB) | >= 8 | 14.4 | 12.5 | 15.8 | | | met |
 | stability, bp_q | <= 4 | 1.15 | 1.13 | 1.17 | 1.13 to 1.17 | | met |
 | rectifier_stability (deg) | >= 45 | 57.8 | 55.3 | 65.2 | | | met |
 | servo_loop_stability (%) | <= 10 | 0.0 | 2.0 | 0.0 | 0.0 to 2.0 | | met |
-| startup (ms) | <= 1 | 0.33 | 0.56 | 0.25 | | | met |
+| startup (ms) | <= 1 | 0.33 | 0.56 | 0.25 | 0.24 to 0.56 | | met |
 | logic rows (bench, reset, slack, route) | | pass | | | | | met (RTL and routed netlist) |
-| 1% THD input (mV peak) | >= 40 (FS) | 53.4 | 51.8 | 61.1 | | 48.0 to 53.7 (10, slow_cold) | met (project rows over mismatch) |
+| 1% THD input (mV peak) | >= 40 (FS) | 53.4 | 51.8 | 61.1 | | 44.4 to 53.9 (10, slow_cold) | met (project rows over mismatch) |
 | unit current over iref/2 | 0.97 to 1.03 | 0.998 | 0.996 | 0.998 | 0.996 to 0.999 | | met (project rows) |
 | gm_dd NMOS mirror, copy over diode | 0.97 to 1.03 | 1.000 | 1.000 | 1.005 | 1.000 to 1.005 | | met (project rows) |
 | least sink margin, VDS - VDSsat (Vt) | >= 0 | 3.94 | 4.30 | 1.99 | 1.98 to 4.46 | | met (project rows) |
 | saturation margin at slow_cold (Vt) | >= 4 | | 4.30 | | | | met (project row) |
 | current from vcm in power-down (nA) | -1 to 1 | -0.002 | -0.0004 | -0.028 | -0.028 to -0.0004 | | met (project rows) |
-| whole host current in power-down (nA) | <= 15 | 0.97 | 0.29 | 7.6 | 0.29 to 7.6 | | met (project rows: vdd, vcm, in, clk, en, rst_n) |
-| sequencer after ready (uW) | <= 0.05 at fast_hot | | | 0.010 | | | met (project row, routed netlist) |
-| ready after a supply ramp with en high (ms) | 2.5 to 4 | 2.57 | 2.57 | 2.57 | | | met (project rows, ready never early) |
+| whole host current in power-down (nA) | <= 15 | 0.14 | 0.10 | 3.10 | 0.04 to 3.10 | | met (project rows: vdd, vcm, in, clk, en, rst_n; aim 3 nA) |
+| sequencer after ready (uW) | <= 0.05 at fast_hot | | | 0.005 | | | met (project row, routed netlist) |
+| ready after a supply ramp with en high (ms) | 2.5 to 4 | 2.57 | 2.57 | 2.57 | 2.57 | | met (project rows at the corners and crossings, ready never early) |
 | ready with seq_hold set at the start (ms) | 2.5 to 4 | 2.51 | 2.51 | 2.51 | | | met (project row, power-on clear) |
-| sampled FS/2 rise against continuous (%) | -2 to 2 | 0.10, 0.12 | 0.06, 0.16 | 0.00, -0.12 | | | met (project rows; reset to vss, then to vdd) |
-| vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.36 / 0.10 | 0.39 / 0.17 | 0.34 / 0.09 | | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.71 mV at most) |
-| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.004 | 0.021 | 0.036 | | 0.007 to 0.286 (10, typ) | open over mismatch (project rows) |
+| sampled FS/2 rise against continuous (%) | -2 to 2 | 0.10, 0.13 | 0.06, 0.14 | 0.00, -0.12 | | | met (project rows; reset to vss, then to vdd) |
+| vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.35 / 0.09 | 0.39 / 0.18 | 0.34 / 0.08 | | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.73 mV at most) |
+| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.004 | 0.021 | 0.036 | | 0.040 to 0.203 (10, typ) | met (project rows) |
 | tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.64 | 4.54 | 2.13 | | | open (project row) |
 | DC servo offset (mV) | -0.15 to 0.15 | 0.008 | -0.002 | -0.081 | -0.081 to 0.055 | | met (project rows) |
-| sequencer with en low (nA) | <= 10 | 0.98 | 0.26 | 5.74 | | | met (project rows, routed netlist) |
+| sequencer with en low (nA) | <= 10 | 0.14 | 0.07 | 1.28 | | | met (project rows, routed netlist) |
+| sequencer domain with en low (nA) | <= 1 at fast_hot | | | 1.28 | | | open (project row: routed cells, seq_power, seq_hold, buffers) |
 
 The sampler rows take both reset levels of the host's capacitor (vss and vdd) at each corner. signoff/gm_dd.toml
 signs the drawn core off alone (SIGNOFF PASS in the same CI run): zero DRC errors in the kit's KLayout deck, an
 LVS match, 13045 um2, and the linear range on the extraction at every corner. Rows not met, and parts not built,
 are listed in signoff/pending with their best figures. The runs at the crossings that are too long for CI
-(dynamic_range and wake) are recorded in doc/long_runs.md.
+(`make crossings`: sleep, wake, levels, dynamic_range, the sampler and the start-up at seven corners) are recorded
+in doc/long_runs.md.
 
 The model (model/) runs 10 s of audio, with tones, tone bursts and seeded noise, through the whole channel in
 0.40 s of CPU on one core, 25 times faster than real time (`make long-records`, doc/long_runs.md). We aim at 1000

@@ -59,16 +59,16 @@ All rows are from the extracted gm_dd, except where the source column says other
 | silent env - env_ref | 0.04 | 0.18 | 0.40 | mV | |
 | wake-up (3% of the settled rise) | 2.0 | 2.0 | 1.75 | ms | |
 | ready after en | 2.52 | 2.52 | 2.52 | ms | RTL in the channel |
-| clamped nodes from the inner vcm at the end of boost, largest | 0.03 | 0.07 | 0.04 | mV | |
-| active power with a tone at FS/2 | 0.40 | 0.31 | 0.55 | uW | analog part and routed sequencer |
-| analog part of the active power | 0.397 | 0.313 | 0.536 | uW | |
-| sequencer after ready (routed cells, seq_power, seq_hold, dig_buf) | 0.001 | 0.0003 | 0.010 | uW | routed netlist |
-| power-down supply current | 0.98 | 0.29 | 7.6 | nA | |
-| sequencer supply current with en low | 0.98 | 0.26 | 5.74 | nA | routed netlist |
+| clamped nodes from the inner vcm at the end of boost, largest | 0.02 | 0.07 | 0.06 | mV | |
+| active power with a tone at FS/2 | 0.40 | 0.31 | 0.54 | uW | analog part and routed sequencer |
+| analog part of the active power | 0.395 | 0.313 | 0.532 | uW | |
+| sequencer after ready (routed cells, seq_power, seq_hold, dig_buf) | 0.0002 | 0.0001 | 0.0054 | uW | routed netlist |
+| power-down supply current | 0.15 | 0.10 | 3.19 | nA | |
+| sequencer supply current with en low | 0.14 | 0.07 | 1.28 | nA | routed netlist; 1 nA is the budget at fast_hot |
 | reference current drawn in power-down | 10.0 | 9.1 | 11.4 | nA | |
-| current from vcm in power-down | -0.002 | -0.0004 | -0.028 | nA | negative: out of the pin |
-| current from in in power-down | -0.002 | -0.0004 | -0.028 | nA | |
-| whole host current in power-down | 0.97 | 0.29 | 7.6 | nA | vdd, vcm, in, clk, en and rst_n |
+| current from vcm in power-down | -0.0025 | -0.0004 | -0.028 | nA | negative: out of the pin |
+| current from in in power-down | -0.0025 | -0.0004 | -0.028 | nA | |
+| whole host current in power-down | 0.14 | 0.10 | 3.10 | nA | vdd, vcm, in, clk, en and rst_n |
 | bias settling after enable or supply ramp | 0.33 | 0.56 | 0.25 | ms | |
 | ready after a supply ramp with en and rst_n high | 2.57 | 2.57 | 2.57 | ms | never high before its count |
 | ready with seq_hold set at the start | 2.51 | 2.51 | 2.51 | ms | power-on clear |
@@ -78,27 +78,35 @@ All rows are from the extracted gm_dd, except where the source column says other
 | DC servo residual at the rectifier | 0.008 | -0.002 | -0.081 | mV | |
 | gm_dd area | 13045 | | | um2 | drawn layout (signoff/gm_dd.toml) |
 
+The supply-ramp start-up holds at both ends of supply and temperature too. At the twelve crossings of the three
+corners (CI rows ready_after_ramp_crossings and ready_low_through_ramp_crossings) and at the 28 points of
+`make crossings`, ready rises 2.574 ms after a 100 us ramp with en and rst_n high, never earlier, after two clock
+periods of boost, and the bias settles within 0.24 to 0.56 ms.
+
 The specification sets the active power at typical conditions only. The project holds it at every corner, and the
 sequencer's share after ready at 0.05 uW at fast_hot.
 
 At both ends of supply and temperature at every process corner, the centre frequency spans 1706 to 2244 Hz, the
 linear range 55.1 to 76.7 mV, the effective m 0.437 to 0.461, the band-pass Q 1.13 to 1.17, the least sink margin
-1.98 to 4.46 Vt and the DC servo residual -0.081 to +0.055 mV. The mismatch samples (fixed seed) spread the
-figures as follows.
+1.98 to 4.46 Vt, the DC servo residual -0.081 to +0.055 mV, the supply current in power-down 0.04 to 3.19 nA
+and the host's whole current in power-down 0.04 to 3.10 nA (most of it at ff, 1.32 V, 70 C). The mismatch
+samples (fixed seed) spread the figures as follows. The pull-downs and seq_hold's new devices moved every draw, so
+these spreads differ from those of earlier runs on the same analog circuit.
 
 | parameter | samples | corner | least | greatest | unit |
 |---|---|---|---|---|---|
-| centre frequency | 20 | typ | 1907 | 2019 | Hz |
-| centre frequency | 20 | fast_hot | 2171 | 2280 | Hz |
-| gm_dd linear range | 10 | fast_hot | 35.1 | 76.3 | mV |
-| dynamic range | 10 | typ | 48.4 | 49.3 | dB |
-| dynamic range | 10 | slow_cold | 48.2 | 49.1 | dB |
-| 2 kHz input at 1% THD | 10 | slow_cold | 48.0 | 53.7 | mV peak |
-| envelope tracking, FS/2 over FS/20 | 10 | typ | 19.5 | 20.1 | dB |
-| silent env - env_ref | 10 | typ | -2.75 | 1.85 | mV |
+| centre frequency | 20 | typ | 1852 | 2024 | Hz |
+| centre frequency | 20 | fast_hot | 2112 | 2286 | Hz |
+| gm_dd linear range | 10 | fast_hot | 40.8 | 77.9 | mV |
+| dynamic range | 10 | typ | 47.9 | 49.4 | dB |
+| dynamic range | 10 | slow_cold | 47.7 | 49.2 | dB |
+| 2 kHz input at 1% THD | 10 | slow_cold | 44.4 | 53.9 | mV peak |
+| envelope tracking, FS/2 over FS/20 | 10 | typ | 19.6 | 20.7 | dB |
+| silent env - env_ref | 10 | typ | -2.19 | 0.93 | mV |
 
 The tracking of small levels misses its 2 dB at slow_cold and fast_hot. That row is listed in signoff/pending with
-its cause, and doc/design_failures.md holds the attempts made on it. The long runs at the crossings (doc/long_runs.md) were made before Q was lowered to 1.15.
+its cause, and doc/design_failures.md holds the attempts made on it. The long runs at the crossings are in
+doc/long_runs.md.
 
 ![band-pass response at the three corners](plots/response.png)
 

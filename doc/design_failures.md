@@ -965,7 +965,9 @@ the clear's inverters with a smooth source, let the four failing supply ramps ru
 Fix, as built:
 
 - An NMOS on each cut supply (vdda in bias and vddf in follower_supply on pd, vddl in seq_power on en_b) holds it
-  at vss whenever its header is off. sleep then finds a true operating point (gmin or source stepping, no
+  at vss whenever its header is off. The channel's own vcm and in and the filter's state nodes get no pull-down:
+  holding them with sources changed nothing in the sleep deck, and a pull-down on the inner vcm or in would put
+  the pin switch's off leakage on the host's pins. sleep then finds a true operating point (gmin or source stepping, no
   transient fallback) at 11 of the 12 crossings without cshunt, but not at tt, 1.32 V, 0 C, so sleep keeps its
   1 fF on every node, with which all 12 run. startup has lost its cshunt.
 - seq_hold's power-on clear is a PMOS diode (W0.15/L10) into the 14 um cap_cmim, with a keeper that takes por to
@@ -1005,10 +1007,11 @@ was 0.1 us, so the race of a few ns was settled on either side from corner to co
 0.1 ns step (`tran 1n ... 0 1u`), and the latch is cleared at every corner (ready 2.51 ms after the step).
 seq_start also lost its rshunt, because vddl now has its own pull-down.
 
-The wake and sampler decks still find no operating point at some 0 C points (wake at ss, 1.32 V, 0 C with
-best-case passives; sampler at ss, 1.32 V, 0 C with its capacitor reset to vdd, and its continuous rerun with the
-reset to vss; sampler at tt, 1.08 V, 0 C reset to vdd). Holding the sampler's held nodes or env and env_ref with
-sources did not change that, so its cause is not found yet (signoff/pending, operating_point_crossings).
+The wake and sampler decks then still found no operating point at some 0 C points (wake at ss, 1.32 V, 0 C with
+best-case passives; sampler at ss, 1.32 V, 0 C and at tt, 1.08 V, 0 C). Holding the sampler's held nodes or env and
+env_ref with sources did not help, KLU cured the sampler but not wake, and any change of the circuit moved the
+failing points, so both decks take the 1 fF on every node that sleep has kept since seq_hold went in. With it
+sleep, wake, the sampler (both resets) and startup run at all 28 points of `make crossings` (doc/long_runs.md).
 
 ### The sequencer's domain in power-down (R35, open)
 

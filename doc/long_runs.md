@@ -5,51 +5,61 @@ calls `signoff sim`, and its results are kept here, failures too. Each section n
 
 ## Crossings
 
-`make crossings` runs dynamic_range and wake at both ends of supply (1.08 and 1.32 V) and temperature (0 and 70 C)
-at every process corner, and at slow process with best-case passives and fast process with worst-case passives
-(configuration signoff/crossings/dorvox.crossings.toml). The record below was run on 2026-12-23 with the extracted
-gm_dd in every copy. Its dynamic_range half ran at the commit whose message is "Servo rows at the crossings;
-saturation margin and servo offset leave the pending list", and its wake half with the plain-pair leak of the
-commit after it ("Leak as a plain pair"). The target failed, because the 1% THD input falls under FS at six cold
-points.
+`make crossings` runs sleep, wake, levels, dynamic_range, the sampler (capacitor reset to vss and to vdd) and the
+supply-ramp start-up at every process corner (typ, slow_cold and fast_hot of the locked file, and fs and sf at
+nominal passives) and at slow process with best-case passives and fast process with worst-case passives
+(signoff/crossings/dorvox.crossings.toml), each at both ends of supply (1.08 and 1.32 V) and temperature (0 and
+70 C). The table below is printed by doc/crossings_table.py from the folders that the target leaves under
+build/crossings. It was made on 2026-12-24 on the channel of commit 03b8db8 (seq_hold with the diode-and-keeper
+clear, pull-downs on the cut supplies), whose later commits change no circuit or bench: sleep and wake by
+`make crossings`, the sampler by its command in the same target, and startup by the same command as the target
+(`signoff sim signoff/crossings/dorvox.crossings.toml startup ... --at stop_at=3m --samples 0`). levels and
+dynamic_range were not run on this channel, because the whole target takes about three hours on eight cores, so
+their columns say "not run". A point that ran but gave no figure says "stopped".
 
-| corner | temp (C) | vdd (V) | noise (uV rms) | 1% THD input (mV) | DR (dB) | wake_ms | settled rise (mV) | analog power (uW) | sequencer (uW) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 1.08 | 118.7 | 37.6 (under FS) | 47.0 | 2.25 | 11.39 | 0.308 | stopped |
-| typ | 0 | 1.32 | 121.4 | 39.4 (under FS) | 47.2 | 2.25 | 11.06 | 0.377 | 0.146 |
-| typ | 70 | 1.08 | 130.6 | 45.9 | 47.9 | 2.25 | 11.68 | 0.404 | 0.109 |
-| typ | 70 | 1.32 | 132.3 | 47.9 | 48.2 | 2.25 | 11.44 | 0.495 | 0.263 |
-| slow_cold | 0 | 1.08 | 130.4 | 42.7 | 47.3 | 2.00 | 8.81 | 0.303 | stopped |
-| slow_cold | 0 | 1.32 | 135.9 | 45.0 | 47.4 | 2.00 | 8.40 | 0.371 | 0.082 |
-| slow_cold | 70 | 1.08 | 134.5 | 49.3 | 48.3 | 2.00 | 10.19 | 0.399 | stopped |
-| slow_cold | 70 | 1.32 | 139.2 | 51.9 | 48.4 | 2.00 | 9.71 | 0.488 | 0.116 |
-| fast_hot | 0 | 1.08 | 126.1 | 37.7 (under FS) | 46.5 | 2.25 | 12.50 | 0.313 | 0.099 |
-| fast_hot | 0 | 1.32 | 126.0 | 39.2 (under FS) | 46.8 | 2.25 | 12.41 | 0.386 | 0.288 |
-| fast_hot | 70 | 1.08 | 145.8 | 48.3 | 47.4 | 2.00 | 11.47 | 0.415 | 0.441 |
-| fast_hot | 70 | 1.32 | 145.2 | 50.3 | 47.8 | 2.00 | 11.47 | 0.512 | 0.820 |
-| slow_best_passives | 0 | 1.08 | 123.4 | 36.8 (under FS) | 46.5 | 2.00 | 10.18 | 0.304 | stopped |
-| slow_best_passives | 0 | 1.32 | 124.2 | 38.2 (under FS) | 46.8 | 2.00 | 10.02 | 0.372 | stopped |
-| slow_best_passives | 70 | 1.08 | 142.0 | 46.4 | 47.3 | 1.75 | 10.51 | 0.399 | stopped |
-| slow_best_passives | 70 | 1.32 | 141.6 | 48.1 | 47.6 | 2.00 | 10.38 | 0.488 | 0.116 |
-| fast_worst_passives | 0 | 1.08 | 121.1 | 40.2 | 47.4 | 2.25 | 11.90 | 0.313 | 0.099 |
-| fast_worst_passives | 0 | 1.32 | 125.5 | 42.3 | 47.5 | 2.25 | 11.42 | 0.385 | 0.288 |
-| fast_worst_passives | 70 | 1.08 | 129.3 | 48.0 | 48.4 | 2.25 | 11.89 | 0.415 | 0.441 |
-| fast_worst_passives | 70 | 1.32 | 133.2 | 50.7 | 48.6 | 2.25 | 11.50 | 0.512 | 0.820 |
+| corner | temp (C) | vdd (V) | host current in power-down (nA) | wake_ms | active power (uW) | tracking error (dB) | 1% THD input (mV) | DR (dB) | sampled rise (%, vss / vdd) | vdda dip (mV, vss / vdd) | ready after the ramp (ms) | settle_ms |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | not run | not run | not run | +0.08 / +0.12 | 0.33 / 0.02 | 2.574 | 0.42 |
+| typ | 0 | 1.32 | 0.24 | 2.00 | 0.389 | not run | not run | not run | +0.10 / +0.71 | 0.34 / 0.02 | 2.574 | 0.39 |
+| typ | 70 | 1.08 | 0.63 | 2.00 | 0.418 | not run | not run | not run | +0.04 / +0.03 | 0.36 / 0.01 | 2.574 | 0.29 |
+| typ | 70 | 1.32 | 0.81 | 1.75 | 0.512 | not run | not run | not run | +0.10 / +0.09 | 0.38 / 0.02 | 2.574 | 0.30 |
+| slow_cold | 0 | 1.08 | 0.10 | 2.00 | 0.313 | not run | not run | not run | +0.06 / +0.14 | 0.39 / 0.01 | 2.574 | 0.56 |
+| slow_cold | 0 | 1.32 | 0.04 | 1.00 | 0.383 | not run | not run | not run | +0.09 / +0.01 | 0.38 / 0.01 | 2.574 | 0.55 |
+| slow_cold | 70 | 1.08 | 0.20 | 2.00 | 0.412 | not run | not run | not run | +0.04 / +0.06 | 0.42 / 0.01 | 2.574 | 0.33 |
+| slow_cold | 70 | 1.32 | 0.39 | 2.00 | 0.503 | not run | not run | not run | +0.09 / +0.12 | 0.44 / 0.02 | 2.574 | 0.33 |
+| fast_hot | 0 | 1.08 | 0.23 | 2.00 | 0.324 | not run | not run | not run | +0.10 / +0.09 | 0.28 / 0.01 | 2.574 | 0.32 |
+| fast_hot | 0 | 1.32 | 0.44 | 2.00 | 0.400 | not run | not run | not run | +0.14 / +0.13 | 0.30 / 0.02 | 2.574 | 0.32 |
+| fast_hot | 70 | 1.08 | 2.64 | 1.75 | 0.433 | not run | not run | not run | -0.05 / -0.14 | 0.31 / 0.01 | 2.574 | 0.24 |
+| fast_hot | 70 | 1.32 | 3.10 | 1.75 | 0.537 | not run | not run | not run | +0.00 / -0.12 | 0.34 / 0.02 | 2.574 | 0.25 |
+| fs | 0 | 1.08 | 0.05 | 2.00 | 0.317 | not run | not run | not run | +0.08 / +0.13 | 0.35 / 0.01 | 2.574 | 0.37 |
+| fs | 0 | 1.32 | 0.15 | 2.00 | 0.388 | not run | not run | not run | +0.10 / +0.17 | 0.37 / 0.02 | 2.574 | 0.37 |
+| fs | 70 | 1.08 | 0.52 | 2.00 | 0.418 | not run | not run | not run | +0.01 / +0.06 | 0.37 / 0.01 | 2.574 | 0.29 |
+| fs | 70 | 1.32 | 0.73 | 2.00 | 0.512 | not run | not run | not run | +0.07 / +0.12 | 0.41 / 0.02 | 2.574 | 0.30 |
+| sf | 0 | 1.08 | 0.18 | 1.75 | 0.319 | not run | not run | not run | +0.07 / +0.11 | 0.31 / 0.01 | 2.574 | 0.46 |
+| sf | 0 | 1.32 | 0.16 | 1.75 | 0.392 | not run | not run | not run | +0.10 / +0.16 | 0.32 / 0.02 | 2.574 | 0.44 |
+| sf | 70 | 1.08 | 1.07 | 1.75 | 0.419 | not run | not run | not run | +0.06 / -0.02 | 0.34 / 0.01 | 2.574 | 0.30 |
+| sf | 70 | 1.32 | 1.25 | 1.75 | 0.516 | not run | not run | not run | +0.12 / +0.03 | 0.36 / 0.02 | 2.574 | 0.30 |
+| slow_best_passives | 0 | 1.08 | 0.10 | 2.00 | 0.313 | not run | not run | not run | +0.07 / +0.14 | 0.37 / 0.01 | 2.574 | 0.53 |
+| slow_best_passives | 0 | 1.32 | 0.04 | 1.25 | 0.383 | not run | not run | not run | +0.10 / +0.22 | 0.35 / 0.01 | 2.574 | 0.52 |
+| slow_best_passives | 70 | 1.08 | 0.20 | 1.75 | 0.412 | not run | not run | not run | +0.05 / +0.06 | 0.39 / 0.01 | 2.574 | 0.31 |
+| slow_best_passives | 70 | 1.32 | 0.39 | 1.75 | 0.503 | not run | not run | not run | +0.11 / +0.12 | 0.41 / 0.02 | 2.574 | 0.32 |
+| fast_worst_passives | 0 | 1.08 | 0.23 | 2.25 | 0.324 | not run | not run | not run | +0.08 / +0.07 | 0.31 / 0.01 | 2.574 | 0.33 |
+| fast_worst_passives | 0 | 1.32 | 0.44 | 2.25 | 0.400 | not run | not run | not run | +0.12 / +0.11 | 0.33 / 0.02 | 2.574 | 0.34 |
+| fast_worst_passives | 70 | 1.08 | 2.64 | 2.25 | 0.433 | not run | not run | not run | -0.04 / -0.12 | 0.34 / 0.01 | 2.574 | 0.26 |
+| fast_worst_passives | 70 | 1.32 | 3.10 | 2.25 | 0.537 | not run | not run | not run | +0.00 / -0.10 | 0.37 / 0.02 | 2.574 | 0.26 |
 
-- Every point wakes within 2.25 ms, so ready at 2.52 ms stays one 250 us window after the slowest wake-up.
-- The dynamic range holds 44 dB everywhere (46.5 dB least). The 1% THD input falls under the 40 mV of FS at every
-  0 C point of typ and fast process and of slow process with best-case passives (36.8 mV least, at ss, 1.08 V,
-  0 C with best-case passives). The CI row thd_full_scale runs at the three corners only, where the least is
-  41.7 mV. It has the same cause as the miss over mismatch at slow_cold (signoff/pending): Q was set to 1.82 on the
-  extraction, and G1 sees lp - b, whose swing grows with Q. Q has since been lowered to 1.15, which raised the
-  1% THD input by about a quarter at slow_cold (doc/design_failures.md); the crossings have not been run again
-  since.
-- The wake-up stretch of 2 ms is missed at every point that takes 2.25 ms, since the plain-pair leak made Cenv/Gl
-  longer.
-- The sequencer's run with en high stops with 'timestep too small' at six points: every 1.08 V point of slow
-  process, typ at 1.08 V and 0 C, and slow process with best-case passives at 1.32 V and 0 C. There the wake bench prints no active_uw. Where it runs, the sequencer adds 0.15 uW at typ,
-  1.32 V, 0 C and up to 0.82 uW at ff, 1.32 V, 70 C, so the active power reaches 1.33 uW there. The active_power
-  row of the specification is set at typical conditions only (0.48 uW in CI).
+- Every bench that was run finds its operating point and runs to its end at all 28 points, with both reset levels
+  of the sampler (56 sampler runs): no point stopped. Before the pull-downs on the cut supplies, sleep, wake,
+  sampler and startup stopped at several 0 C and skewed points (doc/design_failures.md).
+- The host's whole current in power-down is 0.04 to 3.10 nA, at most at ff, 1.32 V, 70 C, with either passives.
+- Every point wakes within 2.25 ms (1.00 ms at ss, 1.32 V, 0 C), so ready at 2.52 ms stays after the slowest
+  wake-up. The 2 ms stretch is missed at the four points of fast process with worst-case passives.
+- The active power is 0.313 to 0.537 uW, the routed sequencer's share after ready included.
+- The sampled FS/2 rise lies within -0.14 to +0.71% of the continuous reading (the +0.71% at tt, 1.32 V, 0 C with
+  the capacitor reset to vdd), vdda dips 0.44 mV at most and ncas moves 1.52 mV at most (sf, 1.32 V, 0 C, reset to
+  vdd), inside the 2 mV row.
+- After a 100 us supply ramp with en and rst_n high, ready rises 2.574 ms after it at every point, never earlier,
+  and the bias settles within 0.24 to 0.56 ms.
 
 ## Rectifier loop and servo at the crossings
 
