@@ -54,7 +54,7 @@ bench.
 ## Results
 
 The figures below come from the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone of commit
-caefd56 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
+69a95a6 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
 (capacitance only, parallel fingers merged), and the other blocks are their schematics. The logic rows come from
 the RTL in Icarus and from the routed netlist. signoff labels the analog rows "on the schematic", because bias,
 leak, rect, follower and the sequencer's cells are not drawn. The crossings column gives the range over both ends
@@ -137,5 +137,5 @@ the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf) and at bot
 ends of supply and temperature. The model writes the parameter file of each corner to model_parameters.toml in that corner's run
 folder of model_agreement.
 
-CI time: `.ci/run` took 21.4 minutes on 8 cores on a clean clone of commit caefd56 (2026-12-24), with an empty
+CI time: `.ci/run` took 22.7 minutes on 8 cores on a clean clone of commit 69a95a6 (2026-12-24), with an empty
 HOME and a plain PATH, SIGNOFF OPEN for dorvox and SIGNOFF PASS for gm_dd.
