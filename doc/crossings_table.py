@@ -25,6 +25,10 @@ COLUMNS = [
     ("startup", "startup", "settle_ms", "{:.2f}"),
 ]
 
+# signoff leaves a row out of values.csv when one of its runs gave no value; those rows are then read from the
+# figure that each run's post printed
+PRINTED = {"envelope_tracking": "track_error_db"}
+
 
 def point_of(where):
     words = where.split()
@@ -50,6 +54,15 @@ def read_bench(bench):
         if not match:
             sys.exit(f"crossings_table: unexpected run folder {folder}")
         runs.add((match["corner"], float(match["temp"]), float(match["vdd"])))
+    for row, name in PRINTED.items():
+        if any(known == row for known, _ in values):
+            continue
+        for folder in (CROSSINGS / bench / "spec" / bench).iterdir():
+            found = re.search(rf"^{name} = (\S+)", (folder / "post.log").read_text() if (folder / "post.log").exists()
+                              else "", re.M)
+            if found:
+                match = FOLDER.match(folder.name)
+                values[(row, (match["corner"], float(match["temp"]), float(match["vdd"])))] = {None: float(found[1])}
     return values, runs
 
 

@@ -1033,3 +1033,11 @@ well at vdd nothing. The 1 nA budget would need fewer gates in the always-on dom
 The pull-downs on the cut supplies and the new devices of seq_hold move the fixed-seed draws again, and the silent
 env - env_ref over the FS/2 rise now spans 0.040 to 0.203 over the ten typ samples, inside 0.25 (CI on 03b8db8).
 The spread of the leak's and followers' offsets is unchanged, so the margin of R37 is still to be built.
+
+### levels at the crossings
+
+`make crossings` ran levels at the 28 points for the first time on this channel. It finds no operating point at
+tt, 1.32 V, 0 C and at ss, 1.32 V, 0 C with best-case passives ('Transient op failed, timestep too small'), like
+wake and the sampler before they took 1 fF on every node. A copy of each failing deck with that 1 fF finds its
+operating point (gmin stepping at the first, the transient fallback at the second). The bench has not taken it
+yet, so the two points stay listed (signoff/pending, levels_operating_point).

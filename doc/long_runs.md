@@ -13,44 +13,51 @@ nominal passives) and at slow process with best-case passives and fast process w
 build/crossings. It was made on 2026-12-24 on the channel of commit 03b8db8 (seq_hold with the diode-and-keeper
 clear, pull-downs on the cut supplies), whose later commits change no circuit or bench: sleep and wake by
 `make crossings`, the sampler by its command in the same target, and startup by the same command as the target
-(`signoff sim signoff/crossings/dorvox.crossings.toml startup ... --at stop_at=3m --samples 0`). levels and
-dynamic_range were not run on this channel, because the whole target takes about three hours on eight cores, so
-their columns say "not run". A point that ran but gave no figure says "stopped".
+(`signoff sim signoff/crossings/dorvox.crossings.toml startup ... --at stop_at=3m --samples 0`), and levels and
+dynamic_range by their commands in the same target, run after the others. A point that ran but gave no figure
+says "stopped".
 
 | corner | temp (C) | vdd (V) | host current in power-down (nA) | wake_ms | active power (uW) | tracking error (dB) | 1% THD input (mV) | DR (dB) | sampled rise (%, vss / vdd) | vdda dip (mV, vss / vdd) | ready after the ramp (ms) | settle_ms |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | not run | not run | not run | +0.08 / +0.12 | 0.33 / 0.02 | 2.574 | 0.42 |
-| typ | 0 | 1.32 | 0.24 | 2.00 | 0.389 | not run | not run | not run | +0.10 / +0.71 | 0.34 / 0.02 | 2.574 | 0.39 |
-| typ | 70 | 1.08 | 0.63 | 2.00 | 0.418 | not run | not run | not run | +0.04 / +0.03 | 0.36 / 0.01 | 2.574 | 0.29 |
-| typ | 70 | 1.32 | 0.81 | 1.75 | 0.512 | not run | not run | not run | +0.10 / +0.09 | 0.38 / 0.02 | 2.574 | 0.30 |
-| slow_cold | 0 | 1.08 | 0.10 | 2.00 | 0.313 | not run | not run | not run | +0.06 / +0.14 | 0.39 / 0.01 | 2.574 | 0.56 |
-| slow_cold | 0 | 1.32 | 0.04 | 1.00 | 0.383 | not run | not run | not run | +0.09 / +0.01 | 0.38 / 0.01 | 2.574 | 0.55 |
-| slow_cold | 70 | 1.08 | 0.20 | 2.00 | 0.412 | not run | not run | not run | +0.04 / +0.06 | 0.42 / 0.01 | 2.574 | 0.33 |
-| slow_cold | 70 | 1.32 | 0.39 | 2.00 | 0.503 | not run | not run | not run | +0.09 / +0.12 | 0.44 / 0.02 | 2.574 | 0.33 |
-| fast_hot | 0 | 1.08 | 0.23 | 2.00 | 0.324 | not run | not run | not run | +0.10 / +0.09 | 0.28 / 0.01 | 2.574 | 0.32 |
-| fast_hot | 0 | 1.32 | 0.44 | 2.00 | 0.400 | not run | not run | not run | +0.14 / +0.13 | 0.30 / 0.02 | 2.574 | 0.32 |
-| fast_hot | 70 | 1.08 | 2.64 | 1.75 | 0.433 | not run | not run | not run | -0.05 / -0.14 | 0.31 / 0.01 | 2.574 | 0.24 |
-| fast_hot | 70 | 1.32 | 3.10 | 1.75 | 0.537 | not run | not run | not run | +0.00 / -0.12 | 0.34 / 0.02 | 2.574 | 0.25 |
-| fs | 0 | 1.08 | 0.05 | 2.00 | 0.317 | not run | not run | not run | +0.08 / +0.13 | 0.35 / 0.01 | 2.574 | 0.37 |
-| fs | 0 | 1.32 | 0.15 | 2.00 | 0.388 | not run | not run | not run | +0.10 / +0.17 | 0.37 / 0.02 | 2.574 | 0.37 |
-| fs | 70 | 1.08 | 0.52 | 2.00 | 0.418 | not run | not run | not run | +0.01 / +0.06 | 0.37 / 0.01 | 2.574 | 0.29 |
-| fs | 70 | 1.32 | 0.73 | 2.00 | 0.512 | not run | not run | not run | +0.07 / +0.12 | 0.41 / 0.02 | 2.574 | 0.30 |
-| sf | 0 | 1.08 | 0.18 | 1.75 | 0.319 | not run | not run | not run | +0.07 / +0.11 | 0.31 / 0.01 | 2.574 | 0.46 |
-| sf | 0 | 1.32 | 0.16 | 1.75 | 0.392 | not run | not run | not run | +0.10 / +0.16 | 0.32 / 0.02 | 2.574 | 0.44 |
-| sf | 70 | 1.08 | 1.07 | 1.75 | 0.419 | not run | not run | not run | +0.06 / -0.02 | 0.34 / 0.01 | 2.574 | 0.30 |
-| sf | 70 | 1.32 | 1.25 | 1.75 | 0.516 | not run | not run | not run | +0.12 / +0.03 | 0.36 / 0.02 | 2.574 | 0.30 |
-| slow_best_passives | 0 | 1.08 | 0.10 | 2.00 | 0.313 | not run | not run | not run | +0.07 / +0.14 | 0.37 / 0.01 | 2.574 | 0.53 |
-| slow_best_passives | 0 | 1.32 | 0.04 | 1.25 | 0.383 | not run | not run | not run | +0.10 / +0.22 | 0.35 / 0.01 | 2.574 | 0.52 |
-| slow_best_passives | 70 | 1.08 | 0.20 | 1.75 | 0.412 | not run | not run | not run | +0.05 / +0.06 | 0.39 / 0.01 | 2.574 | 0.31 |
-| slow_best_passives | 70 | 1.32 | 0.39 | 1.75 | 0.503 | not run | not run | not run | +0.11 / +0.12 | 0.41 / 0.02 | 2.574 | 0.32 |
-| fast_worst_passives | 0 | 1.08 | 0.23 | 2.25 | 0.324 | not run | not run | not run | +0.08 / +0.07 | 0.31 / 0.01 | 2.574 | 0.33 |
-| fast_worst_passives | 0 | 1.32 | 0.44 | 2.25 | 0.400 | not run | not run | not run | +0.12 / +0.11 | 0.33 / 0.02 | 2.574 | 0.34 |
-| fast_worst_passives | 70 | 1.08 | 2.64 | 2.25 | 0.433 | not run | not run | not run | -0.04 / -0.12 | 0.34 / 0.01 | 2.574 | 0.26 |
-| fast_worst_passives | 70 | 1.32 | 3.10 | 2.25 | 0.537 | not run | not run | not run | +0.00 / -0.10 | 0.37 / 0.02 | 2.574 | 0.26 |
+| typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | 2.79 | 48.0 | 48.6 | +0.08 / +0.12 | 0.33 / 0.02 | 2.574 | 0.42 |
+| typ | 0 | 1.32 | 0.24 | 2.00 | 0.389 | stopped | 50.5 | 48.9 | +0.10 / +0.71 | 0.34 / 0.02 | 2.574 | 0.39 |
+| typ | 70 | 1.08 | 0.63 | 2.00 | 0.418 | 1.07 | 58.6 | 49.4 | +0.04 / +0.03 | 0.36 / 0.01 | 2.574 | 0.29 |
+| typ | 70 | 1.32 | 0.81 | 1.75 | 0.512 | 0.67 | 61.6 | 49.8 | +0.10 / +0.09 | 0.38 / 0.02 | 2.574 | 0.30 |
+| slow_cold | 0 | 1.08 | 0.10 | 2.00 | 0.313 | 4.54 | 51.8 | 49.0 | +0.06 / +0.14 | 0.39 / 0.01 | 2.574 | 0.56 |
+| slow_cold | 0 | 1.32 | 0.04 | 1.00 | 0.383 | 4.79 | 54.4 | 49.2 | +0.09 / +0.01 | 0.38 / 0.01 | 2.574 | 0.55 |
+| slow_cold | 70 | 1.08 | 0.20 | 2.00 | 0.412 | 1.47 | 61.7 | 49.9 | +0.04 / +0.06 | 0.42 / 0.01 | 2.574 | 0.33 |
+| slow_cold | 70 | 1.32 | 0.39 | 2.00 | 0.503 | 3.99 | 64.8 | 50.2 | +0.09 / +0.12 | 0.44 / 0.02 | 2.574 | 0.33 |
+| fast_hot | 0 | 1.08 | 0.23 | 2.00 | 0.324 | 0.89 | 46.4 | 47.9 | +0.10 / +0.09 | 0.28 / 0.01 | 2.574 | 0.32 |
+| fast_hot | 0 | 1.32 | 0.44 | 2.00 | 0.400 | 0.83 | 48.8 | 48.3 | +0.14 / +0.13 | 0.30 / 0.02 | 2.574 | 0.32 |
+| fast_hot | 70 | 1.08 | 2.64 | 1.75 | 0.433 | 5.63 | 57.7 | 48.8 | -0.05 / -0.14 | 0.31 / 0.01 | 2.574 | 0.24 |
+| fast_hot | 70 | 1.32 | 3.10 | 1.75 | 0.537 | 2.14 | 61.1 | 49.2 | +0.00 / -0.12 | 0.34 / 0.02 | 2.574 | 0.25 |
+| fs | 0 | 1.08 | 0.05 | 2.00 | 0.317 | 0.57 | 47.3 | 48.5 | +0.08 / +0.13 | 0.35 / 0.01 | 2.574 | 0.37 |
+| fs | 0 | 1.32 | 0.15 | 2.00 | 0.388 | 0.75 | 49.9 | 48.8 | +0.10 / +0.17 | 0.37 / 0.02 | 2.574 | 0.37 |
+| fs | 70 | 1.08 | 0.52 | 2.00 | 0.418 | -0.05 | 58.0 | 49.4 | +0.01 / +0.06 | 0.37 / 0.01 | 2.574 | 0.29 |
+| fs | 70 | 1.32 | 0.73 | 2.00 | 0.512 | 1.88 | 61.2 | 49.7 | +0.07 / +0.12 | 0.41 / 0.02 | 2.574 | 0.30 |
+| sf | 0 | 1.08 | 0.18 | 1.75 | 0.319 | 3.48 | 48.7 | 48.7 | +0.07 / +0.11 | 0.31 / 0.01 | 2.574 | 0.46 |
+| sf | 0 | 1.32 | 0.16 | 1.75 | 0.392 | 1.61 | 50.9 | 48.9 | +0.10 / +0.16 | 0.32 / 0.02 | 2.574 | 0.44 |
+| sf | 70 | 1.08 | 1.07 | 1.75 | 0.419 | 3.08 | 59.2 | 49.5 | +0.06 / -0.02 | 0.34 / 0.01 | 2.574 | 0.30 |
+| sf | 70 | 1.32 | 1.25 | 1.75 | 0.516 | 4.15 | 61.9 | 49.8 | +0.12 / +0.03 | 0.36 / 0.02 | 2.574 | 0.30 |
+| slow_best_passives | 0 | 1.08 | 0.10 | 2.00 | 0.313 | 3.28 | 46.5 | 48.0 | +0.07 / +0.14 | 0.37 / 0.01 | 2.574 | 0.53 |
+| slow_best_passives | 0 | 1.32 | 0.04 | 1.25 | 0.383 | stopped | 49.0 | 48.3 | +0.10 / +0.22 | 0.35 / 0.01 | 2.574 | 0.52 |
+| slow_best_passives | 70 | 1.08 | 0.20 | 1.75 | 0.412 | 0.91 | 56.8 | 48.7 | +0.05 / +0.06 | 0.39 / 0.01 | 2.574 | 0.31 |
+| slow_best_passives | 70 | 1.32 | 0.39 | 1.75 | 0.503 | 3.05 | 60.1 | 49.1 | +0.11 / +0.12 | 0.41 / 0.02 | 2.574 | 0.32 |
+| fast_worst_passives | 0 | 1.08 | 0.23 | 2.25 | 0.324 | 1.49 | 50.1 | 49.1 | +0.08 / +0.07 | 0.31 / 0.01 | 2.574 | 0.33 |
+| fast_worst_passives | 0 | 1.32 | 0.44 | 2.25 | 0.400 | 1.36 | 52.6 | 49.3 | +0.12 / +0.11 | 0.33 / 0.02 | 2.574 | 0.34 |
+| fast_worst_passives | 70 | 1.08 | 2.64 | 2.25 | 0.433 | 5.57 | 61.0 | 50.0 | -0.04 / -0.12 | 0.34 / 0.01 | 2.574 | 0.26 |
+| fast_worst_passives | 70 | 1.32 | 3.10 | 2.25 | 0.537 | 2.20 | 64.1 | 50.3 | +0.00 / -0.10 | 0.37 / 0.02 | 2.574 | 0.26 |
 
-- Every bench that was run finds its operating point and runs to its end at all 28 points, with both reset levels
-  of the sampler (56 sampler runs): no point stopped. Before the pull-downs on the cut supplies, sleep, wake,
-  sampler and startup stopped at several 0 C and skewed points (doc/design_failures.md).
+- sleep, wake, dynamic_range, the sampler (both reset levels, 56 runs) and startup find their operating point and
+  run to their end at all 28 points. Before the pull-downs on the cut supplies, sleep, wake, sampler and startup
+  stopped at several 0 C and skewed points (doc/design_failures.md).
+- levels finds no operating point at tt, 1.32 V, 0 C and at ss, 1.32 V, 0 C with best-case passives ('Transient op
+  failed, timestep too small'); it is the one channel deck started in power-down without 1 fF on every node, and a
+  copy of both decks with it finds its operating point (signoff/pending). Where it runs, the tracking error of
+  FS/128 against FS/2 spans -0.05 to 5.63 dB and misses 2 dB at 13 of 26 points, the open tracking row
+  (signoff/pending, envelope_tracking).
+- The dynamic range is 47.9 to 50.3 dB and the 1% THD input 46.4 to 64.8 mV at every point, above FS everywhere
+  since Q was lowered to 1.15.
 - The host's whole current in power-down is 0.04 to 3.10 nA, at most at ff, 1.32 V, 70 C, with either passives.
 - Every point wakes within 2.25 ms (1.00 ms at ss, 1.32 V, 0 C), so ready at 2.52 ms stays after the slowest
   wake-up. The 2 ms stretch is missed at the four points of fast process with worst-case passives.
