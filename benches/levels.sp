@@ -37,8 +37,10 @@ Xdut in vcm iref en rst_n clk env env_ref ready vdd 0 channel
 Xload env 0 sample_load
 Xload_ref env_ref 0 sample_load
 
-* charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge
-.options method=gear reltol=1e-4 chgtol=1e-16
+* charge tolerance of 0.1 fC, as in startup, because the default stopped runs at the en edge; 1 fF on every
+* node, as in sleep, because the power-down operating point fails without it at tt, 1.32 V, 0 C and at ss, 1.32 V,
+* 0 C with best-case passives
+.options method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
 .control
 set num_threads=1
 set wr_singlescale
