@@ -1039,5 +1039,5 @@ The spread of the leak's and followers' offsets is unchanged, so the margin of R
 `make crossings` ran levels at the 28 points for the first time on this channel. It finds no operating point at
 tt, 1.32 V, 0 C and at ss, 1.32 V, 0 C with best-case passives ('Transient op failed, timestep too small'), like
 wake and the sampler before they took 1 fF on every node. A copy of each failing deck with that 1 fF finds its
-operating point (gmin stepping at the first, the transient fallback at the second). The bench has not taken it
-yet, so the two points stay listed (signoff/pending, levels_operating_point).
+operating point (gmin stepping at the first, the transient fallback at the second), so levels takes it too, and
+both points then run to their end (doc/long_runs.md).

@@ -20,7 +20,7 @@ says "stopped".
 | corner | temp (C) | vdd (V) | host current in power-down (nA) | wake_ms | active power (uW) | tracking error (dB) | 1% THD input (mV) | DR (dB) | sampled rise (%, vss / vdd) | vdda dip (mV, vss / vdd) | ready after the ramp (ms) | settle_ms |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | 2.79 | 48.0 | 48.6 | +0.08 / +0.12 | 0.33 / 0.02 | 2.574 | 0.42 |
-| typ | 0 | 1.32 | 0.24 | 2.00 | 0.389 | stopped | 50.5 | 48.9 | +0.10 / +0.71 | 0.34 / 0.02 | 2.574 | 0.39 |
+| typ | 0 | 1.32 | 0.24 | 2.00 | 0.389 | 0.50 | 50.5 | 48.9 | +0.10 / +0.71 | 0.34 / 0.02 | 2.574 | 0.39 |
 | typ | 70 | 1.08 | 0.63 | 2.00 | 0.418 | 1.07 | 58.6 | 49.4 | +0.04 / +0.03 | 0.36 / 0.01 | 2.574 | 0.29 |
 | typ | 70 | 1.32 | 0.81 | 1.75 | 0.512 | 0.67 | 61.6 | 49.8 | +0.10 / +0.09 | 0.38 / 0.02 | 2.574 | 0.30 |
 | slow_cold | 0 | 1.08 | 0.10 | 2.00 | 0.313 | 4.54 | 51.8 | 49.0 | +0.06 / +0.14 | 0.39 / 0.01 | 2.574 | 0.56 |
@@ -40,7 +40,7 @@ says "stopped".
 | sf | 70 | 1.08 | 1.07 | 1.75 | 0.419 | 3.08 | 59.2 | 49.5 | +0.06 / -0.02 | 0.34 / 0.01 | 2.574 | 0.30 |
 | sf | 70 | 1.32 | 1.25 | 1.75 | 0.516 | 4.15 | 61.9 | 49.8 | +0.12 / +0.03 | 0.36 / 0.02 | 2.574 | 0.30 |
 | slow_best_passives | 0 | 1.08 | 0.10 | 2.00 | 0.313 | 3.28 | 46.5 | 48.0 | +0.07 / +0.14 | 0.37 / 0.01 | 2.574 | 0.53 |
-| slow_best_passives | 0 | 1.32 | 0.04 | 1.25 | 0.383 | stopped | 49.0 | 48.3 | +0.10 / +0.22 | 0.35 / 0.01 | 2.574 | 0.52 |
+| slow_best_passives | 0 | 1.32 | 0.04 | 1.25 | 0.383 | 3.35 | 49.0 | 48.3 | +0.10 / +0.22 | 0.35 / 0.01 | 2.574 | 0.52 |
 | slow_best_passives | 70 | 1.08 | 0.20 | 1.75 | 0.412 | 0.91 | 56.8 | 48.7 | +0.05 / +0.06 | 0.39 / 0.01 | 2.574 | 0.31 |
 | slow_best_passives | 70 | 1.32 | 0.39 | 1.75 | 0.503 | 3.05 | 60.1 | 49.1 | +0.11 / +0.12 | 0.41 / 0.02 | 2.574 | 0.32 |
 | fast_worst_passives | 0 | 1.08 | 0.23 | 2.25 | 0.324 | 1.49 | 50.1 | 49.1 | +0.08 / +0.07 | 0.31 / 0.01 | 2.574 | 0.33 |
@@ -51,11 +51,12 @@ says "stopped".
 - sleep, wake, dynamic_range, the sampler (both reset levels, 56 runs) and startup find their operating point and
   run to their end at all 28 points. Before the pull-downs on the cut supplies, sleep, wake, sampler and startup
   stopped at several 0 C and skewed points (doc/design_failures.md).
-- levels finds no operating point at tt, 1.32 V, 0 C and at ss, 1.32 V, 0 C with best-case passives ('Transient op
-  failed, timestep too small'); it is the one channel deck started in power-down without 1 fF on every node, and a
-  copy of both decks with it finds its operating point (signoff/pending). Where it runs, the tracking error of
-  FS/128 against FS/2 spans -0.05 to 5.63 dB and misses 2 dB at 13 of 26 points, the open tracking row
-  (signoff/pending, envelope_tracking).
+- levels first found no operating point at tt, 1.32 V, 0 C and at ss, 1.32 V, 0 C with best-case passives
+  ('Transient op failed, timestep too small'), as the one channel deck started in power-down without 1 fF on every
+  node. With that 1 fF (commit 65f0f04) both points run, and their figures in the table come from that rerun
+  (`signoff sim signoff/crossings/dorvox.crossings.toml levels --corner typ,slow_best_passives --at temp=0 --at
+  vdd=1.32 --samples 0`). The tracking error of FS/128 against FS/2 spans -0.05 to 5.63 dB and misses 2 dB at 14
+  of 28 points, the open tracking row (signoff/pending, envelope_tracking).
 - The dynamic range is 47.9 to 50.3 dB and the 1% THD input 46.4 to 64.8 mV at every point, above FS everywhere
   since Q was lowered to 1.15.
 - The host's whole current in power-down is 0.04 to 3.10 nA, at most at ff, 1.32 V, 70 C, with either passives.
