@@ -54,7 +54,7 @@ bench.
 ## Results
 
 The figures below come from the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone of commit
-69a95a6 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
+65f0f04 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
 (capacitance only, parallel fingers merged), and the other blocks are their schematics. The logic rows come from
 the RTL in Icarus and from the routed netlist. signoff labels the analog rows "on the schematic", because bias,
 leak, rect, follower and the sequencer's cells are not drawn. The crossings column gives the range over both ends
@@ -90,7 +90,7 @@ the range over the fixed-seed samples, with their count and corner.
 | sampled FS/2 rise against continuous (%) | -2 to 2 | 0.10, 0.13 | 0.06, 0.14 | 0.00, -0.12 | | | met (project rows; reset to vss, then to vdd) |
 | vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.35 / 0.09 | 0.39 / 0.18 | 0.34 / 0.08 | | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.73 mV at most) |
 | silent env - env_ref over the FS/2 rise | <= 0.25 | 0.004 | 0.021 | 0.036 | | 0.040 to 0.203 (10, typ) | met (project rows) |
-| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.64 | 4.54 | 2.13 | | | open (project row) |
+| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.65 | 4.68 | 2.08 | -0.05 to 5.63 (make crossings) | | open (project row) |
 | DC servo offset (mV) | -0.15 to 0.15 | 0.008 | -0.002 | -0.081 | -0.081 to 0.055 | | met (project rows) |
 | sequencer with en low (nA) | <= 10 | 0.14 | 0.07 | 1.28 | | | met (project rows, routed netlist) |
 | sequencer domain with en low (nA) | <= 1 at fast_hot | | | 1.28 | | | open (project row: routed cells, seq_power, seq_hold, buffers) |
@@ -137,5 +137,5 @@ the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf) and at bot
 ends of supply and temperature. The model writes the parameter file of each corner to model_parameters.toml in that corner's run
 folder of model_agreement.
 
-CI time: `.ci/run` took 22.7 minutes on 8 cores on a clean clone of commit 69a95a6 (2026-12-24), with an empty
+CI time: `.ci/run` took 23.5 minutes on 8 cores on a clean clone of commit 65f0f04 (2026-12-24), with an empty
 HOME and a plain PATH, SIGNOFF OPEN for dorvox and SIGNOFF PASS for gm_dd.
