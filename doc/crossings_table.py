@@ -27,7 +27,7 @@ COLUMNS = [
 
 # signoff leaves a row out of values.csv when one of its runs gave no value; those rows are then read from the
 # figure that each run's post printed
-PRINTED = {"envelope_tracking": "track_error_db"}
+PRINTED = {("levels", "envelope_tracking"): "track_error_db"}
 
 
 def point_of(where):
@@ -49,20 +49,19 @@ def read_bench(bench):
             key, reset = point_of(entry["where"])
             values.setdefault((entry["row"], key), {})[reset] = float(entry["value"])
     runs = set()
+    missing = {row: name for (owner, row), name in PRINTED.items()
+               if owner == bench and not any(known == row for known, _ in values)}
     for folder in (CROSSINGS / bench / "spec" / bench).iterdir():
         match = FOLDER.match(folder.name)
         if not match:
             sys.exit(f"crossings_table: unexpected run folder {folder}")
-        runs.add((match["corner"], float(match["temp"]), float(match["vdd"])))
-    for row, name in PRINTED.items():
-        if any(known == row for known, _ in values):
-            continue
-        for folder in (CROSSINGS / bench / "spec" / bench).iterdir():
-            found = re.search(rf"^{name} = (\S+)", (folder / "post.log").read_text() if (folder / "post.log").exists()
-                              else "", re.M)
+        key = (match["corner"], float(match["temp"]), float(match["vdd"]))
+        runs.add(key)
+        post = folder / "post.log"
+        for row, name in missing.items():
+            found = re.search(rf"^{name} = (\S+)", post.read_text(), re.M) if post.exists() else None
             if found:
-                match = FOLDER.match(folder.name)
-                values[(row, (match["corner"], float(match["temp"]), float(match["vdd"])))] = {None: float(found[1])}
+                values[(row, key)] = {None: float(found[1])}
     return values, runs
 
 
