@@ -499,7 +499,7 @@ With ready 2.5 ms after en, the first clean-clone run put `startup.settle_ms` at
 the ready buffer switched at 2.57 ms after the supply ramp and drew 4.2 uA of charging current. That is the logic's
 output edge, not a bias current, and with ready at 3.65 ms it had fallen after the measured span. The measurement now
 takes the supply current as its mean over one period of the 32.768 kHz clock before it looks at the band
-(benches/measure.py, running_mean, with tests); nbias and pbias are still judged sample by sample. At typ the settle
+(benches/waveform.py, running_mean, with tests); nbias and pbias are still judged sample by sample. At typ the settle
 time is then 0.33 ms (`signoff sim signoff/dorvox.toml startup --corner typ`).
 
 ## The sequencer's current with en high
@@ -854,7 +854,7 @@ Three smaller failures came up on the way:
 - A second channel in the sampler deck, as the continuous reference, got no ports from its sequencer ('mismatched
   XSPICE/co-simulator input counts: 3/0'), and a second `tran` in the same ngspice session failed the same way,
   because Icarus's libvvp holds one simulation in each process. The post now runs the same deck again in its own
-  ngspice with the switches held closed (benches/measure.py, continuous_run).
+  ngspice with the switches held closed (benches/sampler.py, continuous_run).
 
 The new instances also moved the fixed-seed mismatch draws of the followers, because the draws follow the order of
 the netlist. `signoff sim signoff/dorvox.toml channel --corner typ --samples 10` then gave track_db 19.48 to 20.23 dB
