@@ -120,20 +120,31 @@ def channel(folder):
 
 
 LEVELS = {"half": 2, "eighth": 8, "thirty_second": 32, "hundred_twenty_eighth": 128}  # FS over the tone's peak
+STEPS = ["up_hundred_twenty_eighth", "up_thirty_second", "up_eighth", "half", "down_eighth", "down_thirty_second",
+         "down_hundred_twenty_eighth"]  # the deck's tone segments after silence, in time order
 
 
 def levels(folder):
-    means = segment_means(folder, "levels.txt", ["silent", *LEVELS])
-    rises = {name: means[name] - means["silent"] for name in LEVELS}
+    count = figure(logged_figures(folder / "run.log"), "segment_count")
+    if count != len(STEPS) + 1:
+        raise MeasureError(f"the run has {count:g} segments, not {len(STEPS) + 1}")
+    means = segment_means(folder, "levels.txt", ["silent", *STEPS])
+    rises = {name: means[name] - means["silent"] for name in STEPS}
     if rises["half"] < RISE_FLOOR:
         raise MeasureError(f"no envelope rise at FS/2: {rises['half'] * 1e3:.4g} mV")
+
     # A rise of a hundredth of the floor or less is a dead rectifier, which no dB figure can express.
-    dead = [name for name in LEVELS if rises[name] <= RISE_FLOOR / 100]
+    dead = [name for name in STEPS if rises[name] <= RISE_FLOOR / 100]
     if dead:
         raise MeasureError(f"no envelope rise at {', '.join(dead)} of FS")
-    ideal = {name: 20 * math.log10(LEVELS[name] / LEVELS["half"]) for name in LEVELS}
-    error = {name: 20 * math.log10(rises["half"] / rises[name]) - ideal[name] for name in LEVELS if name != "half"}
-    return ({"track_error_db": error["hundred_twenty_eighth"]}
-            | {f"track_error_{name}_db": value for name, value in error.items() if name != "hundred_twenty_eighth"}
+
+    error = {}
+    for name in STEPS:
+        if name != "half":
+            level = name.split("_", 1)[1]
+            ideal = 20 * math.log10(LEVELS[level] / LEVELS["half"])
+            error[name] = 20 * math.log10(rises["half"] / rises[name]) - ideal
+    return ({"track_error_db": error["down_hundred_twenty_eighth"], "track_error_up_db": error["up_hundred_twenty_eighth"]}
+            | {f"track_error_{name}_db": value for name, value in error.items() if not name.endswith("twenty_eighth")}
             | {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
             | {"silent_mv": means["silent"] * 1e3})

@@ -1,4 +1,4 @@
-levels: envelope of the whole channel for a 2 kHz tone stepped down from FS/2 to FS/128
+levels: envelope of the whole channel for a 2 kHz tone stepped up from FS/128 to FS/2 and down again
 .include $ROOT/benches/stimulus.inc
 .include $ROOT/spice/wake_ctl.sp
 .include $ROOT/spice/lp1.sp
@@ -7,9 +7,11 @@ levels: envelope of the whole channel for a 2 kHz tone stepped down from FS/2 to
 .param enable_at = 0.1m
 .param first_end = 5m
 .param segment = 4m
+.param segment_count = 8
 .csparam first_end = {first_end}
 .csparam segment = {segment}
-.csparam stop_at = {first_end + 4*segment}
+.csparam segment_count = {segment_count}
+.csparam stop_at = {first_end + (segment_count - 1)*segment}
 
 * SUPPLY AND HOST
 Vdd vdd 0 {vdd}
@@ -21,15 +23,21 @@ Ren en_raw en 1k
 Vrst rst_raw 0 {vdd}
 Rrst rst_raw rst_n 1k
 
-* TONES: silent, then 2 kHz at FS/2, FS/8, FS/32 and FS/128
+* TONES: silent, then 2 kHz at FS/128, FS/32, FS/8, FS/2, FS/8, FS/32 and FS/128
 .param t1 = {first_end}
 .param t2 = {first_end + segment}
 .param t3 = {first_end + 2*segment}
 .param t4 = {first_end + 3*segment}
-Btone src vcm V = sin(2*pi*tone_hz*time)*({fs/2}*u(time - t1)*u(t2 - time)
-+ + {fs/8}*u(time - t2)*u(t3 - time)
-+ + {fs/32}*u(time - t3)*u(t4 - time)
-+ + {fs/128}*u(time - t4))
+.param t5 = {first_end + 4*segment}
+.param t6 = {first_end + 5*segment}
+.param t7 = {first_end + 6*segment}
+Btone src vcm V = sin(2*pi*tone_hz*time)*({fs/128}*u(time - t1)*u(t2 - time)
++ + {fs/32}*u(time - t2)*u(t3 - time)
++ + {fs/8}*u(time - t3)*u(t4 - time)
++ + {fs/2}*u(time - t4)*u(t5 - time)
++ + {fs/8}*u(time - t5)*u(t6 - time)
++ + {fs/32}*u(time - t6)*u(t7 - time)
++ + {fs/128}*u(time - t7))
 Xmic src in 0 mic
 
 * CHANNEL AND SAMPLING LOADS
@@ -51,5 +59,6 @@ let envelope = v(env) - v(env_ref)
 wrdata levels.txt envelope
 echo "first_segment_end_s = $&first_end"
 echo "segment_s = $&segment"
+echo "segment_count = $&segment_count"
 .endc
 .end

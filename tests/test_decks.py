@@ -1,8 +1,11 @@
+import math
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import envelope
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
@@ -133,3 +136,30 @@ def test_wake_without_the_end_of_boost_fails(tmp_path):
     result, figures = run_deck(tmp_path, "wake", wake_channel(errors, boost_falls=False))
     assert result.returncode != 0
     assert "clamp_error_max_mv" not in figures
+
+
+# LEVELS
+
+# full-wave rectifier of in about vcm into 1 kohm and 200 nF, so env follows the tone's amplitude exactly
+RECTIFIER_CHANNEL = """
+.subckt channel in vcm iref en rst_n clk env env_ref ready vdd vss
+Brect vss env I = 1m*abs(v(in) - v(vcm))
+Renv env vss 1k
+Cenv env vss 200n
+Venv_ref env_ref vss 0
+Riref iref vss 1k
+Rready ready vss 1G
+.ends
+"""
+
+
+def test_levels_deck_steps_up_and_down_in_the_order_of_the_post(tmp_path):
+    result, figures = run_deck(tmp_path, "levels", RECTIFIER_CHANNEL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    (tmp_path / "run.log").write_text(result.stdout)
+    values = envelope.levels(tmp_path)
+    assert figures["segment_count"] == 8
+    assert values["rise_half_mv"] == pytest.approx(2 / math.pi * 20, rel=0.01)
+    for name in ("track_error_db", "track_error_up_db", "track_error_up_eighth_db", "track_error_down_eighth_db",
+                 "track_error_up_thirty_second_db", "track_error_down_thirty_second_db"):
+        assert values[name] == pytest.approx(0.0, abs=0.05), name

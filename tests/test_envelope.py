@@ -58,14 +58,22 @@ def test_wake_time_of_an_envelope_still_rising_fails():
 
 # CHANNEL
 
-def segment_folder(tmp_path, name, rises, silent):
-    segment, first_end = 4e-3, 5e-3
-    time = np.linspace(0, first_end + 4 * segment, 21001)
-    envelope = np.full_like(time, silent)
+def segment_folder(tmp_path, name, rises, silent, segment=4e-3, ripple=None):
+    """Silence to 5 ms, then one segment for each rise. ripple, where given, maps a segment's index to a
+    waveform of time that is added over that segment."""
+    first_end = 5e-3
+    stop = first_end + len(rises) * segment
+    time = np.linspace(0, stop, round(stop * 1e6) + 1)
+    value = np.full_like(time, silent)
+
     # each level starts just after its boundary, as a settled envelope would
     for index, rise in enumerate(rises):
-        envelope[time > first_end + index * segment + 20e-6] = silent + rise
-    write_wrdata(tmp_path / name, time, envelope=envelope)
+        value[time > first_end + index * segment + 20e-6] = silent + rise
+    for index, wave in (ripple or {}).items():
+        inside = (time > first_end + index * segment) & (time <= first_end + (index + 1) * segment)
+        value[inside] += wave(time[inside])
+
+    write_wrdata(tmp_path / name, time, envelope=value)
     (tmp_path / "run.log").write_text(f"first_segment_end_s = {first_end}\nsegment_s = {segment}\n"
                                       f"segment_count = {len(rises) + 1}\n")
     return tmp_path
@@ -131,54 +139,98 @@ def test_channel_baseline_ratio_without_a_waveform_fails(tmp_path):
 
 # LEVEL SWEEP
 
-def levels_folder(tmp_path, rises, silent=0.2):
+IDEAL = {"up_hundred_twenty_eighth": 0.125e-3, "up_thirty_second": 0.5e-3, "up_eighth": 2e-3, "half": 8e-3,
+         "down_eighth": 2e-3, "down_thirty_second": 0.5e-3, "down_hundred_twenty_eighth": 0.125e-3}
+
+
+def levels_folder(tmp_path, rises=None, silent=0.2, **factors):
+    """A level sweep whose rises are those of an ideal rectifier, each step's divided by its factor."""
+    rises = rises or [IDEAL[name] / factors.get(name, 1.0) for name in IDEAL]
     return segment_folder(tmp_path, "levels.txt", rises, silent)
 
 
 def test_levels_of_an_ideal_rectifier(tmp_path):
-    figures = envelope.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3]))
-    assert figures["track_error_db"] == pytest.approx(0.0, abs=0.01)
-    assert figures["track_error_eighth_db"] == pytest.approx(0.0, abs=0.01)
+    figures = envelope.levels(levels_folder(tmp_path))
+    for name in ("track_error_db", "track_error_up_db", "track_error_up_eighth_db", "track_error_down_eighth_db",
+                 "track_error_up_thirty_second_db", "track_error_down_thirty_second_db"):
+        assert figures[name] == pytest.approx(0.0, abs=0.01), name
     assert figures["rise_half_mv"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["silent_mv"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_levels_name_each_step_by_its_order_and_level(tmp_path):
+    factors = {"up_hundred_twenty_eighth": 2.0, "up_thirty_second": 1.25, "up_eighth": 0.8, "down_eighth": 1.5,
+               "down_thirty_second": 0.5, "down_hundred_twenty_eighth": 4.0}
+    figures = envelope.levels(levels_folder(tmp_path, **factors))
+    assert figures["track_error_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
+    assert figures["track_error_up_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    for name in ("up_thirty_second", "up_eighth", "down_eighth", "down_thirty_second"):
+        assert figures[f"track_error_{name}_db"] == pytest.approx(20 * math.log10(factors[name]), abs=0.01), name
+    for name, rise in IDEAL.items():
+        assert figures[f"rise_{name}_mv"] == pytest.approx(rise / factors.get(name, 1.0) * 1e3, rel=1e-3), name
+
+
+@pytest.mark.parametrize("up, down", [(1.0, 2.0), (2.0, 1.0)])
+def test_levels_tell_the_first_lowest_step_from_the_last(tmp_path, up, down):
+    figures = envelope.levels(levels_folder(tmp_path, up_hundred_twenty_eighth=up, down_hundred_twenty_eighth=down))
+    assert figures["track_error_up_db"] == pytest.approx(20 * math.log10(up), abs=0.01)
+    assert figures["track_error_db"] == pytest.approx(20 * math.log10(down), abs=0.01)
 
 
 @pytest.mark.parametrize("short, expected", [(2.0, 20 * math.log10(2)), (0.5, -20 * math.log10(2))])
 def test_levels_catch_a_factor_of_two_at_the_lowest_level(tmp_path, short, expected):
-    figures = envelope.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3 / short]))
+    figures = envelope.levels(levels_folder(tmp_path, down_hundred_twenty_eighth=short))
     assert figures["track_error_db"] == pytest.approx(expected, abs=0.01)
 
 
-def test_levels_in_swapped_order_give_a_large_error(tmp_path):
-    figures = envelope.levels(levels_folder(tmp_path, [0.125e-3, 0.5e-3, 2e-3, 8e-3]))
-    assert figures["track_error_db"] == pytest.approx(-20 * math.log10(64) * 2, abs=0.01)
+def test_levels_run_of_the_former_downward_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        envelope.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3]))
 
 
 def test_levels_with_a_falling_envelope_fail(tmp_path):
     with pytest.raises(MeasureError):
-        envelope.levels(levels_folder(tmp_path, [-8e-3, -2e-3, -0.5e-3, -0.125e-3]))
+        envelope.levels(levels_folder(tmp_path, [-rise for rise in IDEAL.values()]))
 
 
-def test_levels_dead_at_the_lowest_level_fail(tmp_path):
+@pytest.mark.parametrize("step", ["up_hundred_twenty_eighth", "down_hundred_twenty_eighth"])
+def test_levels_dead_at_either_lowest_step_fail(tmp_path, step):
     with pytest.raises(MeasureError):
-        envelope.levels(levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.0]))
+        envelope.levels(levels_folder(tmp_path, **{step: math.inf}))
 
 
 def test_levels_without_a_waveform_fail(tmp_path):
-    (tmp_path / "run.log").write_text("first_segment_end_s = 0.005\nsegment_s = 0.004\n")
+    (tmp_path / "run.log").write_text("first_segment_end_s = 0.005\nsegment_s = 0.004\nsegment_count = 8\n")
     with pytest.raises(MeasureError):
         envelope.levels(tmp_path)
 
 
 def test_levels_with_a_garbled_waveform_fail(tmp_path):
-    folder = levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3])
+    folder = levels_folder(tmp_path)
     (folder / "levels.txt").write_text("time envelope\n0 0.2\n0.001 nope\n")
     with pytest.raises(MeasureError):
         envelope.levels(folder)
 
 
-def test_levels_with_a_missing_segment_length_fail(tmp_path):
-    folder = levels_folder(tmp_path, [8e-3, 2e-3, 0.5e-3, 0.125e-3])
-    (folder / "run.log").write_text("first_segment_end_s = 0.005\n")
+def test_levels_with_a_short_waveform_fail(tmp_path):
+    folder = levels_folder(tmp_path)
+    lines = (folder / "levels.txt").read_text().splitlines()
+    (folder / "levels.txt").write_text("\n".join(lines[:30000]) + "\n")
+    with pytest.raises(MeasureError):
+        envelope.levels(folder)
+
+
+@pytest.mark.parametrize("line", ["segment_s = 0.004", "segment_count = 8"])
+def test_levels_with_a_missing_log_line_fail(tmp_path, line):
+    folder = levels_folder(tmp_path)
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace(line + "\n", ""))
+    with pytest.raises(MeasureError):
+        envelope.levels(folder)
+
+
+def test_levels_with_a_garbled_segment_count_fail(tmp_path):
+    folder = levels_folder(tmp_path)
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace("segment_count = 8", "segment_count = 8x"))
     with pytest.raises(MeasureError):
         envelope.levels(folder)
 
