@@ -4,23 +4,13 @@ import subprocess
 import numpy as np
 
 from envelope import RISE_FLOOR
-from waveform import MeasureError, figure, logged_figures, read_wrdata, window_mean
+from waveform import MeasureError, figure, logged_figures, read_wrdata, span_extremes, window_mean
 
 
 TONE_SETTLE = 1.5e-3  # s from the tone's start to the first sample that counts in its rise
 HOLD_DELAY = 2e-6  # s after a window closes, when the held level is read
 QUIET_SPAN = 20e-6  # s before a window, whose mean is the level that a dip is taken from
 DISTURBANCE_SPAN = 100e-6  # s from a window's opening over which vdda and ncas are watched
-
-
-def span_extremes(time, value, start, stop):
-    """Least and greatest value of a piecewise-linear waveform over [start, stop]."""
-    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
-        raise MeasureError(f"span {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
-    inside = value[(time > start) & (time < stop)]
-    ends = np.interp([start, stop], time, value)
-    points = np.concatenate((inside, ends))
-    return float(points.min()), float(points.max())
 
 
 def sample_disturbance(time, value, starts):

@@ -67,6 +67,16 @@ def running_mean(time, value, span):
     return mean
 
 
+def span_extremes(time, value, start, stop):
+    """Least and greatest value of a piecewise-linear waveform over [start, stop]."""
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
+        raise MeasureError(f"span {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = value[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, value)
+    points = np.concatenate((inside, ends))
+    return float(points.min()), float(points.max())
+
+
 def settle_time(time, value, start, final_start, final_stop, tolerance):
     """Time after start at which the waveform last leaves the band of the tolerance around its mean over
     [final_start, final_stop]; what follows final_stop is not looked at."""
