@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 import seq_supply
-from waveform import MeasureError, figure, logged_figures, read_wrdata, window_mean
+from waveform import MeasureError, figure, logged_figures, read_wrdata, span_extremes, window_mean
 
 
 # WAKE-UP
@@ -99,6 +99,19 @@ def segment_means(folder, waveform, names):
     return means
 
 
+READ_ERROR = 0.01  # rms error of the host's averaged reading, over the rise
+
+
+def ripple(time, value, start, stop, rise):
+    """Peak-to-peak ripple of the envelope over [start, stop], and the number of samples at random phase whose
+    mean reads the rise within READ_ERROR rms."""
+    low, high = span_extremes(time, value, start, stop)
+    mean = window_mean(time, value, start, stop)
+    rms = math.sqrt(window_mean(time, (value - mean) ** 2, start, stop))
+    return {"ripple_pct": (high - low) / rise * 100, "ripple_mv": (high - low) * 1e3,
+            "samples_for_one_pct": max(1, math.ceil((rms / rise / READ_ERROR) ** 2))}
+
+
 def channel(folder):
     names = ["silent", "twentieth", "half", "low", "high"]
     count = figure(logged_figures(folder / "run.log"), "segment_count")
@@ -116,6 +129,12 @@ def channel(folder):
         # An off-band rise under the floor is read at the floor, so select_db is then a lower bound.
         off_band = max(rises["low"], rises["high"], RISE_FLOOR)
         result["select_db"] = 20 * math.log10(rises["half"] / off_band)
+
+    # ripple over the last 1 ms of the FS/2 segment
+    figures = logged_figures(folder / "run.log")
+    end = figure(figures, "first_segment_end_s") + names.index("half") * figure(figures, "segment_s")
+    time, columns = read_wrdata(folder / "channel.txt", ["envelope"])
+    result |= ripple(time, columns["envelope"], end - 1e-3, end, rises["half"])
     return result | {f"rise_{name}_mv": rise * 1e3 for name, rise in rises.items()}
 
 

@@ -79,8 +79,8 @@ def segment_folder(tmp_path, name, rises, silent, segment=4e-3, ripple=None):
     return tmp_path
 
 
-def channel_folder(tmp_path, rises, silent=0.2e-3):
-    return segment_folder(tmp_path, "channel.txt", rises, silent)
+def channel_folder(tmp_path, rises, silent=0.2e-3, ripple=None):
+    return segment_folder(tmp_path, "channel.txt", rises, silent, ripple=ripple)
 
 
 @pytest.mark.parametrize("low, high", [(2e-3, 1e-3), (1e-3, 2e-3)])
@@ -133,6 +133,63 @@ def test_channel_baseline_ratio_takes_a_negative_offset_by_size(tmp_path):
 def test_channel_baseline_ratio_without_a_waveform_fails(tmp_path):
     folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3])
     (folder / "channel.txt").unlink()
+    with pytest.raises(MeasureError):
+        envelope.channel(folder)
+
+
+# RIPPLE AT FS/2
+
+def sine(peak_to_peak, frequency=4e3):
+    return lambda time: peak_to_peak / 2 * np.sin(2 * np.pi * frequency * time)
+
+
+@pytest.mark.parametrize("peak_to_peak, samples", [(1.7e-3, 37), (3.4e-3, 145)])
+def test_channel_ripple_of_a_known_sine(tmp_path, peak_to_peak, samples):
+    # rms of a sine is its peak to peak over 2 sqrt(2): 6.01% of the rise needs 36.1 samples, 12.02% needs 144.5
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3], ripple={1: sine(peak_to_peak)})
+    figures = envelope.channel(folder)
+    assert figures["ripple_mv"] == pytest.approx(peak_to_peak * 1e3, rel=1e-3)
+    assert figures["ripple_pct"] == pytest.approx(peak_to_peak / 10e-3 * 100, rel=1e-3)
+    assert figures["samples_for_one_pct"] == samples
+    assert figures["rise_half_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_channel_ripple_is_read_on_the_fs_2_segment_alone(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3], ripple={0: sine(1.7e-3), 2: sine(3e-3)})
+    figures = envelope.channel(folder)
+    assert figures["ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["samples_for_one_pct"] == 1
+
+
+@pytest.mark.parametrize("start, stop, seen", [(9e-3, 12e-3, False), (12e-3, 13e-3, True)])
+def test_channel_ripple_takes_the_last_millisecond_of_the_segment(tmp_path, start, stop, seen):
+    def burst(time):
+        return np.where((time > start) & (time < stop), sine(2e-3)(time), 0.0)
+
+    figures = envelope.channel(channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3], ripple={1: burst}))
+    assert figures["ripple_pct"] == pytest.approx(20.0 if seen else 0.0, abs=0.05)
+
+
+def test_ripple_samples_follow_the_rms_rather_than_the_peak_to_peak():
+    # a square wave of 2.3 mV peak to peak has 1.15 mV rms, 11.5% of the rise, so 132.25 samples
+    time = np.linspace(0, 1e-3, 100001)
+    value = 10e-3 + np.where(np.sin(2 * np.pi * 4e3 * time) >= 0, 1.15e-3, -1.15e-3)
+    figures = envelope.ripple(time, value, 0.0, 1e-3, 10e-3)
+    assert figures["ripple_pct"] == pytest.approx(23.0, rel=1e-9)
+    assert figures["samples_for_one_pct"] == 133
+
+
+def test_channel_ripple_of_a_run_that_ends_inside_its_window_fails(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3], ripple={1: sine(1.7e-3)})
+    lines = (folder / "channel.txt").read_text().splitlines()
+    (folder / "channel.txt").write_text("\n".join(lines[:12500]) + "\n")
+    with pytest.raises(MeasureError):
+        envelope.channel(folder)
+
+
+def test_channel_without_a_segment_length_fails(tmp_path):
+    folder = channel_folder(tmp_path, [1e-3, 10e-3, 2e-3, 1e-3], ripple={1: sine(1.7e-3)})
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace("segment_s = 0.004\n", ""))
     with pytest.raises(MeasureError):
         envelope.channel(folder)
 
