@@ -283,7 +283,10 @@ rows below name the run that will cover them and stand in ``signoff/pending`` un
        6 to 10 pA of standing steering current against a 23 pA peak.
      - Steering currents held near zero in silence (leak replica on every copy path, stacked idle units), Gr at
        most 1.5 times with Gl, Cenv and the servo capacitor. Built in later work.
-     - Row envelope_tracking (pending); a block row on the standing current is not built yet.
+     - Rows envelope_tracking and envelope_tracking_up (``levels``, stepped down and up, every corner),
+       envelope_tracking_crossing and envelope_tracking_up_crossing (ff, 1.08 V, 70 C), and
+       rectifier_standing_current and rectifier_standing_current_crossings (``rect_standing``, at most 0.1), all
+       pending. The steering currents are not held near zero yet (doc/design_failures.md, attempts 9 to 12).
    * - R29
      - medium
      - With en high the sequencer's cells draw 0.82 uW at fast_hot, so the active power is 1.33 uW there.
@@ -296,7 +299,8 @@ rows below name the run that will cover them and stand in ``signoff/pending`` un
      - low
      - At FS/2 env carries 1.7 to 2.0 mV peak to peak of 4 kHz ripple on a rise of 9 to 11 mV.
      - The datasheet gives the ripple and the averaging that the host needs. Built in later work.
-     - Not built yet: the channel bench does not print the ripple.
+     - ``channel`` prints ripple_pct, ripple_mv and samples_for_one_pct (no row; 16.4%, 1.76 mV and 30 samples
+       at typ). A second pole after envc is not built, so the datasheet states the ripple and the averaging.
    * - R31
      - low
      - A clean-clone ``.ci/run`` took 30.3 min; it failed where the system Python refuses pip installs, ``make
