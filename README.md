@@ -137,5 +137,7 @@ the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf) and at bot
 ends of supply and temperature. The model writes the parameter file of each corner to model_parameters.toml in that corner's run
 folder of model_agreement.
 
-CI time: `.ci/run` took 23.5 minutes on 8 cores on a clean clone of commit 65f0f04 (2026-12-24), with an empty
-HOME and a plain PATH, SIGNOFF OPEN for dorvox and SIGNOFF PASS for gm_dd.
+CI time: `.ci/run` took about 40 minutes by the wall clock (start at 14:17, last line of its log at 14:57) on 8
+cores on a clean clone of commit 2659937 (2026-12-24), with an empty HOME and a plain PATH, SIGNOFF OPEN for
+dorvox and SIGNOFF PASS for gm_dd. The run on 65f0f04, before `levels` stepped its tone in both orders (33 ms of
+transient, 21 ms before) and ran at ff, 1.08 V, 70 C too, took 23.5 minutes.

@@ -136,15 +136,15 @@ every later reading.
 ## Envelope tracking and ripple
 
 The envelope should rise by 36.1 dB from FS/128 to FS/2. `levels` steps a 2 kHz tone up from silence through
-FS/128, FS/32 and FS/8 to FS/2 and down again, and reads each order. At typ the error is 0.66 dB stepped up and
-0.65 dB stepped down (`signoff sim signoff/dorvox.toml levels --corner typ --samples 0`, on the channel of commit
-00bd2cc). At slow_cold and fast_hot, and at ff, 1.08 V, 70 C, FS/128 reads 2 to 5.6 dB low, because the rectifier
-settles in silence with 5 to 12 pA standing in one steering device against a 25 pA peak at FS/128 (`rect_standing`
-gives 0.22 to 0.59 of the peak). These rows are open (signoff/pending).
+FS/128, FS/32 and FS/8 to FS/2 and down again, and reads each order. The clean-clone run of commit 2659937 gives
+0.66 dB stepped up and 0.65 dB stepped down at typ, 4.69 and 4.67 dB at slow_cold, and 5.62 and 5.61 dB at ff,
+1.08 V, 70 C. The rectifier settles in silence with 5 to 12 pA standing in a steering device against a 25 pA peak
+at FS/128 (`rect_standing` gives 0.22 to 0.32 of the peak at the corners and up to 0.59 at the crossings, same
+run). These rows are open (signoff/pending).
 
-At FS/2, env - env_ref carries 1.76 mV peak to peak of 4 kHz ripple on a rise of 10.7 mV (16.4%) at typ
-(`signoff sim signoff/dorvox.toml channel --corner typ --samples 0`, the same commit). One sample taken at a
-random phase reads the rise within 5.4% rms, and the host averages 30 such samples to read it within 1% rms.
+In the same run, env - env_ref carries 4 kHz ripple at FS/2 of 16.4, 16.7 and 18.3% of the rise peak to peak at
+typ, slow_cold and fast_hot (1.76, 1.48 and 2.02 mV). To read the rise within 1% rms from samples taken at random
+phase, the host averages 30, 30 and 33 samples.
 
 ## Sampling interface
 

@@ -368,7 +368,7 @@ in signoff/pending.
 | 9 | NMOS replicas of the idle copies at vs, two W0.3/L10 under cascodes (`rect_standing`) | standing ratio 2.54 at typ, 58 at fast_hot | no |
 | 10 | the same with two PMOS replicas sourcing into vs (`rect_standing`) | 2.53 at typ, 58 at fast_hot, no figure at slow_cold | no |
 | 11 | MP at W0.3/L0.13 (`rect_standing`) | 0.097 at typ, 0.22 at slow_cold, 4.6 at fast_hot (MN 63 pA and MP 53 pA) | no |
-| 12 | MP at W0.3/L20, W0.15/L20 and W0.15/L40 (`rect_standing`) | 0.035, 0.22, 0.20 and 0.46 at ff, 1.08 V, 70 C for W0.3/L20; the narrower ones 0.23, 0.22, 0.17 to 0.22 | not yet, `levels` not run |
+| 12 | MP at W0.3/L20, W0.15/L20 and W0.15/L40 (`rect_standing`) | W0.3/L20: 0.035, 0.22 and 0.20 at typ, slow_cold and fast_hot, 0.46 at ff, 1.08 V, 70 C; the narrower ones 0.23, 0.22 and 0.17 to 0.22 | not yet, `levels` not run |
 
 - Attempts 3 and 4 attack the overlap of MN and MP at fast_hot (a few pA each against a 25 pA peak). A
   minimum-length MN leaks about five times less, but costs tracking at typ. MN is back at W0.3/L8.
@@ -385,15 +385,11 @@ in signoff/pending.
   fast_hot copy had MN at 6.32 pA and MP at 2.19 pA at once in silence (Gr sinking 5.05 pA) (13.37 and 8.38 pA at
   FS/128). A further halving at slow_cold needs copies at four times the steering current and Cs at 100 pF.
 
-- `rect_standing` holds rect with Gr, the leak and the channel's bias in silence until the servo settles, and
-  prints the current in MN and MP over Gr's peak at FS/128 (row at most 0.1). As built it gives 0.23 (typ), 0.22
-  (slow_cold), 0.32 (fast_hot) and 0.59 (ff, 1.08 V, 70 C). The default abstol of 1 pA hid the standing current
-  (0.035 and 0.012 at typ and slow_cold), so the bench runs at 1 fA. Ammeters at vs at slow_cold give 14.3 pA out
-  of MPS2 and MPS2b, 9.5 pA into MNSC and MNSCb, 2.4 pA into Gr's gate and 2.4 pA that no branch accounts for. The
-  copies near zero current run at a gain of up to 2.8 (MP 5.2 pA, MPE2a 7.2 pA), because the long-L diodes sit
-  about one Vt above their source, where the copy's larger VDS gives it more current. The idle copies at vs balance
-  unit for unit at fast_hot (708 against 711 pA per unit), so a replica at vs only unbalances them (attempts 9 and
-  10). A short PMOS leaks more, not less (attempt 11).
+- `rect_standing` (row at most 0.1) gives 0.23, 0.22, 0.32 and 0.59 at typ, slow_cold, fast_hot and ff, 1.08 V,
+  70 C. It runs at an abstol of 1 fA, because the default 1 pA hid the standing current. Cause, from ammeters at
+  vs at slow_cold: the copies near zero current run at a gain of up to 2.8, because their long-L diodes sit about
+  one Vt above the source, and Gr's gate draws 2.4 pA from vs (a further 2.4 pA is unaccounted for). At fast_hot
+  the idle copies at vs balance unit for unit (708 against 711 pA), so replicas there only unbalance them.
 
 ### Envelope baseline over mismatch
 
