@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv all netlists layout rtl flow test check channel-typ long-runs long-records crossings wake-rails wake-long-sleep plots clean
+.PHONY: venv all netlists layout rtl flow test check channel-typ long-runs long-records crossings mismatch wake-rails wake-long-sleep plots clean
 
 all: venv netlists layout rtl flow
 
@@ -77,7 +77,11 @@ channel-typ: all
 	signoff sim signoff/dorvox.toml channel --corner typ --samples 0
 
 # LONG RUNS, outside CI; their results are recorded in doc/long_runs.md
-long-runs: crossings wake-rails wake-long-sleep
+long-runs: crossings mismatch wake-rails wake-long-sleep
+
+# the envelope's baseline over 30 fixed-seed mismatch samples at typ, where CI runs ten
+mismatch: all
+	signoff sim signoff/dorvox.toml channel --corner typ --samples 30 --out build/signoff/mismatch_channel
 
 # every process corner at both ends of supply and temperature, and the process corners against the other end
 # of the passives; each bench writes its own folder under build/crossings

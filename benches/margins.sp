@@ -22,7 +22,7 @@ Xbp lp bp vcm pd nbias ncas vdda 0 bp2
 Xgr bp vs x nbias ncas vdda 0 gm_dd
 Rvs vs vcm 1G
 Vx x 0 0.8
-Xgl vcm envc envc nbias ncas vdda 0 leak
+Xgl vcm envc envc nbias vdda 0 leak
 Xfollower envc env nbias ncas vdda 0 follower
 Xload env 0 sample_load
 

@@ -6,12 +6,13 @@ from pathlib import Path
 
 from envelope import channel, levels, wake
 from filter import dynamic_range, gm_linear
-from sampler import sampler
+from sampler import sample_range, sampler
 from start import seq_start, startup
 from waveform import MeasureError
 
 BENCHES = {"gm_linear": gm_linear, "wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range,
-           "startup": startup, "sampler": sampler, "seq_start": seq_start}
+           "startup": startup, "sampler": sampler, "seq_start": seq_start,
+           "sample_range": sample_range}
 
 
 def main(argv):

@@ -20,7 +20,7 @@ Vbp bp vcm 0
 * DUT
 * Gr, the leak and the rectifier as the channel joins them, with the servo free on its capacitor
 Xgr bp vs x nbias ncas vdda 0 gm_dd
-Xgl vcm envc envc nbias ncas vdda 0 leak
+Xgl vcm envc envc nbias vdda 0 leak
 Xrect x vs envc vcm pd_b pd nbias ncas pbias pcas vdda 0 rect
 
 * PEAK CURRENT AT FS/128

@@ -1,9 +1,11 @@
+import math
 import re
 import subprocess
 
 import numpy as np
 
 from envelope import RISE_FLOOR
+from filter import harmonics, level_at, thd
 from waveform import MeasureError, figure, logged_figures, read_wrdata, span_extremes, window_mean
 
 
@@ -103,3 +105,45 @@ def sampler(folder, continuous=continuous_run):
             "held_error_mv": float(np.max(np.abs(held - direct))) * 1e3,
             "vdda_dip_mv": vdda_dip * 1e3, "ncas_dip_mv": ncas_dip * 1e3,
             "vdda_peak_mv": vdda_peak * 1e3, "ncas_peak_mv": ncas_peak * 1e3}
+
+
+# ONE SAMPLE'S ENVELOPE DYNAMIC RANGE
+
+SPECTRUM_PERIODS = 4  # periods of the tone at the end of each run, for the THD of bp and the mean rise
+OP_AGREEMENT = 0.5e-3  # V: the noise's operating point against the settled silent level; a false one was 14 mV off
+
+
+def sample_range(folder):
+    """The rise of env - env_ref at the input that gives bp 1% THD, over the rms of env - env_ref that .noise
+    gives with both 1 pF loads at the settled silent operating point: what one sample a frame resolves. The
+    noise is a small-signal estimate about that operating point, and the figure says no more than that."""
+    figures = logged_figures(folder / "run.log")
+    noise = figure(figures, "noise_uv") * 1e-6
+    silent = figure(figures, "silent_mv") * 1e-3
+    operating = figure(figures, "op_silent_mv") * 1e-3
+    frequency = figure(figures, "tone_hz")
+    if abs(operating - silent) > OP_AGREEMENT:
+        raise MeasureError(f"the noise was taken at {operating * 1e3:.4g} mV of env - env_ref, not at the settled "
+                           f"silent level of {silent * 1e3:.4g} mV")
+    if noise <= 0:
+        raise MeasureError(f"the noise of env - env_ref is {noise * 1e6:.4g} uV rms")
+    files = sorted(folder.glob("rise_*"))
+    if len(files) < 2:
+        raise MeasureError(f"the deck wrote {len(files)} tone runs, fewer than two")
+    inputs, distortions, rises = [], [], []
+    for path in files:
+        time, columns = read_wrdata(path, ["source", "bp", "out"])
+        start = time[-1] - SPECTRUM_PERIODS / frequency
+        inputs.append(harmonics(time, columns["source"], frequency, start, SPECTRUM_PERIODS)[0])
+        distortions.append(thd(harmonics(time, columns["bp"], frequency, start, SPECTRUM_PERIODS)))
+        rises.append(window_mean(time, columns["out"], start, time[-1]) - silent)
+    level, reached = level_at(inputs, distortions)
+    if not reached:
+        raise MeasureError(f"bp stays under 1% THD up to {level * 1e3:.1f} mV peak, so the rise at 1% is not "
+                           "bracketed")
+    order = np.argsort(inputs)
+    rise = float(np.interp(level, np.asarray(inputs)[order], np.asarray(rises)[order]))
+    if rise < RISE_FLOOR:
+        raise MeasureError(f"no rise at the 1% THD input: {rise * 1e3:.4g} mV")
+    return {"rise_mv": rise * 1e3, "noise_uv": noise * 1e6, "dr_db": 20 * math.log10(rise / noise),
+            "thd1_mv": level * 1e3, "silent_mv": silent * 1e3}

@@ -29,7 +29,7 @@ Vpdb pd_b 0 pwl(0 0 50u 0 51u {vdd})
 * Vx carries the Gr output current into x.
 Xgr bp vs gro nbias ncas vdd 0 gm_dd
 Vx gro x 0
-Xgl vcm envc envc nbias ncas vdd 0 leak
+Xgl vcm envc envc nbias vdd 0 leak
 Xrect x vs envc vcm pd_b pd nbias ncas pbias pcas vdd 0 rect
 
 .options method=gear reltol=1e-4

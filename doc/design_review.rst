@@ -368,8 +368,8 @@ Fourth round: the channel at its pins, at skewed crossings and read once a frame
 
 The landed channel was run outside CI with samplers of its own, at the skewed-process and passives crossings, and
 with wake, sleep and start-up there. That gave R34 to R40, and one more reading of the revised plan, with the
-bank, gave V10 to V17. R36 and R37 are built in the envelope work that reads env - env_ref once a frame, and R39,
-R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not built yet.
+bank, gave V10 to V17. R36, R37, V15 and V16 are built with the leak on stacked diodes and the sample_range bench.
+R39, R40 and V10 to V12 and V14 are built in the bank of four channels, so their rows are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -403,14 +403,18 @@ R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not b
      - medium
      - One sample of env - env_ref carries about 112 uV rms against an FS/2 rise of 8 to 12 mV, so one sample's
        dynamic range is an estimated 45.6 to 47.6 dB.
-     - A wider envelope swing before the followers, Cenv with Gl. Built in the envelope work.
-     - Not built yet: a row on one sample's envelope dynamic range.
+     - The leak's pair on two stacked diodes a side: linear range near 160 mV, Gl 25 to 26 nS over the corners
+       (81 nS before), Cenv from 29 to 8 pF; the rise at the 1% THD input is 78 to 110 mV at the pin.
+     - ``sample_range`` (.noise of env - env_ref with both 1 pF loads at the settled silent point, the rise at
+       the 1% THD input): rows sample_dynamic_range (44 dB at every corner; 51.5 dB least) and
+       sample_dynamic_range_aim (50 dB, printed).
    * - R37
      - medium
      - The baseline row over mismatch misses on 2 of 10 typ samples once new instances moved the draws.
-     - More area in Gl's pair and mirror. Built in the envelope work.
-     - envelope_baseline_mismatch, met on the present draws (0.203 at most over ten typ samples); 30 samples
-       not run yet.
+     - The leak's PMOS mirror at four and its NMOS mirror at six times their area, against the offset that the
+       degeneration raises with the linear range; offset times Gl 35 pA sigma against 74 pA (18 seeds, DC sweep).
+     - envelope_baseline_mismatch on the ten typ samples of CI (0.090 at most, the clean-clone run of dbb1d35);
+       ``make mismatch`` runs 30 (0.090 at most), recorded in doc/long_runs.md.
    * - R38
      - low
      - A powered-down channel still sinks its 10 nA reference, which no document stated.
@@ -457,14 +461,13 @@ R40 and V10 to V12 and V14 in the bank of four channels, so their rows are not b
    * - V15
      - medium
      - Adding the sampler's 2kT/C to the .noise of the loaded followers counts the held noise twice.
-     - The one-sample figure is the .noise of env - env_ref with both loads. Built in the envelope work.
-     - Not built yet: the one-sample range row.
+     - The one-sample figure is the .noise of env - env_ref with both loads, with nothing added for the switch.
+     - Row sample_dynamic_range.
    * - V16
      - medium
      - A wider leak raises its mirror's share of the offset as much as the swing.
-     - The baseline is mended by Gl's area. Built in the envelope work.
-     - envelope_baseline_mismatch, met on the present draws (0.203 at most over ten typ samples); 30 samples
-       not run yet.
+     - The baseline is mended by the area of Gl's mirrors, which set most of its offset.
+     - envelope_baseline_mismatch on ten typ samples; 30 samples by ``make mismatch`` in doc/long_runs.md.
    * - V17
      - high
      - R34 blamed the latch, but the pin switches and the followers' header leave nets floating too.

@@ -81,7 +81,8 @@ def envelope():
     amplitudes = np.array([FULL_SCALE_MV / divisor for divisor in LEVELS.values()])
     for corner in CORNERS:
         values = logged(RUNS / "levels" / corner / "post.log")
-        rises = np.array([values[f"rise_{name}_mv"] for name in LEVELS])
+        # levels steps the tone up and then down; the plot takes the down order, the tracking row's
+        rises = np.array([values["rise_half_mv" if name == "half" else f"rise_down_{name}_mv"] for name in LEVELS])
         axes.loglog(amplitudes, rises, "o-", label=corner)
         if corner == "typ":
             proportional = rises[0] * amplitudes / amplitudes[0]

@@ -3,7 +3,7 @@ from scipy import signal
 
 from .transconductor import double_diffusor_current, nominal_gm
 
-ENVELOPE_TIME = 0.5e-3  # Cenv/Gl
+ENVELOPE_TIME = 0.31e-3  # Cenv/Gl: 8 pF over the leak's 25 to 26 nS
 SERVO_CORNER = 300.0
 
 

@@ -17,7 +17,7 @@ Xbp lp bp vcm boost nbias ncas vdda vss bp2
 
 * ENVELOPE
 Xgr bp vs x nbias ncas vdda vss gm_dd
-Xgl vcm envc envc nbias ncas vdda vss leak
+Xgl vcm envc envc nbias vdda vss leak
 Xrect x vs envc vcm pd_b boost nbias ncas pbias pcas vdda vss rect
 
 * OUTPUT AND ITS BASELINE

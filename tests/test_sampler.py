@@ -132,3 +132,71 @@ def test_spice_error_takes_a_sequencer_that_did_not_load():
     assert sampler.SPICE_ERROR.search("Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.")
     assert sampler.SPICE_ERROR.search("/work/ci/cosim1: Unable to open input file.")
     assert not sampler.SPICE_ERROR.search("Note: Dynamic gmin stepping completed\nsampled_rise_mv = 10.7\n")
+
+
+# ONE SAMPLE'S ENVELOPE DYNAMIC RANGE
+
+def sample_range_folder(tmp_path, amplitudes=(0.03, 0.045, 0.06, 0.075), noise_uv=100.0, silent_mv=1.5,
+                        gain=1.0, log=None):
+    """Tone runs whose bp carries a third harmonic of (amplitude / 60 mV)^2 percent, so that bp reaches 1% THD
+    at 60 mV, and whose env - env_ref rises by gain times the amplitude above the silent level."""
+    frequency = 2e3
+    time = np.round(np.arange(4.9e-3, 7e-3 + 1e-9, 1 / (256 * frequency)), 12)
+    for amplitude in amplitudes:
+        source = amplitude * np.sin(2 * np.pi * frequency * time)
+        third = 0.01 * (amplitude / 0.06) ** 2
+        bp = 0.8 * (source + third * amplitude * np.sin(6 * np.pi * frequency * time))
+        out = silent_mv * 1e-3 + gain * amplitude + 1e-3 * np.sin(4 * np.pi * frequency * time)
+        write_wrdata(tmp_path / f"rise_{amplitude * 1e3:g}m", time, source=source, bp=bp, out=out)
+    (tmp_path / "run.log").write_text(log if log is not None else
+                                      f"silent_mv = {silent_mv}\nop_silent_mv = {silent_mv + 0.2}\nnoise_uv = {noise_uv}\n"
+                                      "tone_hz = 2000\n")
+    return tmp_path
+
+
+def test_sample_range_of_a_known_rise_and_noise(tmp_path):
+    values = sampler.sample_range(sample_range_folder(tmp_path, noise_uv=60.0))
+    assert values["thd1_mv"] == pytest.approx(60.0, rel=2e-3)
+    assert values["rise_mv"] == pytest.approx(60.0, rel=2e-3)
+    assert values["dr_db"] == pytest.approx(60.0, abs=0.02)
+    assert values["silent_mv"] == pytest.approx(1.5)
+
+
+def test_sample_range_takes_the_rise_above_the_silent_level(tmp_path):
+    values = sampler.sample_range(sample_range_folder(tmp_path, silent_mv=-4.0, gain=0.5))
+    assert values["rise_mv"] == pytest.approx(30.0, rel=2e-3)
+    assert values["dr_db"] == pytest.approx(20 * np.log10(30e-3 / 100e-6), abs=0.02)
+
+
+def test_sample_range_at_a_false_operating_point_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        sampler.sample_range(sample_range_folder(tmp_path, log="silent_mv = 1\nop_silent_mv = 15\nnoise_uv = 100\n"
+                                                               "tone_hz = 2000\n"))
+
+
+def test_sample_range_unbracketed_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        sampler.sample_range(sample_range_folder(tmp_path, amplitudes=(0.02, 0.04)))
+
+
+def test_sample_range_with_one_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        sampler.sample_range(sample_range_folder(tmp_path, amplitudes=(0.07,)))
+
+
+def test_sample_range_without_noise_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        sampler.sample_range(sample_range_folder(tmp_path, log="silent_mv = 1\nop_silent_mv = 1\ntone_hz = 2000\n"))
+
+
+def test_sample_range_with_a_garbled_noise_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        sampler.sample_range(sample_range_folder(tmp_path, log="silent_mv = 1\nop_silent_mv = 1\nnoise_uv = nan\n"
+                                                               "tone_hz = 2000\n"))
+
+
+def test_sample_range_with_a_garbled_run_fails(tmp_path):
+    folder = sample_range_folder(tmp_path)
+    (folder / "rise_45m").write_text("time source bp out\n1 2 3\n")
+    with pytest.raises(MeasureError):
+        sampler.sample_range(folder)

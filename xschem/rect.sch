@@ -197,19 +197,13 @@ C {lab_pin.sym} 180 1430 0 0 {name=l132 lab=pd}
 C {lab_pin.sym} 220 1460 0 1 {name=l133 lab=vcm}
 C {lab_pin.sym} 220 1430 0 1 {name=l134 lab=vss}
 T {ENVELOPE CAPACITOR} 0 1600 0 0 0.3 0.3 {}
-T {29 pF sets Cenv/Gl near 0.3 ms, so a tone settles to 3% well inside 2 ms.} 0 1625 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 1710 0 0 {name=CE1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+T {8 pF against the degenerated leak's Gl of 25 to 26 nS sets Cenv/Gl near 0.31 ms (0.36 ms with 29 pF on the plain pair's 81 nS), so that a tone still settles to 3% within 2 ms at slow_cold, where 9 pF took 2.25 ms.} 0 1625 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 1710 0 0 {name=CE1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 1680 0 1 {name=l135 lab=envc}
 C {lab_pin.sym} 40 1740 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 1710 0 0 {name=CE2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1710 0 0 {name=CE2 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1680 0 1 {name=l137 lab=envc}
 C {lab_pin.sym} 200 1740 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 1710 0 0 {name=CE3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 1680 0 1 {name=l139 lab=envc}
-C {lab_pin.sym} 360 1740 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 1710 0 0 {name=CE4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1680 0 1 {name=l141 lab=envc}
-C {lab_pin.sym} 520 1740 0 1 {name=l142 lab=vss}
 T {SERVO CAPACITOR} 0 1880 0 0 0.3 0.3 {}
 T {25 pF sets Cs/Gr near 0.25 ms (650 Hz).} 0 1905 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 40 1990 0 0 {name=CS1 model=cap_cmim w=70u l=60u m=1 spiceprefix=X}

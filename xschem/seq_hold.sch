@@ -345,6 +345,11 @@ C {lab_pin.sym} 580 -120 0 1 {name=lc16d lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3940 -290 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3940 -320 0 1 {name=l301 lab=por_b}
 C {lab_pin.sym} 3940 -260 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4060 -290 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4060 -320 0 1 {name=l303 lab=k21}
+C {lab_pin.sym} 4060 -260 0 1 {name=l304 lab=vss}
+T {k21, the strap between the keeper's two devices, carries its wire too: with only their junctions the supply ramp} 3100 -220 0 0 0.2 0.2 {}
+T {at typ stopped as the keeper turned on (timestep too small; doc/design_failures.md)} 3100 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=M41b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 570 0 1 {name=lsM41a lab=k17}
 C {lab_pin.sym} 3080 600 0 0 {name=lsM41b lab=en}

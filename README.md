@@ -54,7 +54,7 @@ bench.
 ## Results
 
 The figures below come from the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone of commit
-65f0f04 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
+dbb1d35 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
 (capacitance only, parallel fingers merged), and the other blocks are their schematics. The logic rows come from
 the RTL in Icarus and from the routed netlist. signoff labels the analog rows "on the schematic", because bias,
 leak, rect, follower and the sequencer's cells are not drawn. The crossings column gives the range over both ends
@@ -66,16 +66,16 @@ the range over the fixed-seed samples, with their count and corner.
 | linear_range (mV) | >= 35 | 64.0 | 55.2 | 75.3 | 55.1 to 76.7 | 40.8 to 77.9 (10, fast_hot) | met |
 | dynamic_range (dB) | >= 44 | 49.1 | 49.0 | 49.2 | | 47.9 to 49.4 (10, typ); 47.7 to 49.2 (10, slow_cold) | met (stretch 50 dB missed) |
 | centre_frequency (Hz) | 1500 to 2500 | 1950 | 1734 | 2207 | 1706 to 2244 | 1852 to 2024 (20, typ); 2112 to 2286 (20, fast_hot) | met |
-| wake_up (ms) | <= 4 | 2.0 | 2.0 | 1.75 | | | met (stretch 2 ms met) |
+| wake_up (ms) | <= 4 | 1.75 | 2.0 | 1.75 | 1.25 to 2.25 (make crossings) | | met (stretch 2 ms met at the corners, missed at 2 of 28 crossings) |
 | active_power (uW) | <= 1 | 0.40 | 0.31 | 0.54 | | | met at every corner, the sequencer after ready 0.005 uW at fast_hot |
-| power_down_current (nA) | <= 15 | 0.15 | 0.10 | 3.19 | 0.04 to 3.19 | | met |
+| power_down_current (nA) | <= 15 | 0.15 | 0.017 | 3.19 | 0.017 to 3.19 | | met |
 | model_agreement (%) | <= 5 | 1.1 | 1.0 | 1.2 | | | met (model against the transistors) |
-| band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.6 to 20.7 (10, typ) | met |
+| band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.4 to 20.3 (10, typ) | met |
 | band_selectivity (dB) | >= 8 | 14.4 | 12.5 | 15.8 | | | met |
 | stability, bp_q | <= 4 | 1.15 | 1.13 | 1.17 | 1.13 to 1.17 | | met |
-| rectifier_stability (deg) | >= 45 | 57.8 | 55.3 | 65.2 | | | met |
+| rectifier_stability (deg) | >= 45 | 57.8 | 55.2 | 65.2 | | | met |
 | servo_loop_stability (%) | <= 10 | 0.0 | 2.0 | 0.0 | 0.0 to 2.0 | | met |
-| startup (ms) | <= 1 | 0.33 | 0.56 | 0.25 | 0.24 to 0.56 | | met |
+| startup (ms) | <= 1 | 0.33 | 0.55 | 0.25 | 0.24 to 0.55 (28 points, doc/long_runs.md) | | met |
 | logic rows (bench, reset, slack, route) | | pass | | | | | met (RTL and routed netlist) |
 | 1% THD input (mV peak) | >= 40 (FS) | 53.4 | 51.8 | 61.1 | | 44.4 to 53.9 (10, slow_cold) | met (project rows over mismatch) |
 | unit current over iref/2 | 0.97 to 1.03 | 0.998 | 0.996 | 0.998 | 0.996 to 0.999 | | met (project rows) |
@@ -83,15 +83,17 @@ the range over the fixed-seed samples, with their count and corner.
 | least sink margin, VDS - VDSsat (Vt) | >= 0 | 3.94 | 4.30 | 1.99 | 1.98 to 4.46 | | met (project rows) |
 | saturation margin at slow_cold (Vt) | >= 4 | | 4.30 | | | | met (project row) |
 | current from vcm in power-down (nA) | -1 to 1 | -0.002 | -0.0004 | -0.028 | -0.028 to -0.0004 | | met (project rows) |
-| whole host current in power-down (nA) | <= 15 | 0.14 | 0.10 | 3.10 | 0.04 to 3.10 | | met (project rows: vdd, vcm, in, clk, en, rst_n; aim 3 nA) |
+| whole host current in power-down (nA) | <= 15 | 0.14 | 0.015 | 3.10 | 0.015 to 3.10 | | met (project rows: vdd, vcm, in, clk, en, rst_n; aim 3 nA) |
 | sequencer after ready (uW) | <= 0.05 at fast_hot | | | 0.005 | | | met (project row, routed netlist) |
 | ready after a supply ramp with en high (ms) | 2.5 to 4 | 2.57 | 2.57 | 2.57 | 2.57 | | met (project rows at the corners and crossings, ready never early) |
 | ready with seq_hold set at the start (ms) | 2.5 to 4 | 2.51 | 2.51 | 2.51 | | | met (project row, power-on clear) |
-| sampled FS/2 rise against continuous (%) | -2 to 2 | 0.10, 0.13 | 0.06, 0.14 | 0.00, -0.12 | | | met (project rows; reset to vss, then to vdd) |
-| vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.35 / 0.09 | 0.39 / 0.18 | 0.34 / 0.08 | | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.73 mV at most) |
-| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.004 | 0.021 | 0.036 | | 0.040 to 0.203 (10, typ) | met (project rows) |
-| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.65 | 4.68 | 2.08 | -0.05 to 5.63 (make crossings) | | open (project row) |
-| DC servo offset (mV) | -0.15 to 0.15 | 0.008 | -0.002 | -0.081 | -0.081 to 0.055 | | met (project rows) |
+| sampled FS/2 rise against continuous (%) | -2 to 2 | 0.11, 0.11 | 0.05, 0.12 | -0.00, -0.13 | | | met (project rows; reset to vss, then to vdd) |
+| vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.36 / 0.09 | 0.38 / 0.18 | 0.35 / 0.08 | | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.74 mV at most) |
+| silent env - env_ref over the FS/2 rise | <= 0.25 | 0.022 | 0.042 | 0.093 | | 0.036 to 0.090 (10, typ) | met (project rows) |
+| one sample's envelope dynamic range (dB) | >= 44 | 51.5 | 52.8 | 55.9 | | | met (project row, estimate from .noise; aim 50 dB met) |
+| tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.59 | 4.60 | 1.995 | -0.13 to 5.64 (make crossings) | | open (project row) |
+| rectifier standing current over the FS/128 peak | <= 0.1 | 0.23 | 0.22 | 0.35 | 0.087 to 0.59 | | open (project rows) |
+| DC servo offset (mV) | -0.15 to 0.15 | 0.007 | -0.002 | -0.081 | -0.081 to 0.055 | | met (project rows) |
 | sequencer with en low (nA) | <= 10 | 0.14 | 0.07 | 1.28 | | | met (project rows, routed netlist) |
 | sequencer domain with en low (nA) | <= 1 at fast_hot | | | 1.28 | | | open (project row: routed cells, seq_power, seq_hold, buffers) |
 
@@ -130,14 +132,19 @@ On a fresh machine, from the project root:
 - `make plots` redraws the datasheet's plots from the last sign-off run and the layout.
 - `signoff sim signoff/dorvox.toml sampler --corner typ` runs the channel with the host's sampler on env and
   env_ref, against a continuous run of the same deck.
+- `signoff sim signoff/dorvox.toml sample_range --corner typ` prints what one sample of env - env_ref a frame
+  resolves: the rise at the 1% THD input over the rms noise of env - env_ref from .noise with both 1 pF loads at
+  the settled silent point.
+- `make mismatch` runs the channel at typ on 30 fixed-seed mismatch samples, for the envelope's baseline.
 
-Long runs outside CI are make targets (`make long-runs`, which includes `make crossings`), recorded in
-doc/long_runs.md. `make crossings` runs sleep, wake, levels, dynamic_range, the sampler with both reset levels and
-the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf) and at both passives crossings, each at both
-ends of supply and temperature. The model writes the parameter file of each corner to model_parameters.toml in that corner's run
-folder of model_agreement.
+Long runs outside CI are make targets (`make long-runs`, which includes `make crossings` and `make mismatch`),
+recorded in doc/long_runs.md. `make crossings` runs sleep, wake, levels, dynamic_range, the sampler with both reset
+levels and the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf) and at both passives crossings,
+each at both ends of supply and temperature. The model writes the parameter file of each corner to
+model_parameters.toml in that corner's run folder of model_agreement.
 
-CI time: `.ci/run` took about 40 minutes by the wall clock (start at 14:17, last line of its log at 14:57) on 8
-cores on a clean clone of commit 2659937 (2026-12-24), with an empty HOME and a plain PATH, SIGNOFF OPEN for
-dorvox and SIGNOFF PASS for gm_dd. The run on 65f0f04, before `levels` stepped its tone in both orders (33 ms of
-transient, 21 ms before) and ran at ff, 1.08 V, 70 C too, took 23.5 minutes.
+CI time: `.ci/run` took about 48 minutes by the wall clock (start at 20:17, last line of its log at 21:05) on 8
+cores on a clean clone of commit dbb1d35 (2026-12-24), with an empty HOME and a plain PATH, SIGNOFF OPEN for
+dorvox and SIGNOFF PASS for gm_dd. The run on 2659937 took about 40 minutes, and the run on 65f0f04, before
+`levels` stepped its tone in both orders (33 ms of transient, 21 ms before) and ran at ff, 1.08 V, 70 C too, took
+23.5 minutes. Of the benches, sample_range came after 2659937.

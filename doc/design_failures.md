@@ -300,6 +300,29 @@ cascode cannot reach a near-zero VDS. Two replica units under matched cascodes n
 through a minimum switch on pd_b. The leak is 47 pA at fast_hot and 2.6 pA at typ, and the silent env - env_ref at
 fast_hot 0.61 mV (10.8 mV before, `channel`).
 
+### The envelope's swing against one sample's noise
+
+Read once a frame, one sample of env - env_ref carried about 112 uV rms against a rise of 21 to 34 mV at the 1% THD
+input, because the plain-pair leak (Gl near 81 nS, linear range near 62 mV) held the envelope's swing. Lowering Gl
+by its tail current alone would have put the envelope 29% above the straight line at 60 mV (DC sweep of the leak
+with its output on its inverting input, outside CI), so the leak's linear range had to widen. The fix is a leak
+whose pair sits on two stacked diodes a side, in the same three-mirror form, with Cenv cut from 29 to 8 pF.
+
+| attempt | change | figures (DC sweep of the leak, typ / slow_cold / fast_hot) | kept |
+|---|---|---|---|
+| 1 | a single-mirror leak on degenerated pair (five devices) | the input device with the output on its gate sees VDS = VGS, 22 mV at ff, 70 C; offset current -1.2 nA (-22 mV) at fast_hot | no |
+| 2 | one diode a side in the three-mirror leak | Gl 40.6 / 43.3 / 44.4 nS, 7.2 to 8.2% above the line at 60 mV | no |
+| 3 | two diodes a side, pair and diodes W16/L32 | Gl 29.3 / 28.7 / 38.1 nS: the diodes' VGS falls to 39 mV at fast_hot, so the degeneration weakens, and the channel's ripple at FS/2 rose from 18.3 to 25.4% at fast_hot (`channel`) | no |
+| 4 | two diodes a side, pair W32/L16 and diodes W8/L64 | Gl 25.2 / 26.2 / 25.2 nS, 2 to 3% above the line at 60 mV, c at 0.25 V at slow_cold | yes |
+| 5 | Cenv 9 pF, Cenv/Gl 0.36 ms as before | `wake` 1.75 / 2.25 / 1.75 ms, the 2 ms stretch missed at slow_cold by one window (-3.3% at 2.0 ms); ripple 16.2 / 15.8 / 19.2% | no |
+| 6 | Cenv 8 pF, Cenv/Gl 0.31 ms | `wake` 1.75 / 2.0 / 1.75 ms; ripple at FS/2 17.8 / 17.4 / 21.4% (16.4 / 16.7 / 18.3% with the plain pair), 36 / 34 / 46 samples for 1% rms | yes |
+
+- The kit's model holds for L up to 10 um, so every long device is a series stack of units of L8 or L10.
+- The degeneration raises the offset that the mirrors put on envc with the linear range. Offset times Gl over 18
+  samples at typ: 74 pA for the plain pair, 91 pA degenerated on the same mirror units, 35 pA with the PMOS mirror
+  at four and the NMOS mirror at six times their area. The NMOS stack's length sets its copy error when hot:
+  four W2/L10 units gave -44 pA at fast_hot, eight +75 pA, six 11 pA.
+
 ### Servo offset at fast_hot
 
 `servo` at fast_hot gave -0.31 mV (mean Gr current -35 pA over Gr) against +-0.15 mV (the earlier gm_dd gave -0.045
@@ -599,6 +622,18 @@ find. Recorded as open.
 | 1 | itl1 raised | rescued at 1000, not at 200 or 300 | no |
 | 2 | 4 fF on the inner nodes x1 and x2 | `gm_linear` failed the same way at ss, 1.32 V, 0 C | no, shared diffusion in the drawn core |
 
+### The operating point of one sample's noise
+
+`sample_range` takes .noise of env - env_ref at the point that the silent channel settles to. In a block deck with
+pd tied low, .op failed and its transient fallback left the bias with no current at slow_cold (nbias at 7 mV,
+env 488 mV under env_ref), and with the bias running, vs stops anywhere in the rectifier's dead band. The deck now
+wakes the channel as the sequencer does (power-down to 50 us, boost for two clock periods, ready at 83) and settles
+for 20 ms. It then sets the settled levels of nbias, ncas, pbias, pcas, vs and envc as a nodeset (alterparam),
+resets, holds vs at its own level through 1 Tohm and takes the operating point with itl1 at 1000. That point gives
+env - env_ref within 0.01 mV of the settled silent level at the three corners (0.738 against 0.743 mV at typ, 0.235
+against 0.243 at slow_cold, 3.037 against 3.029 at fast_hot; the clean-clone run of a0f6d63), and the post fails
+the run if the two differ by more than 0.5 mV.
+
 ### Start-up and wake at the en edge on iref
 
 `startup` stopped ('timestep too small') on iref at the falling en edge at typ and slow_cold, and a `channel` sample
@@ -669,9 +704,16 @@ signoff/crossings/dorvox.crossings.toml:
 | 5 | keeper 4 um long, for seq_start | 9 of 12 (3 ms runs) | superseded by 7 |
 | 6 | KLU in place of Sparse 1.3, 10 fF on por_b and por_ok | 28 of 28 (200 us runs) | yes |
 | 7 | as 6, with the leakage changes of R35 (second inverter's NMOS two in series, keeper two minimum PMOS in series, M10 0.3 um wide) | 28 of 28 to the ready count (3 ms runs), ready 2.574 ms after the ramp, never early, two periods of boost, settle_ms 0.24 to 0.56 | yes |
+| 8 | as 7, with 2 fF of estimated wire load on k21, the strap between the keeper's two PMOS | the three corners and their 12 crossings ramp through (7 ms runs), and 28 of 28 to the ready count (3 ms runs), ready 2.574 ms after the ramp, never early, two periods of boost, settle_ms 0.24 to 0.55 | yes |
 
 KLU alone stopped at 6 of 28 and the loads alone at 3 of 28. The loads stand for the routing of por_b and por_ok. In
 seq_start a keeper of 0.13 or 1 um filled por before the first inverter turned it off at typ, and one of 4 um at
 fast_hot with a 0.1 us step, a race of a few ns. The bench starts with a 0.1 ns step (`tran 1n ... 0 1u`), and the
 latch clears at every corner (ready 2.51 ms after the step). seq_start has no rshunt, since vddl has its own
 pull-down.
+
+After the new leak and Cenv (commit ef8ef30), the clean-clone run of a0f6d63 stopped the ramp at typ at 62.5 us
+('timestep too small'), as por_b falls and the keeper turns on (vdd 0.75 V). Sparse in place of KLU, gmin 1e-15,
+the default chgtol, or 0.3 to 10 fF on the keeper's inner node k21 each ran through; 20 fF more on por_b did not.
+The cause is taken to be step control on k21, which had only two minimum junctions; not shown further. Fix: 2 fF
+of wire load on k21 (attempt 8).

@@ -69,6 +69,75 @@ says "stopped".
 - After a 100 us supply ramp with en and rst_n high, ready rises 2.574 ms after it at every point, never earlier,
   and the bias settles within 0.24 to 0.56 ms.
 
+### The channel of bcbefb8
+
+The leak on stacked diodes and Cenv of 8 pF (commit ef8ef30) and the 2 fF on seq_hold's k21 (commit dbb1d35) came
+after the table above. On the channel of bcbefb8 (the same circuit and benches as dbb1d35), sleep, wake and levels
+ran by `make crossings` on 2026-12-24, and startup by the command above, at all 28 points; the table below is
+printed by doc/crossings_table.py from their folders. The target was stopped after levels. dynamic_range was not
+run again: its deck holds lp1 and bp2 only, whose netlists (gm_dd, bias) are those of 03b8db8, so its columns above
+stand. The sampler was not run again at the crossings on the wider envelope (56 runs, about 50 minutes on 8 cores);
+its rows at the three corners are met in CI. Those columns read "not run".
+
+| corner | temp (C) | vdd (V) | host current in power-down (nA) | wake_ms | active power (uW) | tracking error (dB) | 1% THD input (mV) | DR (dB) | sampled rise (%, vss / vdd) | vdda dip (mV, vss / vdd) | ready after the ramp (ms) | settle_ms |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | 2.74 | not run | not run | not run | not run | 2.574 | 0.41 |
+| typ | 0 | 1.32 | 0.24 | 2.25 | 0.390 | 2.46 | not run | not run | not run | not run | 2.574 | 0.40 |
+| typ | 70 | 1.08 | 0.63 | 1.75 | 0.418 | 1.02 | not run | not run | not run | not run | 2.574 | 0.29 |
+| typ | 70 | 1.32 | 0.81 | 1.75 | 0.513 | 0.58 | not run | not run | not run | not run | 2.574 | 0.30 |
+| slow_cold | 0 | 1.08 | 0.01 | 2.00 | 0.313 | 4.60 | not run | not run | not run | not run | 2.574 | 0.55 |
+| slow_cold | 0 | 1.32 | 0.15 | 1.25 | 0.383 | 4.87 | not run | not run | not run | not run | 2.574 | 0.55 |
+| slow_cold | 70 | 1.08 | 0.20 | 1.50 | 0.412 | 1.43 | not run | not run | not run | not run | 2.574 | 0.32 |
+| slow_cold | 70 | 1.32 | 0.39 | 1.50 | 0.504 | 3.95 | not run | not run | not run | not run | 2.574 | 0.33 |
+| fast_hot | 0 | 1.08 | 0.23 | 1.75 | 0.324 | 0.91 | not run | not run | not run | not run | 2.574 | 0.31 |
+| fast_hot | 0 | 1.32 | 0.44 | 1.50 | 0.401 | 0.78 | not run | not run | not run | not run | 2.574 | 0.32 |
+| fast_hot | 70 | 1.08 | 2.64 | 1.75 | 0.434 | 5.64 | not run | not run | not run | not run | 2.574 | 0.24 |
+| fast_hot | 70 | 1.32 | 3.10 | 1.75 | 0.538 | 2.00 | not run | not run | not run | not run | 2.574 | 0.25 |
+| fs | 0 | 1.08 | 0.05 | 1.50 | 0.318 | 0.51 | not run | not run | not run | not run | 2.574 | 0.37 |
+| fs | 0 | 1.32 | 0.15 | 2.25 | 0.388 | 0.66 | not run | not run | not run | not run | 2.574 | 0.36 |
+| fs | 70 | 1.08 | 0.52 | 1.75 | 0.418 | -0.13 | not run | not run | not run | not run | 2.574 | 0.28 |
+| fs | 70 | 1.32 | 0.73 | 1.75 | 0.512 | 1.83 | not run | not run | not run | not run | 2.574 | 0.29 |
+| sf | 0 | 1.08 | 0.18 | 1.50 | 0.320 | 3.50 | not run | not run | not run | not run | 2.574 | 0.46 |
+| sf | 0 | 1.32 | 0.16 | 1.50 | 0.392 | 1.52 | not run | not run | not run | not run | 2.574 | 0.45 |
+| sf | 70 | 1.08 | 1.07 | 1.75 | 0.420 | 3.02 | not run | not run | not run | not run | 2.574 | 0.29 |
+| sf | 70 | 1.32 | 1.25 | 1.75 | 0.517 | 4.00 | not run | not run | not run | not run | 2.574 | 0.30 |
+| slow_best_passives | 0 | 1.08 | 0.01 | 1.75 | 0.313 | 3.38 | not run | not run | not run | not run | 2.574 | 0.53 |
+| slow_best_passives | 0 | 1.32 | 0.15 | 1.25 | 0.383 | 3.37 | not run | not run | not run | not run | 2.574 | 0.52 |
+| slow_best_passives | 70 | 1.08 | 0.20 | 1.25 | 0.412 | 0.85 | not run | not run | not run | not run | 2.574 | 0.31 |
+| slow_best_passives | 70 | 1.32 | 0.39 | 1.50 | 0.504 | 2.91 | not run | not run | not run | not run | 2.574 | 0.31 |
+| fast_worst_passives | 0 | 1.08 | 0.23 | 1.50 | 0.324 | 1.52 | not run | not run | not run | not run | 2.574 | 0.33 |
+| fast_worst_passives | 0 | 1.32 | 0.44 | 1.50 | 0.401 | 1.35 | not run | not run | not run | not run | 2.574 | 0.34 |
+| fast_worst_passives | 70 | 1.08 | 2.64 | 1.75 | 0.434 | 5.54 | not run | not run | not run | not run | 2.574 | 0.26 |
+| fast_worst_passives | 70 | 1.32 | 3.10 | 1.75 | 0.538 | 2.20 | not run | not run | not run | not run | 2.574 | 0.26 |
+
+- sleep, wake, levels and startup find their operating point and run to their end at all 28 points.
+- The host's whole current in power-down is 0.01 to 3.10 nA, at most at ff, 1.32 V, 70 C.
+- Every point wakes within 2.25 ms, before ready at 2.52 ms. The 2 ms stretch is missed at tt and fs at 1.32 V,
+  0 C (2.25 ms).
+- The active power is 0.313 to 0.538 uW.
+- The tracking error of FS/128 against FS/2 spans -0.13 to 5.64 dB and misses 2 dB at 14 of 28 points, the open
+  tracking row (signoff/pending, envelope_tracking); ff at 1.32 V, 70 C gives 1.995 dB, inside by 0.005 dB.
+- After the supply ramp, ready rises 2.574 ms after it at every point, never earlier, after two clock periods of
+  boost, and the bias settles within 0.24 to 0.55 ms.
+
+## Envelope baseline over 30 mismatch samples
+
+`make mismatch` runs the channel bench at typ on 30 fixed-seed mismatch samples, where CI runs ten, for
+envelope_baseline_mismatch (and band_envelope_mismatch, which the same runs give). It was run on 2026-12-24 on the
+channel of commit ef8ef30 (the leak on stacked diodes, Cenv 8 pF), with the same command and its own output folder.
+Both rows are met on all 30 samples.
+
+| figure | least | greatest | sigma | unit |
+|---|---|---|---|---|
+| silent env - env_ref over the FS/2 rise (baseline_ratio, limit 0.25, aim 0.15) | 0.0027 | 0.090 (sample 3) | 0.024 | |
+| silent env - env_ref | -1.47 | 3.20 | 1.26 | mV |
+| rise at FS/2 | 31.9 | 38.7 | 1.8 | mV |
+| envelope tracking, FS/2 over FS/20 (track_db, 18 to 22) | 19.43 | 20.43 | 0.27 | dB |
+| ripple at FS/2, peak to peak over the rise | 16.6 | 23.2 | 1.5 | % |
+
+The first ten samples are those of CI: baseline_ratio 0.027 to 0.090 on them. With the plain-pair leak, ten CI
+samples of an earlier draw reached 0.286 (design review R37).
+
 ## Rectifier loop and servo at the crossings
 
 `signoff sim signoff/crossings/dorvox.crossings.toml rect_loop servo` at the same five corners and four supply and
