@@ -413,7 +413,7 @@ R39, R40 and V10 to V12 and V14 are built in the bank of four channels, so their
      - The baseline row over mismatch misses on 2 of 10 typ samples once new instances moved the draws.
      - The leak's PMOS mirror at four and its NMOS mirror at six times their area, against the offset that the
        degeneration raises with the linear range; offset times Gl 35 pA sigma against 74 pA (18 seeds, DC sweep).
-     - envelope_baseline_mismatch on the ten typ samples of CI (0.090 at most, the clean-clone run of dbb1d35);
+     - envelope_baseline_mismatch on the ten typ samples of CI (0.090 at most, the clean-clone run of 774affd);
        ``make mismatch`` runs 30 (0.090 at most), recorded in doc/long_runs.md.
    * - R38
      - low

@@ -54,7 +54,7 @@ bench.
 ## Results
 
 The figures below come from the `signoff run signoff/dorvox.toml` that `.ci/run` made on a clean clone of commit
-dbb1d35 on 2026-12-24 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
+774affd on 2026-12-25 (verdict SIGNOFF OPEN). In every analog bench each copy of gm_dd is its extracted layout
 (capacitance only, parallel fingers merged), and the other blocks are their schematics. The logic rows come from
 the RTL in Icarus and from the routed netlist. signoff labels the analog rows "on the schematic", because bias,
 leak, rect, follower and the sequencer's cells are not drawn. The crossings column gives the range over both ends
@@ -143,8 +143,9 @@ levels and the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf)
 each at both ends of supply and temperature. The model writes the parameter file of each corner to
 model_parameters.toml in that corner's run folder of model_agreement.
 
-CI time: `.ci/run` took about 48 minutes by the wall clock (start at 20:17, last line of its log at 21:05) on 8
-cores on a clean clone of commit dbb1d35 (2026-12-24), with an empty HOME and a plain PATH, SIGNOFF OPEN for
-dorvox and SIGNOFF PASS for gm_dd. The run on 2659937 took about 40 minutes, and the run on 65f0f04, before
-`levels` stepped its tone in both orders (33 ms of transient, 21 ms before) and ran at ff, 1.08 V, 70 C too, took
-23.5 minutes. Of the benches, sample_range came after 2659937.
+CI time: `.ci/run` took about 34 minutes by the wall clock (start at 00:43, last line of its log at 01:17) on 8
+cores on a clean clone of commit 774affd (2026-12-25), with an empty HOME and a plain PATH, SIGNOFF OPEN for
+dorvox and SIGNOFF PASS for gm_dd. An earlier run of the same benches on the same circuit took about 48 minutes on
+this machine; the cause of the difference was not looked into. The run on 2659937 took about 40 minutes, and the
+run on 65f0f04, before `levels` stepped its tone in both orders (33 ms of transient, 21 ms before) and ran at ff,
+1.08 V, 70 C too, took 23.5 minutes. Of the benches, sample_range came after 2659937.

@@ -631,7 +631,7 @@ wakes the channel as the sequencer does (power-down to 50 us, boost for two cloc
 for 20 ms. It then sets the settled levels of nbias, ncas, pbias, pcas, vs and envc as a nodeset (alterparam),
 resets, holds vs at its own level through 1 Tohm and takes the operating point with itl1 at 1000. That point gives
 env - env_ref within 0.01 mV of the settled silent level at the three corners (0.738 against 0.743 mV at typ, 0.235
-against 0.243 at slow_cold, 3.037 against 3.029 at fast_hot; the clean-clone run of a0f6d63), and the post fails
+against 0.243 at slow_cold, 3.037 against 3.029 at fast_hot; the clean-clone run of 774affd), and the post fails
 the run if the two differ by more than 0.5 mV.
 
 ### Start-up and wake at the en edge on iref
@@ -712,7 +712,7 @@ fast_hot with a 0.1 us step, a race of a few ns. The bench starts with a 0.1 ns 
 latch clears at every corner (ready 2.51 ms after the step). seq_start has no rshunt, since vddl has its own
 pull-down.
 
-After the new leak and Cenv (commit ef8ef30), the clean-clone run of a0f6d63 stopped the ramp at typ at 62.5 us
+After the new leak and Cenv, a clean-clone run of the channel without this load stopped the ramp at typ at 62.5 us
 ('timestep too small'), as por_b falls and the keeper turns on (vdd 0.75 V). Sparse in place of KLU, gmin 1e-15,
 the default chgtol, or 0.3 to 10 fF on the keeper's inner node k21 each ran through; 20 fF more on por_b did not.
 The cause is taken to be step control on k21, which had only two minimum junctions; not shown further. Fix: 2 fF

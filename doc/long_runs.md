@@ -123,19 +123,20 @@ its rows at the three corners are met in CI. Those columns read "not run".
 ## Envelope baseline over 30 mismatch samples
 
 `make mismatch` runs the channel bench at typ on 30 fixed-seed mismatch samples, where CI runs ten, for
-envelope_baseline_mismatch (and band_envelope_mismatch, which the same runs give). It was run on 2026-12-24 on the
-channel of commit ef8ef30 (the leak on stacked diodes, Cenv 8 pF), with the same command and its own output folder.
+envelope_baseline_mismatch (and band_envelope_mismatch, which the same runs give). It was run on 2026-12-25 on a
+clean clone of commit 774affd (the leak on stacked diodes, Cenv 8 pF), by the target's command, in 8 minutes on 8
+cores.
 Both rows are met on all 30 samples.
 
 | figure | least | greatest | sigma | unit |
 |---|---|---|---|---|
-| silent env - env_ref over the FS/2 rise (baseline_ratio, limit 0.25, aim 0.15) | 0.0027 | 0.090 (sample 3) | 0.024 | |
-| silent env - env_ref | -1.47 | 3.20 | 1.26 | mV |
-| rise at FS/2 | 31.9 | 38.7 | 1.8 | mV |
-| envelope tracking, FS/2 over FS/20 (track_db, 18 to 22) | 19.43 | 20.43 | 0.27 | dB |
-| ripple at FS/2, peak to peak over the rise | 16.6 | 23.2 | 1.5 | % |
+| silent env - env_ref over the FS/2 rise (baseline_ratio, limit 0.25, aim 0.15) | 0.0027 (sample 12) | 0.090 (sample 3) | 0.024 | |
+| silent env - env_ref | -1.47 (sample 25) | 3.20 (sample 3) | 1.27 | mV |
+| rise at FS/2 | 31.9 (sample 26) | 38.7 (sample 10) | 1.8 | mV |
+| envelope tracking, FS/2 over FS/20 (track_db, 18 to 22) | 19.44 (sample 8) | 20.43 (sample 29) | 0.27 | dB |
+| ripple at FS/2, peak to peak over the rise | 16.6 (sample 24) | 23.2 (sample 8) | 1.5 | % |
 
-The first ten samples are those of CI: baseline_ratio 0.027 to 0.090 on them. With the plain-pair leak, ten CI
+The first ten samples are those of CI: baseline_ratio 0.036 to 0.090 on them, as in CI. With the plain-pair leak, ten CI
 samples of an earlier draw reached 0.286 (design review R37).
 
 ## Rectifier loop and servo at the crossings
