@@ -87,8 +87,8 @@ the range over the fixed-seed samples, with their count and corner.
 | sequencer after ready (uW) | <= 0.05 at fast_hot | | | 0.005 | | | met (project row, routed netlist) |
 | ready after a supply ramp with en high (ms) | 2.5 to 4 | 2.57 | 2.57 | 2.57 | 2.57 | | met (project rows at the corners and crossings, ready never early) |
 | ready with seq_hold set at the start (ms) | 2.5 to 4 | 2.51 | 2.51 | 2.51 | | | met (project row, power-on clear) |
-| sampled FS/2 rise against continuous (%) | -2 to 2 | 0.11, 0.11 | 0.05, 0.12 | -0.00, -0.13 | | | met (project rows; reset to vss, then to vdd) |
-| vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.36 / 0.09 | 0.38 / 0.18 | 0.35 / 0.08 | | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.74 mV at most) |
+| sampled FS/2 rise against continuous (%) | -2 to 2 | 0.11, 0.11 | 0.05, 0.12 | -0.00, -0.13 | -0.14 to 0.94 (make crossings, 56 runs) | | met (project rows; reset to vss, then to vdd) |
+| vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.36 / 0.09 | 0.38 / 0.18 | 0.35 / 0.08 | 0.43 / 0.32 at most, ncas rises 1.52 at most (make crossings) | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.74 mV at most) |
 | silent env - env_ref over the FS/2 rise | <= 0.25 | 0.022 | 0.042 | 0.093 | | 0.036 to 0.090 (10, typ) | met (project rows) |
 | one sample's envelope dynamic range (dB) | >= 44 | 51.5 | 52.8 | 55.9 | | | met (project row, estimate from .noise; aim 50 dB met) |
 | tracking, FS/2 over FS/128 less 36.1 dB (dB) | -2 to 2 | 0.59 | 4.60 | 1.995 | -0.13 to 5.64 (make crossings) | | open (project row) |

@@ -69,64 +69,70 @@ says "stopped".
 - After a 100 us supply ramp with en and rst_n high, ready rises 2.574 ms after it at every point, never earlier,
   and the bias settles within 0.24 to 0.56 ms.
 
-### The channel of bcbefb8
+### The channel of 774affd
 
-The leak on stacked diodes and Cenv of 8 pF (commit ef8ef30) and the 2 fF on seq_hold's k21 (commit dbb1d35) came
-after the table above. On the channel of bcbefb8 (the same circuit and benches as dbb1d35), sleep, wake and levels
-ran by `make crossings` on 2026-12-24, and startup by the command above, at all 28 points; the table below is
-printed by doc/crossings_table.py from their folders. The target was stopped after levels. dynamic_range was not
-run again: its deck holds lp1 and bp2 only, whose netlists (gm_dd, bias) are those of 03b8db8, so its columns above
-stand. The sampler was not run again at the crossings on the wider envelope (56 runs, about 50 minutes on 8 cores);
-its rows at the three corners are met in CI. Those columns read "not run".
+The leak on stacked diodes with Cenv of 8 pF and the 2 fF on seq_hold's k21 came after the table above. On a clean
+clone of commit 774affd, levels, sleep and wake ran on 2026-12-25 by the commands of `make crossings`, then startup
+and the sampler (both reset levels, 56 runs) by theirs, at all 28 points; the table below is printed by
+doc/crossings_table.py from their folders. dynamic_range was not run again: its deck holds lp1 and bp2 only, whose
+netlists (gm_dd, bias) are those of 03b8db8, so its columns above stand, and they read "not run" below. The first
+sampler run of this set gave no figures, because its post ran without the project's Python and stopped on a missing
+module (each row 'not measured'); the sampler was then run again with the same command from the project's
+environment, and its figures below come from that run.
 
 | corner | temp (C) | vdd (V) | host current in power-down (nA) | wake_ms | active power (uW) | tracking error (dB) | 1% THD input (mV) | DR (dB) | sampled rise (%, vss / vdd) | vdda dip (mV, vss / vdd) | ready after the ramp (ms) | settle_ms |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | 2.74 | not run | not run | not run | not run | 2.574 | 0.41 |
-| typ | 0 | 1.32 | 0.24 | 2.25 | 0.390 | 2.46 | not run | not run | not run | not run | 2.574 | 0.40 |
-| typ | 70 | 1.08 | 0.63 | 1.75 | 0.418 | 1.02 | not run | not run | not run | not run | 2.574 | 0.29 |
-| typ | 70 | 1.32 | 0.81 | 1.75 | 0.513 | 0.58 | not run | not run | not run | not run | 2.574 | 0.30 |
-| slow_cold | 0 | 1.08 | 0.01 | 2.00 | 0.313 | 4.60 | not run | not run | not run | not run | 2.574 | 0.55 |
-| slow_cold | 0 | 1.32 | 0.15 | 1.25 | 0.383 | 4.87 | not run | not run | not run | not run | 2.574 | 0.55 |
-| slow_cold | 70 | 1.08 | 0.20 | 1.50 | 0.412 | 1.43 | not run | not run | not run | not run | 2.574 | 0.32 |
-| slow_cold | 70 | 1.32 | 0.39 | 1.50 | 0.504 | 3.95 | not run | not run | not run | not run | 2.574 | 0.33 |
-| fast_hot | 0 | 1.08 | 0.23 | 1.75 | 0.324 | 0.91 | not run | not run | not run | not run | 2.574 | 0.31 |
-| fast_hot | 0 | 1.32 | 0.44 | 1.50 | 0.401 | 0.78 | not run | not run | not run | not run | 2.574 | 0.32 |
-| fast_hot | 70 | 1.08 | 2.64 | 1.75 | 0.434 | 5.64 | not run | not run | not run | not run | 2.574 | 0.24 |
-| fast_hot | 70 | 1.32 | 3.10 | 1.75 | 0.538 | 2.00 | not run | not run | not run | not run | 2.574 | 0.25 |
-| fs | 0 | 1.08 | 0.05 | 1.50 | 0.318 | 0.51 | not run | not run | not run | not run | 2.574 | 0.37 |
-| fs | 0 | 1.32 | 0.15 | 2.25 | 0.388 | 0.66 | not run | not run | not run | not run | 2.574 | 0.36 |
-| fs | 70 | 1.08 | 0.52 | 1.75 | 0.418 | -0.13 | not run | not run | not run | not run | 2.574 | 0.28 |
-| fs | 70 | 1.32 | 0.73 | 1.75 | 0.512 | 1.83 | not run | not run | not run | not run | 2.574 | 0.29 |
-| sf | 0 | 1.08 | 0.18 | 1.50 | 0.320 | 3.50 | not run | not run | not run | not run | 2.574 | 0.46 |
-| sf | 0 | 1.32 | 0.16 | 1.50 | 0.392 | 1.52 | not run | not run | not run | not run | 2.574 | 0.45 |
-| sf | 70 | 1.08 | 1.07 | 1.75 | 0.420 | 3.02 | not run | not run | not run | not run | 2.574 | 0.29 |
-| sf | 70 | 1.32 | 1.25 | 1.75 | 0.517 | 4.00 | not run | not run | not run | not run | 2.574 | 0.30 |
-| slow_best_passives | 0 | 1.08 | 0.01 | 1.75 | 0.313 | 3.38 | not run | not run | not run | not run | 2.574 | 0.53 |
-| slow_best_passives | 0 | 1.32 | 0.15 | 1.25 | 0.383 | 3.37 | not run | not run | not run | not run | 2.574 | 0.52 |
-| slow_best_passives | 70 | 1.08 | 0.20 | 1.25 | 0.412 | 0.85 | not run | not run | not run | not run | 2.574 | 0.31 |
-| slow_best_passives | 70 | 1.32 | 0.39 | 1.50 | 0.504 | 2.91 | not run | not run | not run | not run | 2.574 | 0.31 |
-| fast_worst_passives | 0 | 1.08 | 0.23 | 1.50 | 0.324 | 1.52 | not run | not run | not run | not run | 2.574 | 0.33 |
-| fast_worst_passives | 0 | 1.32 | 0.44 | 1.50 | 0.401 | 1.35 | not run | not run | not run | not run | 2.574 | 0.34 |
-| fast_worst_passives | 70 | 1.08 | 2.64 | 1.75 | 0.434 | 5.54 | not run | not run | not run | not run | 2.574 | 0.26 |
-| fast_worst_passives | 70 | 1.32 | 3.10 | 1.75 | 0.538 | 2.20 | not run | not run | not run | not run | 2.574 | 0.26 |
+| typ | 0 | 1.08 | 0.14 | 2.00 | 0.318 | 2.74 | not run | not run | +0.07 / +0.10 | 0.33 / 0.01 | 2.574 | 0.41 |
+| typ | 0 | 1.32 | 0.24 | 2.25 | 0.390 | 2.46 | not run | not run | +0.11 / +0.94 | 0.34 / 0.01 | 2.574 | 0.40 |
+| typ | 70 | 1.08 | 0.63 | 1.75 | 0.418 | 1.02 | not run | not run | +0.04 / +0.03 | 0.36 / 0.01 | 2.574 | 0.29 |
+| typ | 70 | 1.32 | 0.81 | 1.75 | 0.513 | 0.58 | not run | not run | +0.10 / +0.09 | 0.38 / 0.01 | 2.574 | 0.30 |
+| slow_cold | 0 | 1.08 | 0.01 | 2.00 | 0.313 | 4.60 | not run | not run | +0.05 / +0.12 | 0.38 / 0.01 | 2.574 | 0.55 |
+| slow_cold | 0 | 1.32 | 0.15 | 1.25 | 0.383 | 4.87 | not run | not run | +0.08 / +0.05 | 0.37 / 0.01 | 2.574 | 0.55 |
+| slow_cold | 70 | 1.08 | 0.20 | 1.50 | 0.412 | 1.43 | not run | not run | +0.03 / +0.05 | 0.41 / 0.01 | 2.574 | 0.32 |
+| slow_cold | 70 | 1.32 | 0.39 | 1.50 | 0.504 | 3.95 | not run | not run | +0.09 / +0.11 | 0.43 / 0.01 | 2.574 | 0.33 |
+| fast_hot | 0 | 1.08 | 0.23 | 1.75 | 0.324 | 0.91 | not run | not run | +0.09 / +0.08 | 0.29 / 0.01 | 2.574 | 0.31 |
+| fast_hot | 0 | 1.32 | 0.44 | 1.50 | 0.401 | 0.78 | not run | not run | +0.14 / +0.13 | 0.31 / 0.02 | 2.574 | 0.32 |
+| fast_hot | 70 | 1.08 | 2.64 | 1.75 | 0.434 | 5.64 | not run | not run | -0.05 / -0.14 | 0.32 / 0.01 | 2.574 | 0.24 |
+| fast_hot | 70 | 1.32 | 3.10 | 1.75 | 0.538 | 2.00 | not run | not run | -0.00 / -0.13 | 0.35 / 0.01 | 2.574 | 0.25 |
+| fs | 0 | 1.08 | 0.05 | 1.50 | 0.318 | 0.51 | not run | not run | +0.07 / +0.11 | 0.35 / 0.01 | 2.574 | 0.37 |
+| fs | 0 | 1.32 | 0.15 | 2.25 | 0.388 | 0.66 | not run | not run | +0.11 / +0.15 | 0.36 / 0.01 | 2.574 | 0.36 |
+| fs | 70 | 1.08 | 0.52 | 1.75 | 0.418 | -0.13 | not run | not run | +0.00 / +0.06 | 0.37 / 0.01 | 2.574 | 0.28 |
+| fs | 70 | 1.32 | 0.73 | 1.75 | 0.512 | 1.83 | not run | not run | +0.07 / +0.12 | 0.41 / 0.01 | 2.574 | 0.29 |
+| sf | 0 | 1.08 | 0.18 | 1.50 | 0.320 | 3.50 | not run | not run | +0.07 / +0.10 | 0.32 / 0.01 | 2.574 | 0.46 |
+| sf | 0 | 1.32 | 0.16 | 1.50 | 0.392 | 1.52 | not run | not run | +0.10 / +0.15 | 0.32 / 0.02 | 2.574 | 0.45 |
+| sf | 70 | 1.08 | 1.07 | 1.75 | 0.420 | 3.02 | not run | not run | +0.06 / -0.02 | 0.35 / 0.01 | 2.574 | 0.29 |
+| sf | 70 | 1.32 | 1.25 | 1.75 | 0.517 | 4.00 | not run | not run | +0.12 / +0.03 | 0.36 / 0.01 | 2.574 | 0.30 |
+| slow_best_passives | 0 | 1.08 | 0.01 | 1.75 | 0.313 | 3.38 | not run | not run | +0.06 / +0.11 | 0.36 / 0.01 | 2.574 | 0.53 |
+| slow_best_passives | 0 | 1.32 | 0.15 | 1.25 | 0.383 | 3.37 | not run | not run | +0.10 / +0.17 | 0.34 / 0.01 | 2.574 | 0.52 |
+| slow_best_passives | 70 | 1.08 | 0.20 | 1.25 | 0.412 | 0.85 | not run | not run | +0.05 / +0.05 | 0.39 / 0.01 | 2.574 | 0.31 |
+| slow_best_passives | 70 | 1.32 | 0.39 | 1.50 | 0.504 | 2.91 | not run | not run | +0.11 / +0.11 | 0.40 / 0.01 | 2.574 | 0.31 |
+| fast_worst_passives | 0 | 1.08 | 0.23 | 1.50 | 0.324 | 1.52 | not run | not run | +0.07 / +0.06 | 0.32 / 0.01 | 2.574 | 0.33 |
+| fast_worst_passives | 0 | 1.32 | 0.44 | 1.50 | 0.401 | 1.35 | not run | not run | +0.12 / +0.11 | 0.33 / 0.02 | 2.574 | 0.34 |
+| fast_worst_passives | 70 | 1.08 | 2.64 | 1.75 | 0.434 | 5.54 | not run | not run | -0.04 / -0.12 | 0.35 / 0.01 | 2.574 | 0.26 |
+| fast_worst_passives | 70 | 1.32 | 3.10 | 1.75 | 0.538 | 2.20 | not run | not run | -0.00 / -0.11 | 0.38 / 0.01 | 2.574 | 0.26 |
 
-- sleep, wake, levels and startup find their operating point and run to their end at all 28 points.
+- levels, sleep, wake, the sampler and startup find their operating point and run to their end at all 28 points.
 - The host's whole current in power-down is 0.01 to 3.10 nA, at most at ff, 1.32 V, 70 C.
 - Every point wakes within 2.25 ms, before ready at 2.52 ms. The 2 ms stretch is missed at tt and fs at 1.32 V,
   0 C (2.25 ms).
 - The active power is 0.313 to 0.538 uW.
 - The tracking error of FS/128 against FS/2 spans -0.13 to 5.64 dB and misses 2 dB at 14 of 28 points, the open
   tracking row (signoff/pending, envelope_tracking); ff at 1.32 V, 70 C gives 1.995 dB, inside by 0.005 dB.
+- The sampled FS/2 rise lies within -0.14 to +0.94% of the continuous reading (the +0.94% at tt, 1.32 V, 0 C with
+  the capacitor reset to vdd, against the 2% row), vdda dips 0.43 mV at most and ncas moves 1.52 mV at most (sf,
+  1.32 V, 0 C, reset to vdd), inside the 2 mV row.
 - After the supply ramp, ready rises 2.574 ms after it at every point, never earlier, after two clock periods of
-  boost, and the bias settles within 0.24 to 0.55 ms.
+  boost, and the bias settles within 0.24 to 0.55 ms. The startup command ends its runs at 3 ms (stop_at=3m), before
+  the enable at 4 ms, so its restart rows (restart_boost, restart_ready) print 'not measured' for all 28 runs and the
+  command exits with a failure; those two rows are met at the three corners in CI. levels exits with a failure too,
+  on the open tracking rows, so `make crossings` ends in a failure on this channel.
 
 ## Envelope baseline over 30 mismatch samples
 
 `make mismatch` runs the channel bench at typ on 30 fixed-seed mismatch samples, where CI runs ten, for
 envelope_baseline_mismatch (and band_envelope_mismatch, which the same runs give). It was run on 2026-12-25 on a
 clean clone of commit 774affd (the leak on stacked diodes, Cenv 8 pF), by the target's command, in 8 minutes on 8
-cores.
-Both rows are met on all 30 samples.
+cores. Both rows are met on all 30 samples.
 
 | figure | least | greatest | sigma | unit |
 |---|---|---|---|---|
