@@ -43,6 +43,13 @@ def level_at(inputs, distortions, target=0.01):
     return float(inputs[-1]), False
 
 
+def tone_run(time, columns, frequency, periods=4):
+    """Input amplitude and THD of bp over the last whole periods of one tone run, and where that window starts."""
+    start = time[-1] - periods / frequency
+    return (harmonics(time, columns["source"], frequency, start, periods)[0],
+            thd(harmonics(time, columns["bp"], frequency, start, periods)), start)
+
+
 def dynamic_range(folder):
     figures = logged_figures(folder / "run.log")
     noise = figure(figures, "noise_in_uv") * 1e-6
@@ -52,10 +59,9 @@ def dynamic_range(folder):
         raise MeasureError("the deck wrote no THD runs")
     frequency = figure(figures, "tone_hz")
     for path in files:
-        time, columns = read_wrdata(path, ["source", "bp"])
-        start = time[-1] - 4 / frequency
-        inputs.append(harmonics(time, columns["source"], frequency, start, 4)[0])
-        distortions.append(thd(harmonics(time, columns["bp"], frequency, start, 4)))
+        amplitude, distortion, _ = tone_run(*read_wrdata(path, ["source", "bp"]), frequency)
+        inputs.append(amplitude)
+        distortions.append(distortion)
     level, reached = level_at(inputs, distortions)
     result = {"thd1_mv": level * 1e3, "dr_db": 20 * math.log10(level / math.sqrt(2) / noise)}
     if not reached:

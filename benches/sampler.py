@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 
 from envelope import RISE_FLOOR
-from filter import harmonics, level_at, thd
+from filter import level_at, tone_run
 from waveform import MeasureError, figure, logged_figures, read_wrdata, span_extremes, window_mean
 
 
@@ -133,9 +133,9 @@ def sample_range(folder):
     inputs, distortions, rises = [], [], []
     for path in files:
         time, columns = read_wrdata(path, ["source", "bp", "out"])
-        start = time[-1] - SPECTRUM_PERIODS / frequency
-        inputs.append(harmonics(time, columns["source"], frequency, start, SPECTRUM_PERIODS)[0])
-        distortions.append(thd(harmonics(time, columns["bp"], frequency, start, SPECTRUM_PERIODS)))
+        amplitude, distortion, start = tone_run(time, columns, frequency, SPECTRUM_PERIODS)
+        inputs.append(amplitude)
+        distortions.append(distortion)
         rises.append(window_mean(time, columns["out"], start, time[-1]) - silent)
     level, reached = level_at(inputs, distortions)
     if not reached:
