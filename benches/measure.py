@@ -6,13 +6,14 @@ from pathlib import Path
 
 from envelope import channel, levels, wake
 from filter import dynamic_range, gm_linear
+from loop import rect_loop
 from sampler import sample_range, sampler
 from start import seq_start, startup
 from waveform import MeasureError
 
 BENCHES = {"gm_linear": gm_linear, "wake": wake, "channel": channel, "levels": levels, "dynamic_range": dynamic_range,
            "startup": startup, "sampler": sampler, "seq_start": seq_start,
-           "sample_range": sample_range}
+           "sample_range": sample_range, "rect_loop": rect_loop}
 
 
 def main(argv):
