@@ -13,6 +13,8 @@ STATES = {"silent": 0.0, "sourcing": 1.0, "sinking": -1.0, "sourcing_sixteenth":
 FS_CURRENT = 4e-9     # Gr's output current at the FS peak
 CURRENT_SLACK = 50e-12  # besides half the state's own current, for the standing current and Gr's offset
 X_HELD = 30e-3        # how far x may stand from vcm and still count as held
+FS_PEAK = 40e-3       # FS peak at Gr's input, as bp - vs
+DRIVE_SLACK = 0.5e-3  # how far bp - vs may stand from the state's drive: the servo's residual is under 0.35 mV
 
 
 def phase_margin(frequency, loop):
@@ -48,8 +50,13 @@ def rect_loop(folder):
     for state, fraction in STATES.items():
         x_offset = figure(figures, f"x_offset_{state}_mv")
         if abs(x_offset) > X_HELD * 1e3:
-            raise MeasureError(f"x stands {x_offset:.4g} mV from vcm in the {state} state, so the loop is not holding it")
+            raise MeasureError(f"x stands {x_offset:.4g} mV from vcm in the {state} state, so the loop is not "
+                               "holding it")
         x_error = max(x_error, abs(x_offset))
+        drive = figure(figures, f"drive_{state}_mv") * 1e-3
+        if abs(drive - fraction * FS_PEAK) > DRIVE_SLACK:
+            raise MeasureError(f"bp - vs is {drive * 1e3:.4g} mV in the {state} state, not "
+                               f"{fraction * FS_PEAK * 1e3:.4g} mV: .op did not find the state")
         # current into x from Gr: what MP takes away less what MN brings
         current = abs(figure(figures, f"steering_mp_{state}_a")) - abs(figure(figures, f"steering_mn_{state}_a"))
         if abs(current - fraction * FS_CURRENT) > 0.5 * abs(fraction) * FS_CURRENT + CURRENT_SLACK:

@@ -140,6 +140,7 @@ foreach code 0 1 2 3 4 5 6
   let mp = @n.xrect.xmp.nsg13_lv_pmos[ids]
   echo "$state: x - vcm = $&xoff mV, bp - vs = $&drive mV, MN $&mn A, MP $&mp A"
   echo "x_offset_{$state}_mv = $&xoff"
+  echo "drive_{$state}_mv = $&drive"
   echo "steering_mn_{$state}_a = $&mn"
   echo "steering_mp_{$state}_a = $&mp"
   ac dec 40 10 100meg

@@ -19,9 +19,8 @@ XMb5 pcas pcas pstack vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
 XMb6 pstack pstack vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
 
 * LEVELS AND CONTROLS
-* The step comes 8 ms after the wake, and the run ends 10 ms after it: some ten servo time constants each.
 Xvcm vcm 0 host_vcm
-Vbp bpsrc 0 pwl(0 {vcm_level} 8m {vcm_level} 8.01m {vcm_level+5m})
+Vbp bpsrc 0 pwl(0 {vcm_level} 4m {vcm_level} 4.01m {vcm_level+5m})
 Rbp bpsrc bp 1k
 Vpd pd 0 pwl(0 {vdd} 50u {vdd} 51u 0)
 Vpdb pd_b 0 pwl(0 0 50u 0 51u {vdd})
@@ -37,7 +36,7 @@ Xrect x vs envc vcm pd_b pd nbias ncas pbias pcas vdd 0 rect
 .control
 set num_threads=1
 save v(bp) v(vs) i(Vx)
-tran 2u 18m
+tran 2u 9m
 
 let vsd = v(vs)
 let ix = i(Vx)
@@ -53,14 +52,14 @@ let ix9 = 1
 let dv9 = 1
 let dv0 = 1
 let dv1 = 1
-meas tran vs0 find vsd at=7.99m
-meas tran ix0 find ix at=7.99m
-meas tran dv0 find vdiff at=7.99m
-meas tran ix1 find ix at=8.03m
-meas tran dv1 find vdiff at=8.03m
-meas tran vs9 find vsd at=17.99m
-meas tran ix9 avg ix from=17.8m to=17.99m
-meas tran dv9 avg vdiff from=17.8m to=17.99m
+meas tran vs0 find vsd at=3.99m
+meas tran ix0 find ix at=3.99m
+meas tran dv0 find vdiff at=3.99m
+meas tran ix1 find ix at=4.03m
+meas tran dv1 find vdiff at=4.03m
+meas tran vs9 find vsd at=8.99m
+meas tran ix9 avg ix from=8.8m to=8.99m
+meas tran dv9 avg vdiff from=8.8m to=8.99m
 if vs0 < 0 or vs9 < 0 or ix0 = 1 or ix1 = 1 or ix9 = 1 or dv9 = 1 or dv0 = 1 or dv1 = 1
   echo "servo: a sample before the step or at the end failed"
   quit 1
@@ -82,14 +81,14 @@ end
 let settled = (vsd - vs0)/rise
 let t63 = -1
 let peak = -1
-meas tran t63 when settled=0.632 rise=1 from=8m
-meas tran peak max settled from=8m to=17.99m
+meas tran t63 when settled=0.632 rise=1 from=4m
+meas tran peak max settled from=4m to=8.99m
 if t63 < 0 or peak < 0
   echo "servo: the settling of vs could not be measured"
   quit 1
 end
 
-let tau_ms = (t63 - 8.005m)*1e3
+let tau_ms = (t63 - 4.005m)*1e3
 let overshoot_pct = (peak - 1)*100
 if overshoot_pct < 0
   let overshoot_pct = 0

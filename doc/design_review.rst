@@ -208,6 +208,11 @@ level. That gave R16 to R23. One more reading of the revised plan gave V1 to V4.
        60 fF from g to vss and a second tail unit for slew.
      - Row rectifier_stability from ``rect_loop`` (quiescent, FS, FS/16 and FS/256 either way);
        servo_loop_stability.
+   * - R23b
+     - high
+     - With the servo closed through vs and Gr, the silent loop had 18.5 deg at typ and -50 deg at slow_cold.
+     - Open: a slower servo mends it but costs the small-level tracking (doc/design_failures.md).
+     - Row rectifier_stability, ``rect_loop`` on the whole channel.
    * - R24
      - low
      - A model that takes HD3 from the exact third harmonic of tanh finds 1% at 25.8 mV peak (kappa 0.7, Vt

@@ -58,16 +58,19 @@ def test_phase_margin_of_a_garbled_sweep_fails():
 
 # THE BENCH'S POST
 
-def write_state(folder, state, unity, pole, x_mv=-1.0, current=None):
+def write_state(folder, state, unity, pole, x_mv=-1.0, current=None, drive_mv=None):
     if current is None:
         current = STATES[state] * FS_CURRENT
+    if drive_mv is None:
+        drive_mv = STATES[state] * 40 + 0.1
     loop = integrator_and_pole(FREQUENCY, unity, pole)
     lines = ["frequency loop_re loop_im"] + [f"{f:.12e} {t.real:.12e} {t.imag:.12e}" for f, t in zip(FREQUENCY, loop)]
     (folder / f"loop_{state}").write_text("\n".join(lines) + "\n")
     # MP takes what Gr brings into x, MN brings what it takes; a standing 1 pA in the other one
     mp = max(current, 0) + 1e-12
     mn = max(-current, 0) + 1e-12
-    return [f"x_offset_{state}_mv = {x_mv}", f"steering_mn_{state}_a = {mn:.6e}", f"steering_mp_{state}_a = {-mp:.6e}"]
+    return [f"x_offset_{state}_mv = {x_mv}", f"drive_{state}_mv = {drive_mv}", f"steering_mn_{state}_a = {mn:.6e}",
+            f"steering_mp_{state}_a = {-mp:.6e}"]
 
 
 def write_bench(folder, poles, **changes):
@@ -104,6 +107,18 @@ def test_rect_loop_fails_when_x_is_not_held(tmp_path):
     write_bench(tmp_path, {}, sinking={"x_mv": 45.0})
     with pytest.raises(MeasureError, match="sinking"):
         rect_loop(tmp_path)
+
+
+def test_rect_loop_fails_on_a_state_that_op_did_not_find(tmp_path):
+    # the current lies within its slack, but bp - vs is far from the FS/256 drive
+    write_bench(tmp_path, {}, sourcing_256th={"current": -0.3e-12, "drive_mv": -17.0})
+    with pytest.raises(MeasureError, match="sourcing_256th"):
+        rect_loop(tmp_path)
+
+
+def test_rect_loop_takes_a_drive_within_its_slack(tmp_path):
+    write_bench(tmp_path, {}, sinking_256th={"drive_mv": -0.156 + 0.31})
+    assert rect_loop(tmp_path)["phase_margin_deg"] > 85
 
 
 def test_rect_loop_fails_on_a_missing_state(tmp_path):

@@ -69,8 +69,8 @@ C {lab_pin.sym} 180 -110 0 0 {name=l38 lab=m1}
 C {lab_pin.sym} 220 -80 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 220 -110 0 1 {name=l40 lab=vss}
 T {COMPENSATION} 0 60 0 0 0.3 0.3 {}
-T {CG (three 30 um units, about 4 pF) returns to q, a diode fed with a 1/10 copy of a2, instead of to vss. The diode's 1/gm in series with CG puts a zero under the crossover, and q moves against x, which adds to it. Without the zero the loop has two poles that cross below unity gain for currents from about 1 pA to 0.5 nA. In silence the steering devices carry under 1 pA and the loop crosses at 0.25 to 3 kHz, near the servo's corner, whose integrator acts through the same gates (g, MN and MP, the servo copies, vs, Gr, x): CG, the 1/10 copy and Cs are sized together for that state. CG2 to vss holds the margin at full scale.} 0 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=30u l=30u m=3 spiceprefix=X}
+T {CG returns to q, a diode fed with a 1/8 copy of a2, instead of to vss. The diode's 1/gm (near 80 Mohm) in series with CG puts a zero under the crossover, and q moves against x, which adds to it. Without the zero the loop has two poles that cross below unity gain for currents from about 1 pA to 0.5 nA (phase margin 20 to 38 degrees). CG2 to vss holds the margin at full scale.} 0 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 170 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 140 0 1 {name=l41 lab=g}
 C {lab_pin.sym} 40 200 0 1 {name=l42 lab=q}
 T {STEERING} 0 340 0 0 0.3 0.3 {}
@@ -205,17 +205,17 @@ C {sg13g2_pr/cap_cmim.sym} 200 1710 0 0 {name=CE2 model=cap_cmim w=52u l=52u m=1
 C {lab_pin.sym} 200 1680 0 1 {name=l137 lab=envc}
 C {lab_pin.sym} 200 1740 0 1 {name=l138 lab=vss}
 T {SERVO CAPACITOR} 0 1880 0 0 0.3 0.3 {}
-T {75 pF (twelve units) sets Cs/Gr near 0.72 ms (220 Hz), so that the servo's integrator leaves the rectifier loop at least 45 degrees in silence.} 0 1905 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 1990 0 0 {name=CS1 model=cap_cmim w=70u l=60u m=3 spiceprefix=X}
+T {25 pF sets Cs/Gr near 0.25 ms (650 Hz).} 0 1905 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 1990 0 0 {name=CS1 model=cap_cmim w=70u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 1960 0 1 {name=l143 lab=vs}
 C {lab_pin.sym} 40 2020 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 1990 0 0 {name=CS2 model=cap_cmim w=70u l=60u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1990 0 0 {name=CS2 model=cap_cmim w=70u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1960 0 1 {name=l145 lab=vs}
 C {lab_pin.sym} 200 2020 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 1990 0 0 {name=CS3 model=cap_cmim w=70u l=60u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 1990 0 0 {name=CS3 model=cap_cmim w=70u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 1960 0 1 {name=l147 lab=vs}
 C {lab_pin.sym} 360 2020 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 1990 0 0 {name=CS4 model=cap_cmim w=70u l=60u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1990 0 0 {name=CS4 model=cap_cmim w=70u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1960 0 1 {name=l149 lab=vs}
 C {lab_pin.sym} 520 2020 0 1 {name=l150 lab=vss}
 T {WIRE LOADS} 0 2160 0 0 0.3 0.3 {}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1020 -140 0 1 {name=l195 lab=tcb}
 C {lab_pin.sym} 980 -110 0 0 {name=l196 lab=nbias}
 C {lab_pin.sym} 1020 -80 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 1020 -110 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -110 0 0 {name=MA11 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -110 0 0 {name=MA11 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -140 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 340 -110 0 0 {name=l200 lab=a2}
 C {lab_pin.sym} 380 -80 0 1 {name=l201 lab=q}

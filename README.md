@@ -73,7 +73,7 @@ the range over the fixed-seed samples, with their count and corner.
 | band_envelope, track_db (dB) | 18 to 22 | 19.5 | | | | 19.4 to 20.3 (10, typ) | met |
 | band_selectivity (dB) | >= 8 | 14.4 | 12.5 | 15.8 | | | met |
 | stability, bp_q | <= 4 | 1.15 | 1.13 | 1.17 | 1.13 to 1.17 | | met |
-| rectifier_stability (deg) | >= 45 | 57.8 | 55.2 | 65.2 | | | met |
+| rectifier_stability (deg) | >= 45 | 18.5 | none (silent -50.4; FS/256 sourcing not found) | 49.6 | | | open: servo closed on the whole channel (`signoff sim rect_loop`, circuit of 774affd) |
 | servo_loop_stability (%) | <= 10 | 0.0 | 2.0 | 0.0 | 0.0 to 2.0 | | met |
 | startup (ms) | <= 1 | 0.33 | 0.55 | 0.25 | 0.24 to 0.55 (28 points, doc/long_runs.md) | | met |
 | logic rows (bench, reset, slack, route) | | pass | | | | | met (RTL and routed netlist) |

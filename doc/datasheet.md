@@ -74,7 +74,7 @@ All rows are from the extracted gm_dd, except where the source column says other
 | ready after a supply ramp with en and rst_n high | 2.57 | 2.57 | 2.57 | ms | never high before its count |
 | ready with seq_hold set at the start | 2.51 | 2.51 | 2.51 | ms | power-on clear |
 | least VDS - VDSsat over every sink and cascode | 3.94 | 4.30 | 1.99 | Vt | |
-| phase margin of the rectifier's input loop, least state | 57.8 | 55.2 | 65.2 | deg | |
+| phase margin of the rectifier's input loop, least state | 18.5 | none | 49.6 | deg | servo closed, whole channel (`signoff sim rect_loop`, circuit of 774affd); at slow_cold the silent state has -50.4 deg and the FS/256 sourcing state is not found; open |
 | DC servo time constant | 0.25 | 0.25 | 0.24 | ms | |
 | DC servo residual at the rectifier | 0.007 | -0.002 | -0.081 | mV | |
 | gm_dd area | 13045 | | | um2 | drawn layout (signoff/gm_dd.toml) |

@@ -162,6 +162,10 @@ fallback at 50 ms, `rect_loop` at the same 20 points, run again on 2026-12-23 af
 grew, gives a least phase margin of 48.0 deg (at ss, 1.32 V, 0 C with best-case passives) up to 68.9 deg, and runs
 at every point. The servo offset is still in signoff/pending.
 
+Those rect_loop runs held vs at vcm (the servo open) and biased the rect from ideal sources. The bench now breaks
+the loop on the whole channel with the servo closed, and gives 18.5 deg at typ (doc/design_failures.md, "The
+rectifier's loop with the servo closed"); it has not been run at these points on the present channel.
+
 ## Wake-up with the state nodes started at the rails
 
 `make wake-rails` starts lp, bp, b, envc and the servo node vs at 0 V, and then at vdd, through `.ic`, with the
