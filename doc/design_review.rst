@@ -396,6 +396,11 @@ R39, R40 and V10 to V12 and V14 are built in the bank of four channels, so their
      - sleep rows at every corner and crossing; rows ready_after_ramp_crossings and
        ready_low_through_ramp_crossings; ``make crossings`` (sleep, wake, levels, dynamic_range, sampler with both
        resets, startup at seven corners), recorded in doc/long_runs.md.
+   * - R34b
+     - low
+     - With en and rst_n high through a 5 ms supply ramp at slow_cold, ready rises before the envelope settles.
+     - The documents give ready as valid after an en edge with the supply up.
+     - No bench: startup ramps in 100 us.
    * - R35
      - medium
      - Power-down reaches 7.6 nA at fast_hot, 5.7 nA of it in the sequencer's domain, mostly gate current of the

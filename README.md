@@ -42,7 +42,7 @@ the analog supply nor the filters' bias.
 | iref | input | 10 nA PTAT reference current, sunk by the channel |
 | en, rst_n, clk | input | enable, reset and the 32.768 kHz always-on clock |
 | env, env_ref | output | band envelope and its baseline, each driving a 1 pF sampling load; read env - env_ref |
-| ready | output | envelope valid, 2.52 ms after the en edge |
+| ready | output | envelope valid 2.52 ms after an en edge with the supply up |
 | vdd, vss | supply | 1.2 V nominal |
 
 The datasheet is in doc/datasheet.md, the review table in doc/design_review.rst and the design failures met so
@@ -85,7 +85,7 @@ the range over the fixed-seed samples, with their count and corner.
 | current from vcm in power-down (nA) | -1 to 1 | -0.002 | -0.0004 | -0.028 | -0.028 to -0.0004 | | met (project rows) |
 | whole host current in power-down (nA) | <= 15 | 0.14 | 0.015 | 3.10 | 0.015 to 3.10 | | met (project rows: vdd, vcm, in, clk, en, rst_n; aim 3 nA) |
 | sequencer after ready (uW) | <= 0.05 at fast_hot | | | 0.005 | | | met (project row, routed netlist) |
-| ready after a supply ramp with en high (ms) | 2.5 to 4 | 2.57 | 2.57 | 2.57 | 2.57 | | met (project rows at the corners and crossings, ready never early) |
+| ready after a 100 us supply ramp with en high (ms) | 2.5 to 4 | 2.57 | 2.57 | 2.57 | 2.57 | | met (project rows at the corners and crossings, ready never early) |
 | ready with seq_hold set at the start (ms) | 2.5 to 4 | 2.51 | 2.51 | 2.51 | | | met (project row, power-on clear) |
 | sampled FS/2 rise against continuous (%) | -2 to 2 | 0.11, 0.11 | 0.05, 0.12 | -0.00, -0.13 | -0.14 to 0.94 (make crossings, 56 runs) | | met (project rows; reset to vss, then to vdd) |
 | vdda and ncas dip at a sample (mV) | <= 10 and <= 2 | 0.36 / 0.09 | 0.38 / 0.18 | 0.35 / 0.08 | 0.43 / 0.32 at most, ncas rises 1.52 at most (make crossings) | | met (project rows, vdda / ncas, worse reset level; ncas rises 0.74 mV at most) |

@@ -17,9 +17,11 @@ clean clone of commit 774affd on 2026-12-25. In that run every copy of gm_dd is 
 The host holds vcm at 0.6 V and drives in around it. The channel sinks the 10 nA PTAT reference at iref. With en
 and rst_n high, the sequencer releases power-down at the second edge of clk, boosts the bias lines and clamps the
 state nodes to vcm for two clock periods, and raises ready 83 clock periods after the en edge (2.52 ms). The
-slowest wake-up over the corners is 2.0 ms, so ready comes at least 0.52 ms after the envelope has settled. A low
-level on en of any length powers the channel down and restarts the whole wake-up. The envelope is read as
-env - env_ref, and each output drives a 1 pF sampling load.
+slowest wake-up over the corners is 2.0 ms, so ready comes at least 0.52 ms after the envelope has settled. With en
+and rst_n held high through a slow supply ramp, the count starts when the power-on clear releases at about two
+thresholds of vdd, so ready can rise before the envelope has settled, as it does after a 5 ms ramp at slow_cold. The
+host raises en once the supply is up. A low level on en of any length powers the channel down and restarts the whole
+wake-up. The envelope is read as env - env_ref, and each output drives a 1 pF sampling load.
 
 For a 2 kHz tone of amplitude A at in, env - env_ref rises above its silent level in proportion to A, by 34.6 mV
 at FS/2 at typ (30.1 and 32.8 mV at slow_cold and fast_hot). Full scale FS is 40 mV peak.
@@ -33,7 +35,7 @@ at FS/2 at typ (30.1 and 32.8 mV at slow_cold and fast_hot). Full scale FS is 40
 | rst_n | input | low clears the sequencer |
 | clk | input | 32.768 kHz, always on |
 | env, env_ref | output | envelope and its baseline, 1 pF loads |
-| ready | output | high once the envelope is valid |
+| ready | output | high once the envelope is valid, after an en edge with the supply up |
 | vdd, vss | supply | 1.2 V nominal |
 
 ## Characteristics
@@ -71,7 +73,7 @@ All rows are from the extracted gm_dd, except where the source column says other
 | current from in in power-down | -0.0025 | -0.0004 | -0.028 | nA | |
 | whole host current in power-down | 0.14 | 0.015 | 3.10 | nA | vdd, vcm, in, clk, en and rst_n |
 | bias settling after enable or supply ramp | 0.33 | 0.55 | 0.25 | ms | |
-| ready after a supply ramp with en and rst_n high | 2.57 | 2.57 | 2.57 | ms | never high before its count |
+| ready after a 100 us supply ramp with en and rst_n high | 2.57 | 2.57 | 2.57 | ms | never high before its count |
 | ready with seq_hold set at the start | 2.51 | 2.51 | 2.51 | ms | power-on clear |
 | least VDS - VDSsat over every sink and cascode | 3.94 | 4.30 | 1.99 | Vt | |
 | phase margin of the rectifier's input loop, least state | 18.5 | none | 49.6 | deg | servo closed, whole channel (`signoff sim rect_loop`, circuit of 774affd); at slow_cold the silent state has -50.4 deg and the FS/256 sourcing state is not found; open |
