@@ -19,7 +19,7 @@ Xpd_b pd_b_in en pd_b pd vdd 0 dig_buf
 Xboost boost_in en boost boost_b vdd 0 dig_buf
 Xready ready_in en ready ready_b vdd 0 dig_buf
 
-* CHANNEL, its blocks joined as in spice/channel.sp (tests/test_decks.py compares them)
+* CHANNEL, its blocks joined as in spice/channel.sp (tests/test_loop.py compares them)
 Xbias iref vdda nbias ncas pbias pcas pd_b pd boost boost_b vdd 0 bias
 Xvcm_switch vcm_pin vcm pd vdd 0 pin_switch
 Xin_switch in_pin in pd vdd 0 pin_switch

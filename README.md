@@ -143,9 +143,7 @@ levels and the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf)
 each at both ends of supply and temperature. The model writes the parameter file of each corner to
 model_parameters.toml in that corner's run folder of model_agreement.
 
-CI time: `.ci/run` took about 34 minutes by the wall clock (start at 00:43, last line of its log at 01:17) on 8
-cores on a clean clone of commit 774affd (2026-12-25), with an empty HOME and a plain PATH, SIGNOFF OPEN for
-dorvox and SIGNOFF PASS for gm_dd. An earlier run of the same benches on the same circuit took about 48 minutes on
-this machine; the cause of the difference was not looked into. The run on 2659937 took about 40 minutes, and the
-run on 65f0f04, before `levels` stepped its tone in both orders (33 ms of transient, 21 ms before) and ran at ff,
-1.08 V, 70 C too, took 23.5 minutes. Of the benches, sample_range came after 2659937.
+CI time: `.ci/run` took about 54 minutes by the wall clock (start at 18:38, last line of its log at 19:32) on 8
+cores on a clean clone of commit c184a6f (2026-12-25), with an empty HOME and a plain PATH, SIGNOFF OPEN for
+dorvox and SIGNOFF PASS for gm_dd. rect_loop runs a 20 ms transient of the whole channel at each corner; the run on
+774affd, before rect_loop held the whole channel, took about 34 minutes.
