@@ -155,11 +155,10 @@ def test_rect_loop_joins_the_blocks_as_the_channel_does():
     rect's vcm pin, which takes the injection."""
     channel = instances((ROOT / "spice" / "channel.sp").read_text())
     deck = instances((ROOT / "benches" / "rect_loop.sp").read_text())
-    pins = {"in_pin": "in_pin", "vcm_pin": "vcm_pin", "vss": "0"}
     for name, nets in channel.items():
         if name == "Xctl":
             continue
-        expected = [pins.get(net, net) for net in nets]
+        expected = ["0" if net == "vss" else net for net in nets]
         if name == "Xrect":
             expected[3] = "vcm_rect"
         assert deck.get(name) == expected, name

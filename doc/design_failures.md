@@ -289,29 +289,21 @@ of 10, 15.5, 22 and 30 um gave 33.8, 38.8, 47.0 and 55.3 deg at slow_cold, and `
 
 ### The rectifier's loop with the servo closed (open)
 
-`rect_loop` opened the servo (vs held at vcm), biased the rect from ideal sources and took a quiescent state that
-carried Gr's own offset current, so it measured the amplifier's local loop alone (57.8, 55.2 and 65.2 deg). On the
-channel as drawn, with the loop broken at the amplifier's input and the servo closed through vs and Gr, the silent
-state gives 18.5 deg at typ (crossing 1.13 kHz), -50.4 deg at slow_cold (272 Hz) and 49.6 deg at fast_hot, and the
-silent transient at slow_cold hunts (x over 14 mV, vs over 40 uV, period near 5 ms). At slow_cold .op does not find
-the FS/256 sourcing state of this circuit, so the bench gives no figure there.
+`rect_loop` opened the servo (vs held at vcm) and biased the rect from ideal sources, so it measured the
+amplifier's local loop alone (57.8, 55.2 and 65.2 deg). On the channel as drawn, with the servo closed through vs
+and Gr, the silent state gives 18.5 deg at typ (1.13 kHz), -50.4 deg at slow_cold (272 Hz, its transient hunts) and
+49.6 deg at fast_hot; at slow_cold .op does not find the FS/256 sourcing state, so the bench gives no figure there.
 
 - **Cause.** The servo's copies of the currents of MN and MP drive vs, Gr's inverting input, so the servo closes a
-  second loop through the same gates. In silence the steering devices carry under 1 pA, x is nearly floating and
-  the loop crosses at 0.27 kHz (slow_cold) to 4 kHz (fast_hot), while Cs/Gr (0.25 ms) put the servo's integrator
-  at 650 Hz, at or above the silent crossover.
-- **Not fixed.** A slower servo mends the margin but costs the tracking of small levels, which is held at typ and
-  fast_hot today: attempt 7 below gives 53.1, 49.6 and 66.3 deg, and `levels` then gives track_error_db 2.26,
-  9.51 and 3.58 dB at typ, slow_cold and fast_hot (0.59, 4.60 and 1.995 dB now) and 6.73 dB at fast_hot, 1.08 V.
-  Its `channel` gives band_selectivity 11.46, 9.87 and 12.48 dB (14.4, 12.5 and 15.8 now), band_envelope 20.19,
-  20.45 and 20.85 dB, and `servo` a time constant of 0.72 ms, overshoot 0.0, 0.40 and 0.0%, offset 0.008, 0.010
-  and -0.082 mV; `rect_standing` is unchanged (0.229, 0.219 and 0.351). So the circuit stays as it is and
-  rectifier_stability stands in signoff/pending.
+  second loop through the same gates. In silence the steering devices carry under 1 pA and the loop crosses at
+  0.27 kHz (slow_cold) to 4 kHz (fast_hot), while Cs/Gr (0.25 ms) put the servo's integrator at 650 Hz.
+- **Not fixed.** A slower servo mends the margin but costs the FS/128 tracking, held at typ and fast_hot today:
+  attempt 7 (commit 7ff89e9) gives 53.1, 49.6 and 66.3 deg, and `levels` then gives track_error_db 2.26, 9.51 and
+  3.58 dB at typ, slow_cold and fast_hot (0.59, 4.60 and 1.995 dB now). The circuit stays as it is.
 
-The attempts were run with the deck on the whole channel at typ and, where they passed there, at slow_cold and
-fast_hot (least state; the state in brackets where it is not the least margin that matters). Attempt 7 is commit
-7ff89e9, run with `signoff sim` (rect_loop, levels, channel, servo and rect_standing at the three corners); the
-others ran on copies of signoff's run decks with the rect's netlist edited, outside signoff.
+Attempt 7 ran with `signoff sim`; the others on copies of signoff's run decks with the rect's netlist edited, at
+typ and, where they passed there, at slow_cold and fast_hot (least margin, its state in brackets). FS/128
+tracking is a short deck at typ (silence, FS/128 and FS/2 for 4 ms each; 0.59 dB on the present circuit).
 
 | attempt | change (Cs, CG, q copy, tail units, CG2) | typ | slow_cold | fast_hot | FS/128 tracking at typ | kept |
 |---|---|---|---|---|---|---|
@@ -327,23 +319,14 @@ others ran on copies of signoff's run decks with the rect's netlist edited, outs
 | 10 | Cs 50 pF, four tail units, CG2 twice | 36.7 (silent) | 57.8 | 53.2 | | no |
 | 11 | as 7 with four tail units and CG2 twice | 50.2 | | | 2.09 dB | no, .op not found at slow_cold |
 
-FS/128 tracking here is a short deck (silence, FS/128 and FS/2 for 4 ms each at typ), which gives 0.59 dB on the
-channel as it is, as `levels` does. Cs alone moves it: 75 pF with CG and q as they are gives 2.06 dB, 50 pF 1.43
-dB, CG three times alone 0.84 dB and the 1/10 copy alone 0.55 dB. At 75 pF the FS/128 rise holds at 0.429 mV from
-2 to 12 ms of tone (0.506 mV at 25 pF), so it is no settling; why the servo's speed moves it was not shown. Four
-tail units win back 0.6 dB but move the silent crossover to where the phase is poor at typ. Left to try: a servo
-whose speed does not set the small-level tracking, or a silent loop whose crossover does not fall with the
-standing current.
+Cs alone moves the tracking (75 pF 2.06 dB, 50 pF 1.43 dB), though the FS/128 rise holds from 2 to 12 ms of tone,
+so it is no settling; why was not shown. Left to try: a servo whose speed does not set the small-level tracking.
 
-The deck first used .op from the settled levels as a nodeset. With a nodeset on x, nearly floating in silence, .op
-at slow_cold fell to the bias's dead state, and without rshunt the FS/256 sourcing state failed with attempt 7;
-1e17 ohm on every node (some 6e-18 A) mends that, while 1e15 and 1e16 ohm moved the silent point at slow_cold 1.8
-to 2.4 mV of vs away from the transient's. A transient fallback of 20 ms (`optran`) stopped on its time step, and
-the bias lines held for DC through 1e12 H let the silent point settle 11 to 14 mV of vs away. With attempt 7 at the
-slow_cold crossings (`--at temp=0,70 --at vdd=1.08,1.32`) the deck gave 49.6 deg at ss, 1.08 V, 0 C; at 0 C, 1.32 V
-and at 70 C, 1.08 V the wake-up run stopped on iref ('timestep too small'), and at 70 C, 1.32 V the silent state
-left x 81 mV from vcm, which the post refuses. With 1 fF on every node, a charge tolerance of 0.1 fC and the bias
-lines held, the nominal slow_cold run stopped on iref as well.
+Numerics: a nodeset on x (nearly floating in silence) sent .op at slow_cold to the bias's dead state, and the FS/256
+sourcing state of attempt 7 needs 1e17 ohm of rshunt on every node (1e15 and 1e16 ohm moved the silent point 1.8 to
+2.4 mV of vs away from the transient's). With attempt 7 at the slow_cold crossings the deck gave 49.6 deg at
+1.08 V, 0 C; at 0 C, 1.32 V and 70 C, 1.08 V the wake-up run stopped on iref ('timestep too small'), and at 70 C,
+1.32 V the silent state left x 81 mV from vcm, which the post refuses.
 
 ### The amplifier's NMOS mirror copied high at fast_hot
 
