@@ -143,7 +143,7 @@ levels and the supply-ramp start-up at every process corner (tt, ss, ff, fs, sf)
 each at both ends of supply and temperature. The model writes the parameter file of each corner to
 model_parameters.toml in that corner's run folder of model_agreement.
 
-CI time: `.ci/run` took about 54 minutes by the wall clock (start at 18:38, last line of its log at 19:32) on 8
-cores on a clean clone of commit c184a6f (2026-12-25), with an empty HOME and a plain PATH, SIGNOFF OPEN for
+CI time: `.ci/run` took about 54 minutes by the wall clock (start at 21:53, last line of its log at 22:47) on 8
+cores on a clean clone of commit ccae502 (2026-12-25), with an empty HOME and a plain PATH, SIGNOFF OPEN for
 dorvox and SIGNOFF PASS for gm_dd. rect_loop runs a 20 ms transient of the whole channel at each corner; the run on
 774affd, before rect_loop held the whole channel, took about 34 minutes.
